@@ -8,16 +8,21 @@ run that covers it. A row is closed only when that test runs in CI. Until then t
 row names the part of the library that will carry the test and its entry in
 ``signoff/pending``. Nothing of the amplifier is built yet. The common-centroid
 pair (``lib/ccpair.tcl``), its guard ring, the pair bench ``pair`` and the checks
-``checks/centroid.tcl``, ``checks/dummies.tcl`` and ``checks/ring.tcl`` are being
-built now.
+``checks/centroid.tcl``, ``checks/dummies.tcl`` and ``checks/ring.tcl`` are built
+and run in CI.
 
 Rows R1 to R10 and N1 restate the first review of the plan ("Design review of the
 plan"), whose figures came from the reviewers' own small decks. Rows C1 to C3 come
 from a second review that worked by reading only. We checked each of its cases with
-one-off ngspice 45 decks on the kit's models (one device or block at one corner,
-one thread, fixed seeds), which are kept outside the repository. A case that the
-decks showed wrong stays in the table with the run that showed it and has no
-pending entry.
+small ngspice 45 decks on the kit's models (one device or block at one corner, one
+thread, fixed seeds). The decks are kept in ``study/review2``, and
+``tclsh study/review2/run.tcl`` runs them on the models in ``$PDK_ROOT`` and prints
+every figure these rows quote from them. It is run by hand and is not part of CI.
+
+The rules that C1 to C3 add to the plan were then read by one fresh reviewer, who
+reran the C1 to C3 figures in its own one-off decks, found the rules too weak in
+places and raised C4 to C6. Its changes are entered in the rows and rules below.
+Figures marked "fresh review" come from those decks, which were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -136,73 +141,145 @@ pending entry.
        1 TOhm.
      - ``azamp:*`` (loop_phi1, loop_phi2, psrr, cmrr, noise)
    * - C1
-     - none (case wrong)
+     - low
      - The case held that the PMOS hold switch stops passing near 2.15 V at ss,
        -40 C and 4.5 V, so that Cm would stall short of 1.95 V (VREF of 2.25 V
-       less alpha_m times 10 mV). The simulation does not bear this out.
-     - None needed. In a one-off deck (ss, -40 C, 4.5 V, four 10/0.5 um
-       pfet_g5v0d10v5 fingers, well at VDD, gate at 0 V) the on-resistance is
-       0.74 kOhm at 1.95 V and reaches 50 kOhm only at 1.59 V. A 20 pF node driven
-       from 2.25 V settles to 1.95 V and to 2.55 V within 10 uV in 0.15 us, and
-       one driven toward 1.40 V stalls at 1.48 V. The same switch at ss, 125 C and
-       4.5 V reaches 50 kOhm at 1.32 V, so the plan's rough 2 V at ss_hot is
-       pessimistic for this size.
-     - No pending entry. The one-off switch decks answer it.
+       less alpha_m times 10 mV). The decks show no stall at that voltage, but
+       the pass limit is set by the threshold, not by the switch width, and is
+       worst at ss_cold. In the switch decks of ``study/review2`` (four 10/0.5 um
+       pfet_g5v0d10v5 fingers, well at VDD, gate at 0 V) the on-resistance at
+       ss, -40 C and 4.5 V is 0.74 kOhm at 1.95 V and reaches 50 kOhm at 1.59 V.
+       A 20 pF node driven from 2.25 V settles to 1.95 V and to 2.55 V within
+       10 uV in 0.15 us, and one driven toward 1.40 V stalls at 1.48 V. The same
+       switch reaches 50 kOhm at 1.32 V at ss, 125 C. That switch injects about
+       65 fC onto 20 pF (fresh review), far over the 10 fC of hold_charge, so the
+       real switch will be smaller. A 2 x 2.5/0.5 um switch still stalls near
+       1.50 V (fresh review).
+     - The hold switch bench prints the lowest held-node voltage reached within
+       10 uV in the shortest phase at 20 kHz, at ss_cold. It must lie below VREF
+       less the largest held swing (about 1.25 alpha_m times 10 mV, counting the
+       auxiliary pair's nonlinearity).
+     - ``cells:holdswitch``, ``primitives:spec:hold_pass_ss_cold``
    * - C2
      - medium-high
      - The nulling amplifier's own correction is never exercised at the corners.
        az_inject offsets only the main pair, the corner runs carry no mismatch and
        the 2R fault sits in the main amplifier only. With its 2R cut to a quarter
-       the nulling amplifier's range is 6.2 mV at tt and 4.8 mV at ff_cold, so
-       10 mV of its own offset leaves 3.8 to 5.3 mV uncorrected and no row is sure
-       to fail. The figures take eta1 from a one-off deck (pfet_g5v0d10v5,
-       160/2 um, 60 uA, gate at VDD/2, well at VDD) giving 0.236 at tt, 0.224 at
-       ff_cold and 0.248 at ss_hot, with a 20 uA tail and 2R = 2 kOhm. The tail is
-       taken to go as T/R, as the planned weak-inversion core should make it (the
-       core is not built yet).
+       the nulling amplifier's range is 6.2 mV at tt, 4.8 mV at ff_cold and
+       8.3 mV at ss_hot, so 10 mV of its own offset leaves 1.7 to 5.2 mV
+       uncorrected and no row is sure to fail. The figures take eta1 from the pair
+       device deck of ``study/review2`` (pfet_g5v0d10v5, 160/2 um, 60 uA, gate at
+       VDD/2, well at VDD) giving 0.236 at tt, 0.224 at ff_cold and 0.248 at
+       ss_hot, with a 20 uA tail and 2R = 2 kOhm. The tail is taken to go as T/R,
+       as the planned weak-inversion core should make it (the core is not built
+       yet). ``tclsh study/review2/run.tcl`` prints eta1 and the range at each
+       corner.
      - +10 mV and -10 mV are injected on the nulling pair's INP-side gates at every
-       corner, 150 uV max. The 2R fault is planted in the nulling amplifier too.
-     - ``azamp:spec:null_inject_plus_10mv``,
-       ``azamp:spec:null_inject_minus_10mv``, ``azamp:faults:r2_quarter_null``
+       corner, 150 uV max, by a bench of its own. The nulling pair's source nets
+       (null_sa, null_sb) are labelled in the top cell, the bench moves exactly the
+       nulling pair's INP-side finger count or exits non-zero, and a self-check
+       with CLK held high (phase 2, where the nulling offset reaches OUT) must see
+       the injected offset times the gain within 5 %. The 2R fault is planted in
+       the nulling amplifier too, as two fault entries, one for each row. The added
+       transients, about 12, are counted in the CI time.
+     - ``azamp:spec:nulling_pair_plus_10mv``,
+       ``azamp:spec:nulling_pair_minus_10mv``,
+       ``azamp:faults:r2_quarter_null_*``
    * - C3
      - medium
      - The primitive limits let each internal amplifier's inherent offset exceed the
        10 mV (3 sigma) that the range is sized for. At the allowed 1 % the folding
        sinks (125 uA) give 1.25 uA, or 3.5 mV at gm_eff = 0.354 mS, and the PMOS
        loads (1 % of 65 uA) give 1.8 mV. With the pair's 2 mV this sums to 4.45 mV
-       sigma, or 13.4 mV at 3 sigma, and the layout limits can add 1.2 mV. A
-       one-off deck of a realistic sink (eight 10/4 um nfet_g5v0d10v5 fingers at
-       125 uA, tt with mismatch, 30 fixed seeds) gives 0.31 % sigma between two
-       sinks, which brings the sum to 8.8 mV with the pair and loads still at
-       their limits. The gap lies in the limits, not in the devices.
-     - A Monte Carlo of each internal amplifier's whole input-referred offset,
-       3 sigma at most 10 mV.
-     - ``azamp:spec:main_offset_3sigma``, ``azamp:spec:null_offset_3sigma``. The
-       pair's share is held by the bench ``pair`` (being built), the mirrors' by
-       ``primitives:spec:mirror_*``.
+       sigma, or 13.4 mV at 3 sigma, and the layout limits can add 1.2 mV. The
+       split-source tail sources add (1 + eta1) R times their mismatch, 0.74 mV
+       sigma at 1 % of 60 uA (fresh review), and no primitive row holds them. The
+       sink deck of ``study/review2`` (a realistic sink of eight 10/4 um
+       nfet_g5v0d10v5 fingers at 125 uA, tt with mismatch, 30 fixed seeds) gives
+       0.30 % sigma between two sinks, which brings the sum to 8.8 mV with the pair
+       and loads still at their limits. ``tclsh study/review2/run.tcl`` prints both
+       figures. The gap lies in the limits, not in the devices. A 3 sigma taken
+       from 30 fixed seeds is itself loose: a design whose true 3 sigma is 11 mV
+       passes a 10 mV bound on about 27 % of seed sets (chi-squared, 29 degrees
+       of freedom, fresh review).
+     - ol_main and ol_null print the input-referred offset (auxiliary input held
+       at VREF, DC servo). Own rows bound its 3 sigma over 30 samples at 8.3 mV,
+       which keeps the true 3 sigma under 10 mV with 90 % confidence. An own row
+       holds the folding mirror, the loads and the tail sources at 0.5 % sigma,
+       tighter than the locked 1 %, which leaves 8.5 mV plus 1.2 mV of layout.
+     - ``azamp:spec:main_offset_3sigma``, ``azamp:spec:null_offset_3sigma``,
+       ``primitives:spec:mirror_budget_sigma``. The pair's share is held by the
+       bench ``pair`` (1.09 mV sigma, see the pair's design note)
+   * - C4
+     - medium
+     - Raised by the fresh review. The 14 mV floor and 40 mV ceiling of the
+       correction range live only in the sizing script and in the crossings study,
+       which runs outside CI. The locked main_range and null_range rows have no
+       bound. A nulling range of about 13.7 mV at tt (about 11 uA of tail) would
+       give about 10.5 mV at ff_cold. It passes both 10 mV rows and the 3 sigma
+       row of C3, yet parts beyond about 3.15 sigma go unnulled at -40 C
+       (worked by hand, not simulated).
+     - Own rows on ol_main.range_mv and ol_null.range_mv: at least 14 mV at every
+       corner, at most 40 mV at every corner and at 150 C.
+     - ``azamp:spec:main_range_window``, ``azamp:spec:null_range_window``
+   * - C5
+     - low
+     - Raised by the fresh review. The locked list keeps the main amplifier's 2R
+       fault under its own key (faults:r2_quarter), with no room for a sibling, so
+       the nulling amplifier's fault stands under azamp. The first names given to
+       the C2 rows (null_inject) read like the locked null_plus_10mv, which
+       injects on the main pair.
+     - The C2 rows are named after the nulling pair, and the key of its fault is
+       explained here. The plan's sentence that the primitive rows keep each
+       amplifier inside 10 mV no longer holds (C3).
+     - This table
+   * - C6
+     - low
+     - Raised by the fresh review. The PMOS switch's low pass limit is worst at
+       ss_cold (50 kOhm at 1.59 V) and not at ss_hot (1.32 V), so an input
+       common-mode range measured at the three CI corners overstates the low end
+       by about 0.27 V.
+     - The input common-mode range that S1 allows is also measured at ss_cold
+       (through the crossings configuration), and the datasheet prints the worst
+       corner.
+     - ``azamp:spec:input_range_ss_cold``, ``views:datasheet``
 
-Rules from the second review
-----------------------------
-
-These rules apply to parts that are not built yet.
+Rules for parts not built yet
+-----------------------------
 
 Hold switch drive (C1)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-No rule is added, because four 10/0.5 um fingers pass the held-node swing of a 10 mV
-correction with about 0.35 V to spare at ss, -40 C and 4.5 V. A hold switch smaller
-than this must be taken through the same ss_cold check before it is used.
+The hold switch bench prints the lowest voltage that a 20 pF held node reaches
+within 10 uV in the shortest phase at 20 kHz, at ss_cold, and an own row holds it
+below VREF less 1.25 alpha_m times 10 mV. Because the limit is set by the threshold,
+a narrower switch does not escape this row.
 
 Nulling amplifier correction (C2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The nulling amplifier's own correction is tested as the main amplifier's is, by
-+10 mV and -10 mV injected on its INP-side gates at every corner. The quarter-2R fault
-planted in the nulling amplifier must be caught by those rows.
++10 mV and -10 mV injected on its INP-side gates at every corner, with the same
+safeguards as R5: labelled source nets (null_sa, null_sb), an exact finger count and
+a self-check held in phase 2. The quarter-2R fault planted in the nulling amplifier
+must be caught by those rows.
 
 Offset budget (C3)
 ~~~~~~~~~~~~~~~~~~
 
-Each internal amplifier's whole input-referred offset is simulated over mismatch and
-must stay within 10 mV at 3 sigma. Meeting every primitive limit is not enough,
-because the limits together allow 13.4 mV.
+Each internal amplifier's whole input-referred offset is simulated over 30 fixed
+mismatch samples and its 3 sigma must stay within 8.3 mV. The folding mirror, the
+loads and the tail sources are held at 0.5 % sigma by an own row. Meeting every
+locked primitive limit is not enough, because those limits together allow 13.4 mV.
+
+Range window (C4)
+~~~~~~~~~~~~~~~~~
+
+The correction range of each internal amplifier is a bounded own row, 14 mV to
+40 mV, at every corner and at 150 C.
+
+Input common-mode range (C6)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low end of the input common-mode range is measured at ss_cold as well as at
+the CI corners.
