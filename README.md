@@ -64,3 +64,18 @@ Our own checks, which `signoff` does not make, run on every built pair:
 | checks/centroid.tcl | flattened extraction (`build/flat/CELL.ext`) | each side's finger centroid lies within 5 nm of the array centre in x and y |
 | checks/dummies.tcl | flattened extraction | each row begins and ends with a dummy finger |
 | checks/ring.tcl | flattened layout (`build/flat/CELL.mag`) | the tap ring is one closed piece around every device |
+| checks/pair_sigma.tcl | the 30 mismatch samples of the `pair` bench from the last `signoff run` | the offset sigma lies within a factor of 1.5 of the kit's A_VT over the square root of the gate area |
+
+`tests/run.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`.
+Cases known to fail stay in and are listed in `tests/misses`.
+
+## Documents and studies
+
+| file | content |
+|---|---|
+| doc/ccpair.rst | the pair generator, its cells and their figures |
+| doc/design_review.rst | review findings on the plan, each with the test or run that covers it |
+| study/review2 | decks behind the design review's C rows, run by hand with `tclsh study/review2/run.tcl` |
+| study/pair_ports | layout offset with the pair's ports at the riser ends, `tclsh study/pair_ports/run.tcl` |
+
+Studies are run by hand, outside CI, and write only under `build/study/`.
