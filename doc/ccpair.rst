@@ -41,6 +41,10 @@ the 0.1 mV row.
 Cells
 -----
 
+Every cell has one dummy finger at each row end, except ``ccpair_p1row``, which
+has two and so exercises the generator's dummy count. Areas are those of the
+sign-off run named under Figures.
+
 .. list-table::
    :header-rows: 1
 
@@ -67,7 +71,7 @@ Cells
      - 8 (5/1)
      - 1
      - split
-     - 240
+     - 261
 
 Figures
 -------

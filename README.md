@@ -40,7 +40,7 @@ and are never edited here.
 |---|---|---|
 | ccpair_pin | PMOS input pair, split sources, 20 fingers of 10/2 um a side | 2, cross-coupled |
 | ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 4/4 um a side | 2, cross-coupled |
-| ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side | 1 |
+| ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side, two dummies at each end | 1 |
 
 Every pair has a dummy finger at each row end (gate, source and drain on the
 supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap (VSS)
