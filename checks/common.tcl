@@ -162,6 +162,20 @@ proc check::count {number noun {plural ""}} {
 # Run CHECK on every file named in ARGS. CHECK prints its own lines and
 # returns true for a pass. FINISH, if given, runs after the last file and
 # may fail the run too. Returns the exit status.
+# Mean and sample standard deviation
+proc check::mean_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a spread needs at least two values, got $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+}
+
 proc check::run {name arguments check {finish ""}} {
     if {[llength $arguments] == 0} {
         puts stderr "usage: tclsh checks/$name.tcl FILE..."

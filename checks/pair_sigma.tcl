@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks common.tcl]
 set factor 1.5
 set least_samples 30
 set device sky130_fd_pr__pfet_g5v0d10v5
@@ -104,16 +105,6 @@ proc values_from_runs {folder} {
         lappend values [offset $log [lindex $found 1]]
     }
     return $values
-}
-
-proc spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
 # PDK MISMATCH PARAMETERS
@@ -256,7 +247,7 @@ proc check {arguments} {
     if {$count < $least_samples} {
         fail "$source: $count offsets, and the sigma needs at least $least_samples samples"
     }
-    lassign [spread $values] mean simulated
+    lassign [check::mean_sigma $values] mean simulated
 
     # Hand sigma
     # The offset is taken where the drain currents are equal. No current then

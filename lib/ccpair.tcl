@@ -215,7 +215,7 @@ proc ccpair::draw {args} {
                 lassign $column range cnet
                 if {$cnet eq $net} {
                     set cx [expr {([lindex $range 0] + [lindex $range 1]) / 2}]
-                    via1_at $cx [expr {($by + $top) / 2}] $bus_width
+                    via_at via1 $cx [expr {($by + $top) / 2}] $bus_width
                 }
             }
             dict set bus($r) $net [list $by $top]
@@ -242,18 +242,18 @@ proc ccpair::draw {args} {
         for {set r 0} {$r < $rows} {incr r} {
             if {[dict exists $bus($r) $net]} {
                 lassign [dict get $bus($r) $net] y0 y1
-                via2_at $rx [expr {($y0 + $y1) / 2}] [expr {$y1 - $y0}]
+                via_at via2 $rx [expr {($y0 + $y1) / 2}] [expr {$y1 - $y0}]
             }
             if {[dict exists $gate_strap($r) $net]} {
                 lassign [dict get $gate_strap($r) $net] sx0 sy0 sx1 sy1
                 set cy [expr {5 * (($sy0 + $sy1) / 10)}]
                 set reach [expr {[via1_size] / 2 + [rule met1.5]}]
                 rect metal1 [expr {min($sx0, $rx - $reach)}] $sy0 [expr {max($sx1, $rx + $reach)}] $sy1
-                via1_at $rx $cy
+                via_at via1 $rx $cy
                 set pad [expr {[via2_size] / 2 + 45}]
                 rect metal2 [expr {$rx - $pad}] [expr {$cy - [via2_size] / 2}] \
                     [expr {$rx + $pad}] [expr {$cy + [via2_size] / 2}]
-                via2_at $rx $cy
+                via_at via2 $rx $cy
             }
         }
         set rx [expr {$rx + $pitch}]

@@ -35,26 +35,21 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Via stacks, centred on (x, y)
-proc via1_at {x y {height 0}} {
-    set half [expr {[via1_size] / 2}]
-    if {$height < [via1_size]} {
-        set height [via1_size]
+# Via centred on (x, y), at least its drawn size in each direction
+proc via_at {layer x y {height 0}} {
+    switch -- $layer {
+        via1 {set size [via1_size]}
+        via2 {set size [via2_size]}
+        default {error "no via named $layer"}
     }
-    set h [expr {$height / 2}]
-    rect via1 [expr {$x - $half}] [expr {$y - $h}] [expr {$x + $half}] [expr {$y + $h}]
+    set half [expr {$size / 2}]
+    set h [expr {max($height, $size) / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $h}] [expr {$x + $half}] [expr {$y + $h}]
 
     # via.5a asks for metal1 past the via on two opposite sides, and a strap
     # narrower than the via gives it on none
-    set over [expr {[rule via.5a] - [rule via.4a]}]
-    rect metal1 [expr {$x - $half}] [expr {$y - $h - $over}] [expr {$x + $half}] [expr {$y + $h + $over}]
-}
-
-proc via2_at {x y {height 0}} {
-    set half [expr {[via2_size] / 2}]
-    if {$height < [via2_size]} {
-        set height [via2_size]
+    if {$layer eq "via1"} {
+        set over [expr {[rule via.5a] - [rule via.4a]}]
+        rect metal1 [expr {$x - $half}] [expr {$y - $h - $over}] [expr {$x + $half}] [expr {$y + $h + $over}]
     }
-    set h [expr {$height / 2}]
-    rect via2 [expr {$x - $half}] [expr {$y - $h}] [expr {$x + $half}] [expr {$y + $h}]
 }

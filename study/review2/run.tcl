@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root checks common.tcl]
 set decks [file join $root study review2]
 set work [file join $root build study review2]
 
@@ -136,16 +137,6 @@ proc corner {name} {
     return [dict get $corners $name]
 }
 
-proc mean_sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
-}
-
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on the PATH"
 }
@@ -235,9 +226,9 @@ if {[dict filter $again key ia ib] ne $first} {
 }
 set nominal [simulate sink_nominal sink_mismatch.spice tt 27 5.0 $wanted]
 
-lassign [mean_sigma $sink_errors] sink_mean sink_sigma
-lassign [mean_sigma $mirror_errors] mirror_mean mirror_sigma
-lassign [mean_sigma $gm_id_values] gm_id_mean
+lassign [check::mean_sigma $sink_errors] sink_mean sink_sigma
+lassign [check::mean_sigma $mirror_errors] mirror_mean mirror_sigma
+lassign [check::mean_sigma $gm_id_values] gm_id_mean
 if {$sink_sigma == 0} {
     fail "the $seeds seeds drew no mismatch, so tt_mm did not switch it on"
 }
