@@ -35,8 +35,8 @@ difftap.15a wherever A meets B.
 Connect a pair at the middle of its source risers. The layout offset comes almost
 wholly from the riser resistance between the port and the two rows. With the ports
 moved to the top ends of the risers, the layout offset of ``ccpair_pin`` rises to
-0.057 mV at ss_hot (``tclsh study/pair_ports/run.tcl``, 2026-12-23), more than half
-the 0.1 mV row.
+0.057 mV at ss_hot (``tclsh study/pair_ports/run.tcl`` on commit 9358dfa,
+2026-12-23), more than half the 0.1 mV row.
 
 Cells
 -----
@@ -79,8 +79,9 @@ Figures
 The pair bench ``pair`` holds ``ccpair_pin`` with 50 uA into each source, 2 kOhm
 between the sources, the gates at VDD/2 and the drains held at 1 V. An ideal servo
 finds the gate voltage difference that makes the drain currents equal. The figures
-below come from ``signoff run signoff/primitives.toml`` on commit 51eff91
-(2026-12-23), on the extracted netlist with wiring resistance.
+below come from ``signoff run signoff/primitives.toml`` in ``.ci/run`` on a clean
+clone of commit 9358dfa (2026-12-23), on the extracted netlist with wiring
+resistance.
 
 .. list-table::
    :header-rows: 1
