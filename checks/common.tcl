@@ -27,7 +27,18 @@ proc check::lines {path} {
     if {[string trim $text] eq ""} {
         bad $path "" "file is empty"
     }
-    return [split $text \n]
+
+    # line number and trimmed text of every line that is not blank or a comment
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result $number $line
+        }
+    }
+    return $result
 }
 
 # Split a line into words. A double-quoted node name is one word and keeps

@@ -33,13 +33,7 @@ proc extfile::parse {path} {
     set others {}
     set equivalents {}
 
-    set number 0
-    foreach text $lines {
-        incr number
-        set text [string trim $text]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
+    foreach {number text} $lines {
         set words [check::words $path $number $text]
         set keyword [lindex $words 0]
         switch -- $keyword {

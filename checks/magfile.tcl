@@ -31,13 +31,7 @@ proc magfile::parse {path} {
     set section ""
     set layers {}
 
-    set number 0
-    foreach text $lines {
-        incr number
-        set text [string trim $text]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
+    foreach {number text} $lines {
         if {!$header} {
             if {$text ne "magic"} {
                 check::bad $path $number "not a Magic layout, the first line must be \"magic\""
