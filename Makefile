@@ -6,6 +6,8 @@ CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 PAIRS := $(filter ccpair_%,$(CELLS))
 LIB := $(wildcard lib/*.tcl)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 FLAT := $(CELLS:%=build/flat/%.ext)
 
@@ -30,7 +32,7 @@ test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory layout-checks || status=1; \
-	signoff run signoff/primitives.toml || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	tclsh checks/pair_sigma.tcl || status=1; \
 	exit $$status
 
@@ -49,7 +51,7 @@ check-rings: all
 	tclsh checks/ring.tcl $(PAIRS:%=build/flat/%.mag)
 
 signoff: all
-	signoff run signoff/primitives.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec
