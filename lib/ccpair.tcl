@@ -110,18 +110,12 @@ proc ccpair::draw {args} {
     # Source/drain buses: metal2 across the row, over the diffusion
     set bus_nets [expr {[dict get $options -source] eq "split"
         ? [list SA DA DB SB] : [list DA S DB]}]
-    set bus_space [rule met2.3b]
-    set count [llength $bus_nets]
-    set bus_width [expr {10 * (($w - ($count - 1) * $bus_space) / $count / 10)}]
-    if {$bus_width < [via1_size]} {
-        error "finger width [expr {$w / 1000.0}] um leaves $bus_width nm for each of $count metal2 buses"
-    }
-    if {$bus_width > 3000} {
-        set bus_width 3000
-    }
+    route::bus_width $w [llength $bus_nets]
 
     set dummy_columns {}
     set straps {}
+    set buses {}
+    set gate_straps {}
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {$r * $row_pitch}]
         set y1 [expr {$y0 + $w}]
@@ -202,25 +196,8 @@ proc ccpair::draw {args} {
         # Metal2 buses, in the same order on every row. With the ports at the
         # middle of the risers, side A's buses then lie as far from its port as
         # side B's, and the riser resistance adds no offset.
-        set order $bus_nets
-        set first [lindex $columns 0 0 0]
-        set last [lindex $columns end 0 1]
-        set height [expr {$count * $bus_width + ($count - 1) * $bus_space}]
-        set by [expr {$y0 + ($w - $height) / 2}]
-        set by [expr {5 * ($by / 5)}]
-        foreach net $order {
-            set top [expr {$by + $bus_width}]
-            rect metal2 [expr {$first - 200}] $by [expr {$last + 200}] $top
-            foreach column $columns {
-                lassign $column range cnet
-                if {$cnet eq $net} {
-                    set cx [expr {([lindex $range 0] + [lindex $range 1]) / 2}]
-                    via_at via1 $cx [expr {($by + $top) / 2}] $bus_width
-                }
-            }
-            dict set bus($r) $net [list $by $top]
-            set by [expr {$top + $bus_space}]
-        }
+        lappend buses [route::buses $columns $bus_nets $y0 $w]
+        lappend gate_straps $gate_strap($r)
     }
 
     # Metal3 risers for every port, mirrored about the array's middle
@@ -228,36 +205,9 @@ proc ccpair::draw {args} {
     set mid [expr {5 * ($mid / 5)}]
     set riser_nets [expr {[dict get $options -source] eq "split"
         ? [list GA DA SA SB DB GB] : [list GA DA S DB GB]}]
-    set riser_width 400
-    set pitch [expr {$riser_width + [rule met3.2]}]
-    set span [expr {([llength $riser_nets] - 1) * $pitch}]
-    set rx [expr {$mid - $span / 2}]
     set bottom [expr {-$bar_gap - $bar}]
     set top [expr {($rows - 1) * $row_pitch + $w + $bar_gap + $bar}]
-    set risers {}
-    foreach net $riser_nets {
-        set half [expr {$riser_width / 2}]
-        rect metal3 [expr {$rx - $half}] $bottom [expr {$rx + $half}] $top
-        dict set risers $net [list [expr {$rx - $half}] $bottom [expr {$rx + $half}] $top]
-        for {set r 0} {$r < $rows} {incr r} {
-            if {[dict exists $bus($r) $net]} {
-                lassign [dict get $bus($r) $net] y0 y1
-                via_at via2 $rx [expr {($y0 + $y1) / 2}] [expr {$y1 - $y0}]
-            }
-            if {[dict exists $gate_strap($r) $net]} {
-                lassign [dict get $gate_strap($r) $net] sx0 sy0 sx1 sy1
-                set cy [expr {5 * (($sy0 + $sy1) / 10)}]
-                set reach [expr {[via1_size] / 2 + [rule met1.5]}]
-                rect metal1 [expr {min($sx0, $rx - $reach)}] $sy0 [expr {max($sx1, $rx + $reach)}] $sy1
-                via_at via1 $rx $cy
-                set pad [expr {[via2_size] / 2 + 45}]
-                rect metal2 [expr {$rx - $pad}] [expr {$cy - [via2_size] / 2}] \
-                    [expr {$rx + $pad}] [expr {$cy + [via2_size] / 2}]
-                via_at via2 $rx $cy
-            }
-        }
-        set rx [expr {$rx + $pitch}]
-    }
+    set risers [route::risers $riser_nets $mid $bottom $top $buses $gate_straps]
 
     # Dummy gate straps join their own columns
     foreach strap $straps {
@@ -283,15 +233,8 @@ proc ccpair::draw {args} {
     }
 
     # Ports, at the middle of each riser
-    set index 1
     set ports [list DA DB GA GB {*}[expr {[dict get $options -source] eq "split" ? [list SA SB] : [list S]}]]
-    foreach net $ports {
-        lassign [dict get $risers $net] px0 py0 px1 py1
-        set py [expr {5 * (($py0 + $py1) / 10)}]
-        set half [expr {$riser_width / 2}]
-        port_label $net metal3 $px0 [expr {$py - $half}] $px1 [expr {$py + $half}] $index
-        incr index
-    }
+    set index [route::riser_ports $risers $ports 1]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     port_label $supply metal1 $ox0 $oy0 $ox1 $iy0 $index
 
