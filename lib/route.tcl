@@ -13,17 +13,28 @@ proc route::bus_width {w count} {
 
 # Metal2 buses across a row of diffusion from y0 to y0 + w, one for each net
 # of order and stacked in that order, with a via1 on every column of the net.
-# Columns are {{x0 x1} net}. Returns a dict from net to the bus's {y0 y1}.
-proc route::buses {columns order y0 w} {
+# A wide net, if given, takes what the others leave at 0.5 um each. Columns
+# are {{x0 x1} net}. Returns a dict from net to the bus's {y0 y1}.
+proc route::buses {columns order y0 w {wide ""}} {
     set count [llength $order]
     set width [route::bus_width $w $count]
     set space [rule met2.3b]
+    set widths [lrepeat $count $width]
+    if {$wide ne ""} {
+        set index [lsearch -exact $order $wide]
+        if {$index < 0} {
+            error "wide bus $wide is not among the buses ($order)"
+        }
+        set narrow [expr {min($width, 500)}]
+        set widths [lrepeat $count $narrow]
+        lset widths $index [expr {10 * (($w - ($count - 1) * ($narrow + $space)) / 10)}]
+    }
     set first [lindex $columns 0 0 0]
     set last [lindex $columns end 0 1]
-    set height [expr {$count * $width + ($count - 1) * $space}]
+    set height [expr {[tcl::mathop::+ {*}$widths] + ($count - 1) * $space}]
     set by [expr {5 * (($y0 + ($w - $height) / 2) / 5)}]
     set buses {}
-    foreach net $order {
+    foreach net $order width $widths {
         set top [expr {$by + $width}]
         rect metal2 [expr {$first - 200}] $by [expr {$last + 200}] $top
         foreach column $columns {
