@@ -1,72 +1,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks common.tcl]
+source [file join $root checks runlog.tcl]
 set factor 1.5
 set least_samples 30
 set device sky130_fd_pr__pfet_g5v0d10v5
 set cell ccpair_pin
 
-proc fail {message} {
-    return -code error -errorcode {PAIR_SIGMA INPUT} $message
-}
-
-proc read_text {path what} {
-    if {![file exists $path]} {
-        fail "$path: no such $what"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path: not a readable file"
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-proc is_decimal {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 proc offset {where text} {
-    if {![is_decimal $text] || abs(double($text)) > 1e6} {
-        fail "$where: garbled offset \"$text\", expected one finite number in mV"
+    if {![runlog::is_decimal $text] || abs(double($text)) > 1e6} {
+        runlog::fail "$where: garbled offset \"$text\", expected one finite number in mV"
     }
     return [expr {double($text)}]
-}
-
-# SPICE lines with continuations joined and comment lines dropped
-proc spice_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-proc subckt_body {lines name path} {
-    set body {}
-    set inside 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {!$inside && [lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $name]} {
-            set inside 1
-            lappend body $line
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            return $body
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    fail "$path: no complete .subckt $name"
 }
 
 # SIMULATED OFFSETS
@@ -74,7 +18,7 @@ proc subckt_body {lines name path} {
 proc values_from_file {path} {
     set values {}
     set number 0
-    foreach line [split [read_text $path "file of offsets"] \n] {
+    foreach line [split [runlog::read_text $path "file of offsets"] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -89,20 +33,11 @@ proc values_from_file {path} {
 proc values_from_runs {folder} {
     set runs [lsort -dictionary [glob -nocomplain -types d -directory $folder tt_sample_*]]
     if {[llength $runs] == 0} {
-        fail "$folder: no sample folders tt_sample_N, so no mismatch run was made here"
+        runlog::fail "$folder: no sample folders tt_sample_N, so no mismatch run was made here"
     }
     set values {}
     foreach run $runs {
-        set log [file join $run run.log]
-        set text [read_text $log "run log"]
-        if {[regexp -line -nocase -- {^\s*(error|fatal)\M(?!\s*=).*|.*(simulation\(s\) aborted|timestep too small).*} $text line]} {
-            fail "$log: the run was voided ([string trim $line])"
-        }
-        set found [regexp -all -inline -line {^offset_mv\s*=\s*(\S*)\s*$} $text]
-        if {[llength $found] != 2} {
-            fail "$log: expected one line \"offset_mv = number\", found [expr {[llength $found] / 2}]"
-        }
-        lappend values [offset $log [lindex $found 1]]
+        lappend values [runlog::figure [file join $run run.log] offset_mv offset]
     }
     return $values
 }
@@ -115,7 +50,7 @@ proc kit_avt {models device} {
     set library [file join $models sky130.lib.spice]
     set factor ""
     set inside 0
-    foreach line [split [read_text $library "model library"] \n] {
+    foreach line [split [runlog::read_text $library "model library"] \n] {
         if {[regexp {^\.lib\s+tt_mm\s*$} $line]} {
             set inside 1
         } elseif {$inside && [regexp {^\.endl} $line]} {
@@ -124,67 +59,45 @@ proc kit_avt {models device} {
             regexp -nocase {^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$} $line -> factor
         }
     }
-    if {$factor eq "" || ![is_decimal $factor]} {
-        fail "$library: no numeric mismatch_factor in section tt_mm"
+    if {$factor eq "" || ![runlog::is_decimal $factor]} {
+        runlog::fail "$library: no numeric mismatch_factor in section tt_mm"
     }
 
     set global [file join $models continuous models_global.spice]
     set name sw_mm_vth0_$device
-    if {![regexp -line -nocase "^\\+?\\s*$name\\s*=\\s*(\\S+)" [read_text $global "model file"] -> avt]
-            || ![is_decimal $avt]} {
-        fail "$global: no numeric $name"
+    set avt [runlog::kit_parameter $global $name]
+    if {![runlog::is_decimal $avt]} {
+        runlog::fail "$global: no numeric $name"
     }
 
     set path [file join $models continuous models_fet.spice]
-    set body [subckt_body [spice_lines [read_text $path "model file"]] $device $path]
-    set compact [string tolower [string map {" " "" "\t" ""} [join $body ""]]]
+    set compact [runlog::compact [join [runlog::netlist $path "model file" $device] ""]]
     set term [string map [list NAME [string tolower $name]] \
         {delvto=\{[^{}]*\+NAME\*mismatch_factor\*mc_mm_switch\*agauss\(0,1\.0,1\)/sqrt\(l\*w\*mult\)\}}]
     if {[regexp -all mc_mm_switch $compact] != 1 || ![regexp $term $compact]} {
-        fail "$path: $device draws mismatch other than as one threshold term over sqrt(l*w*mult)"
+        runlog::fail "$path: $device draws mismatch other than as one threshold term over sqrt(l*w*mult)"
     }
     return [list $avt $factor]
 }
 
 # PAIR GEOMETRY
 
-proc parameter {path name words key default} {
-    foreach word $words {
-        if {[regexp -nocase "^$key=(.*)$" $word -> value]} {
-            if {![is_decimal $value] || $value <= 0} {
-                fail "$path: $name has $key=$value, expected a plain positive number (um for w and l)"
-            }
-            return [expr {double($value)}]
-        }
-    }
-    if {$default eq ""} {
-        fail "$path: $name gives no $key"
-    }
-    return $default
-}
-
 # Per side: total gate area W L m in um2, and the devices whose m and mult differ
 proc pair_sides {path cell device} {
     set sides [dict create ga {area 0.0 devices {} unlike {}} gb {area 0.0 devices {} unlike {}}]
-    foreach line [lrange [subckt_body [spice_lines [read_text $path "cell netlist"]] $cell $path] 1 end] {
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set plain [lsearch -all -inline -not -glob $words *=*]
-        if {[string tolower [string index [lindex $words 0] 0]] ne "x"
-                || [string tolower [lindex $plain end]] ne [string tolower $device]} {
+    foreach finger [runlog::devices [runlog::netlist $path "cell netlist" $cell]] {
+        if {[dict get $finger model] ne [string tolower $device]} {
             continue
         }
-        set name [lindex $words 0]
-        if {[llength $plain] != 6} {
-            fail "$path: $name connects [expr {[llength $plain] - 2}] nets to the 4 ports of $device"
-        }
-        set side [string tolower [lindex $plain 2]]
+        set name [dict get $finger name]
+        set side [string tolower [lindex [runlog::terminals $path $finger] 1]]
         if {![dict exists $sides $side]} {
             continue
         }
-        set width [parameter $path $name $words w ""]
-        set length [parameter $path $name $words l ""]
-        set copies [parameter $path $name $words m 1.0]
-        set drawn [parameter $path $name $words mult 1.0]
+        set width [runlog::parameter $path $finger w ""]
+        set length [runlog::parameter $path $finger l ""]
+        set copies [runlog::parameter $path $finger m 1.0]
+        set drawn [runlog::parameter $path $finger mult 1.0]
         dict with sides $side {
             set area [expr {$area + $width * $length * $copies}]
             lappend devices [format "%s %g x %g/%g" $name $copies $width $length]
@@ -195,7 +108,7 @@ proc pair_sides {path cell device} {
     }
     dict for {side data} $sides {
         if {[dict get $data area] == 0} {
-            fail "$path: no $device in $cell has its gate on [string toupper $side]"
+            runlog::fail "$path: no $device in $cell has its gate on [string toupper $side]"
         }
     }
     return $sides
@@ -204,39 +117,17 @@ proc pair_sides {path cell device} {
 # CHECK
 
 proc check {arguments} {
-    global root factor least_samples device cell env
+    global root factor least_samples device cell
 
-    set cell_path [file join $root cells $cell.spice]
-    set models ""
-    set source [file join $root build signoff primitives spec pair]
-    set given 0
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            -cell - -models {
-                if {[llength $arguments] == 0} {
-                    fail "$word needs a value"
-                }
-                set arguments [lassign $arguments value]
-                if {$word eq "-cell"} {
-                    set cell_path $value
-                } else {
-                    set models $value
-                }
-            }
-            default {
-                if {$given || [string index $word 0] eq "-"} {
-                    fail "usage: tclsh checks/pair_sigma.tcl ?-cell FILE? ?-models FOLDER? ?OFFSETS?"
-                }
-                set source $word
-                set given 1
-            }
-        }
-    }
+    set usage "usage: tclsh checks/pair_sigma.tcl ?-cell FILE? ?-models FOLDER? ?OFFSETS?"
+    set defaults [dict create -cell [file join $root cells $cell.spice] -models ""]
+    set folder [file join $root build signoff primitives spec pair]
+    lassign [runlog::arguments $arguments $defaults [list $folder] $usage] options source
+    set cell_path [dict get $options -cell]
 
     # Simulated sigma
     if {![file exists $source]} {
-        fail "$source: no such file or folder of offsets"
+        runlog::fail "$source: no such file or folder of offsets"
     }
     if {[file isdirectory $source]} {
         set values [values_from_runs $source]
@@ -245,7 +136,7 @@ proc check {arguments} {
     }
     set count [llength $values]
     if {$count < $least_samples} {
-        fail "$source: $count offsets, and the sigma needs at least $least_samples samples"
+        runlog::fail "$source: $count offsets, and the sigma needs at least $least_samples samples"
     }
     lassign [check::mean_sigma $values] mean simulated
 
@@ -255,12 +146,7 @@ proc check {arguments} {
     # out. The kit draws no current-factor mismatch for this device, only a
     # threshold shift A_VT/sqrt(W L) a finger, and each side averages its fingers:
     #   sigma = A_VT sqrt(1/(W L n)_A + 1/(W L n)_B) = sqrt(2) A_VT / sqrt(W L n)
-    if {$models eq ""} {
-        if {![info exists env(PDK_ROOT)]} {
-            fail "PDK_ROOT is not set, and no -models folder was given"
-        }
-        set models [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    }
+    set models [runlog::kit_models [dict get $options -models]]
     lassign [kit_avt $models $device] parameter mismatch
     set avt [expr {$parameter * $mismatch}]
     set sides [pair_sides $cell_path $cell $device]
@@ -282,22 +168,8 @@ proc check {arguments} {
         }
     }
 
-    if {$ratio > $factor || $ratio < 1 / $factor} {
-        puts [format "pair_sigma: FAIL (simulated/hand %.4g is outside 1/%g to %g)" $ratio $factor $factor]
-        return 1
-    }
-    puts [format "pair_sigma: PASS (simulated/hand %.4g)" $ratio]
-    return 0
+    return [runlog::verdict pair_sigma [list simulated/hand $ratio] [expr {1 / $factor}] $factor \
+        [format "1/%g to %g" $factor $factor]]
 }
 
-try {
-    set status [check $argv]
-} trap {PAIR_SIGMA INPUT} message {
-    puts "pair_sigma: error: $message"
-    set status 1
-} on error {message options} {
-    puts "pair_sigma: error: internal: $message"
-    puts [dict get $options -errorinfo]
-    set status 1
-}
-exit $status
+runlog::main pair_sigma {check $argv}
