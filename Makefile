@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
-PAIRS := $(filter ccpair_%,$(CELLS))
+ARRAYS := $(filter ccpair_% mirror_%,$(CELLS))
 LIB := $(wildcard lib/*.tcl)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 FLAT := $(CELLS:%=build/flat/%.ext)
 
-.PHONY: all test unit check-centroid check-dummies check-rings layout-checks signoff clean
+.PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(FLAT)
@@ -31,24 +31,44 @@ build/flat/%.ext: build/layout/%.mag flow/flatten.tcl
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
-	$(MAKE) --no-print-directory layout-checks || status=1; \
+	$(MAKE) --no-print-directory -k layout-checks || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	tclsh checks/pair_sigma.tcl || status=1; \
+	$(MAKE) --no-print-directory hand-checks || status=1; \
 	exit $$status
 
 unit:
 	tclsh tests/run.tcl
 
-layout-checks: check-centroid check-dummies check-rings
+layout-checks: check-centroid check-dummies check-rings check-held-node
 
 check-centroid: all
-	tclsh checks/centroid.tcl $(PAIRS:%=build/flat/%.ext)
+	tclsh checks/centroid.tcl $(ARRAYS:%=build/flat/%.ext)
 
 check-dummies: all
-	tclsh checks/dummies.tcl $(PAIRS:%=build/flat/%.ext)
+	tclsh checks/dummies.tcl $(ARRAYS:%=build/flat/%.ext)
 
 check-rings: all
-	tclsh checks/ring.tcl $(PAIRS:%=build/flat/%.mag)
+	tclsh checks/ring.tcl $(CELLS:%=build/flat/%.mag)
+
+build/extracted/holdsw.spice: build/layout/holdsw.mag cells/holdsw.spice signoff/primitives.toml
+	@mkdir -p build/log
+	signoff extract signoff/primitives.toml holdsw > build/log/holdsw.extract.log 2>&1 \
+		|| { cat build/log/holdsw.extract.log; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+check-held-node: build/extracted/holdsw.spice
+	tclsh checks/held_node.tcl build/log/holdsw.draw.log build/extracted/holdsw.spice
+
+# Hand calculations against the figures of the last signoff run
+SPEC := build/signoff/primitives/spec
+hand-checks: build/extracted/holdsw.spice
+	@status=0; \
+	tclsh checks/pair_sigma.tcl || status=1; \
+	tclsh checks/hold_charge.tcl || status=1; \
+	tclsh checks/hold_noise.tcl || status=1; \
+	tclsh checks/mirror_ratio.tcl -cell cells/mirror_ptail.spice -ref IN -out OUT1 $(SPEC)/tail/tt/run.log || status=1; \
+	tclsh checks/mirror_ratio.tcl -cell cells/mirror_nfold.spice -ref X0 -out X1 $(SPEC)/mirror/tt/run.log || status=1; \
+	exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

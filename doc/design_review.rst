@@ -7,9 +7,9 @@ specification row or hide a failure, the change made to the plan, and the test o
 run that covers it. A row is closed only when that test runs in CI. Until then the
 row names the part of the library that will carry the test and its entry in
 ``signoff/pending``. Nothing of the amplifier is built yet. The common-centroid
-pair (``lib/ccpair.tcl``), its guard ring, the pair bench ``pair`` and the checks
-``checks/centroid.tcl``, ``checks/dummies.tcl`` and ``checks/ring.tcl`` are built
-and run in CI.
+pair (``lib/ccpair.tcl``), the current mirror (``lib/mirror.tcl``), the hold
+switch (``lib/holdswitch.tcl``), the guard ring, their benches and our checks of
+centroid, dummies, ring and held node are built and run in CI.
 
 Rows R1 to R10 and N1 restate the first review of the plan ("Design review of the
 plan"), whose figures came from the reviewers' own small decks. Rows C1 to C3 come
@@ -112,8 +112,9 @@ Figures marked "fresh review" come from those decks, which were not kept.
      - Every analog switch is a pfet_g5v0d10v5, and trnoise is sized once from tt.
        The input common-mode range that the PMOS switches allow is measured and
        printed in the datasheet.
-     - ``azamp:*`` (noise at three corners), ``checks:noise`` (one switch against
-       4kT Ron), ``cells:holdswitch``, ``views:datasheet``
+     - ``azamp:*`` (noise at three corners), ``checks:noise``, ``views:datasheet``.
+       The hold switch ``holdsw`` is a pfet_g5v0d10v5, and
+       ``checks/hold_noise.tcl`` holds its noise against 4kT Ron in CI.
    * - R9
      - medium
      - At the default gmin the leakage bench reads gmin times V (5 pA at 27 C),
@@ -122,8 +123,11 @@ Figures marked "fresh review" come from those decks, which were not kept.
      - The leakage bench runs at gmin 1e-18 and prints the gmin share. The sizing
        script fits a n_i + b n_i^2 to the 27 C and 85 C readings, checks 125 C
        within a factor of 2 and takes the droop from the fit.
-     - ``cells:holdswitch``, ``primitives:spec:hold_*``, ``sizing:azsize`` (fit
-       test)
+     - The bench ``hold`` reads the leakage at gmin 1e-18 with its gmin share, at
+       the corner and at 27, 85, 125 and 150 C (hold_leakage and the stretch rows
+       hold_leak_* and hold_gmin_*). ``sizing:azsize`` (fit test). The 27 C point
+       of the built switch is at the solver's resolution, see the hold switch's
+       design note.
    * - R10
      - low
      - The MiM hold arrays need 65,000 to 70,000 um2 once capm.2b spacing and the
@@ -159,7 +163,9 @@ Figures marked "fresh review" come from those decks, which were not kept.
        10 uV in the shortest phase at 20 kHz, at ss_cold. It must lie below VREF
        less the largest held swing (about 1.25 alpha_m times 10 mV, counting the
        auxiliary pair's nonlinearity).
-     - ``cells:holdswitch``, ``primitives:spec:hold_pass_ss_cold``
+     - The own row hold_pass_ss_cold on the bench ``hold``, at -40 C and 4.5 V
+       at every process corner. The built switch (two 2/0.5 um fingers, 8.7 fC at
+       most) passes down to 1.61 V at ss, see the hold switch's design note.
    * - C2
      - medium-high
      - The nulling amplifier's own correction is never exercised at the corners.
@@ -207,9 +213,13 @@ Figures marked "fresh review" come from those decks, which were not kept.
        which keeps the true 3 sigma under 10 mV with 90 % confidence. An own row
        holds the folding mirror, the loads and the tail sources at 0.5 % sigma,
        tighter than the locked 1 %, which leaves 8.5 mV plus 1.2 mV of layout.
-     - ``azamp:spec:main_offset_3sigma``, ``azamp:spec:null_offset_3sigma``,
-       ``primitives:spec:mirror_budget_sigma``. The pair's share is held by the
-       bench ``pair`` (1.09 mV sigma, see the pair's design note)
+     - ``azamp:spec:main_offset_3sigma``, ``azamp:spec:null_offset_3sigma``.
+       The own rows mirror_budget_sigma, load_budget_sigma and tail_budget_sigma
+       hold the folding mirror, the cascode load and the tail mirror at 0.5 %
+       sigma (0.32, 0.24 and 0.29 %, see the mirror's design note), and
+       load_error_layout and tail_error_layout hold their layout error at 0.2 %
+       as mirror_error_layout does the folding mirror's. The pair's share is held
+       by the bench ``pair`` (1.09 mV sigma, see the pair's design note)
    * - C4
      - medium
      - Raised by the fresh review. The 14 mV floor and 40 mV ceiling of the
@@ -244,16 +254,27 @@ Figures marked "fresh review" come from those decks, which were not kept.
        corner.
      - ``azamp:spec:input_range_ss_cold``, ``views:datasheet``
 
-Rules for parts not built yet
------------------------------
+Rules for built parts
+---------------------
 
 Hold switch drive (C1)
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The hold switch bench prints the lowest voltage that a 20 pF held node reaches
-within 10 uV in the shortest phase at 20 kHz, at ss_cold, and an own row holds it
-below VREF less 1.25 alpha_m times 10 mV. Because the limit is set by the threshold,
-a narrower switch does not escape this row.
+within 10 uV in the shortest phase at 20 kHz, at -40 C and 4.5 V, and the own row
+hold_pass_ss_cold holds it below VREF less 1.25 alpha_m times 10 mV (1.875 V).
+Because the limit is set by the threshold, a narrower switch does not escape this
+row.
+
+Mirror budget (C3)
+~~~~~~~~~~~~~~~~~~
+
+The folding mirror, the cascode load and the tail mirror are each held at 0.5 %
+sigma over 30 samples and at 0.2 % of layout error, on the error between the two
+sides of the signal path.
+
+Rules for parts not built yet
+-----------------------------
 
 Nulling amplifier correction (C2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -268,9 +289,8 @@ Offset budget (C3)
 ~~~~~~~~~~~~~~~~~~
 
 Each internal amplifier's whole input-referred offset is simulated over 30 fixed
-mismatch samples and its 3 sigma must stay within 8.3 mV. The folding mirror, the
-loads and the tail sources are held at 0.5 % sigma by an own row. Meeting every
-locked primitive limit is not enough, because those limits together allow 13.4 mV.
+mismatch samples and its 3 sigma must stay within 8.3 mV. Meeting every locked
+primitive limit is not enough, because those limits together allow 13.4 mV.
 
 Range window (C4)
 ~~~~~~~~~~~~~~~~~

@@ -162,7 +162,6 @@ proc mirror::draw {args} {
     set branches [mirror::nets [llength $ratio] $cascode]
     set supply [expr {$device eq "pfet" ? "VDD" : "VSS"}]
 
-    set inner [mos::inner_width]
     set bar [mos::gate_bar_height]
     set bar_gap [expr {[rule poly.8] + [rule poly.2]}]
     set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]

@@ -41,10 +41,15 @@ and are never edited here.
 | ccpair_pin | PMOS input pair, split sources, 20 fingers of 10/2 um a side | 2, cross-coupled |
 | ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 4/4 um a side | 2, cross-coupled |
 | ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side, two dummies at each end | 1 |
+| mirror_nfold | NMOS folding mirror with cascodes, 1:4:4, 10/4 um fingers | 1 |
+| mirror_pload | PMOS cascode load, 1:1, 10/6 um fingers | 2, cross-coupled |
+| mirror_ptail | PMOS tail mirror, 1:4:4, 6/6 um fingers | 1 |
+| holdsw | PMOS hold switch, two 2/0.5 um fingers around one minimum held diffusion | 1 |
 
-Every pair has a dummy finger at each row end (gate, source and drain on the
-supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap (VSS)
-around NMOS. Ports are labelled on metal3 risers, the supply on the ring's metal1.
+Every pair and mirror has a dummy finger at each row end (gate, source and drain
+on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
+(VSS) around NMOS. Ports are labelled on metal3 risers, the supply on the ring's
+metal1. The hold switch has its ring and its ports on metal1.
 
 ## Layout
 
@@ -52,19 +57,32 @@ around NMOS. Ports are labelled on metal3 risers, the supply on the ring's metal
 |---|---|
 | lib/rules.tcl | rule values, named after the kit's rules |
 | lib/mos.tcl | finger strip with contacts, li and metal1 straps |
+| lib/route.tcl | metal2 buses over a row, metal3 risers and their port labels |
 | lib/ccpair.tcl | common-centroid pair |
+| lib/mirror.tcl | current mirror with dummies, with or without cascodes |
+| lib/holdswitch.tcl | hold switch |
 | lib/guardring.tcl | tap ring around a cell |
 | layout/CELL.tcl | the generator call of each cell |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
-Our own checks, which `signoff` does not make, run on every built pair:
+Our own checks, which `signoff` does not make, run on every built pair and
+mirror (centroid, dummies), on every cell (ring) and on the hold switch (held node):
 
 | check | reads | passes when |
 |---|---|---|
-| checks/centroid.tcl | flattened extraction (`build/flat/CELL.ext`) | each side's finger centroid lies within 5 nm of the array centre in x and y |
+| checks/centroid.tcl | flattened extraction (`build/flat/CELL.ext`) | each group of fingers with the same drain and source has its centroid within 5 nm of the array centre in x and y |
 | checks/dummies.tcl | flattened extraction | each row begins and ends with a dummy finger |
 | checks/ring.tcl | flattened layout (`build/flat/CELL.mag`) | the tap ring is one closed piece around every device |
-| checks/pair_sigma.tcl | the 30 mismatch samples of the `pair` bench from the last `signoff run` | the offset sigma lies within a factor of 1.5 of the kit's A_VT over the square root of the gate area |
+| checks/held_node.tcl | the hold switch's draw log and `signoff extract`'s netlist | the held node's diffusion area and perimeter printed by the generator agree with the extracted AS/AD and PS/PD within 1 % |
+
+After `signoff run`, hand calculations are held against the figures it left at tt:
+
+| check | figure | passes when |
+|---|---|---|
+| checks/pair_sigma.tcl | the 30 mismatch samples of the `pair` bench | the offset sigma lies within a factor of 1.5 of the kit's A_VT over the square root of the gate area |
+| checks/hold_charge.tcl | `hold.charge_fc` | it lies within 0.8 to 1.25 times half the channel charge plus the gate overlap and wiring capacitance times the gate swing after turn-off, from the kit's parameters |
+| checks/hold_noise.tcl | `hold.noise_nv` | it lies within 25 % of the square root of 4kT Ron |
+| checks/mirror_ratio.tcl | `tail.ratio`, `mirror.ratio` | the current ratio lies within 5 % of the drawn width ratio |
 
 `tests/run.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`.
 Cases known to fail stay in and are listed in `tests/misses`.
@@ -74,8 +92,11 @@ Cases known to fail stay in and are listed in `tests/misses`.
 | file | content |
 |---|---|
 | doc/ccpair.rst | the pair generator, its cells and their figures |
+| doc/mirror.rst | the mirror generator, its cells and their figures |
+| doc/holdswitch.rst | the hold switch, its sizing and its figures |
 | doc/design_review.rst | review findings on the plan, each with the test or run that covers it |
 | study/review2 | decks behind the design review's C rows, run by hand with `tclsh study/review2/run.tcl` |
 | study/pair_ports | layout offset with the pair's ports at the riser ends, `tclsh study/pair_ports/run.tcl` |
+| study/mirror_layout | layout error of the folding mirror with a narrow supply bus or plain alternation, `tclsh study/mirror_layout/run.tcl` |
 
 Studies are run by hand, outside CI, and write only under `build/study/`.
