@@ -36,7 +36,8 @@ Connect a pair at the middle of its source risers. The layout offset comes almos
 wholly from the riser resistance between the port and the two rows. With the ports
 moved to the top ends of the risers, the layout offset of ``ccpair_pin`` rises to
 0.057 mV at ss_hot (``tclsh study/pair_ports/run.tcl`` on commit 9358dfa,
-2026-12-23), more than half the 0.1 mV row.
+2026-12-23, and the same on commit 021935f after the port labels moved into
+``lib/route.tcl``), more than half the 0.1 mV row.
 
 Cells
 -----

@@ -49,40 +49,20 @@ proc ccpair::row_units {pattern rows units} {
     return $result
 }
 
-proc ccpair::um_to_nm {value what} {
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$what must be a positive number of um, not '$value'"
-    }
-    set nm [expr {round($value * 1000)}]
-    if {$nm % 10} {
-        error "$what of $value um is not on the 10 nm grid"
-    }
-    return $nm
-}
-
 # A pattern letter stands for one unit of two fingers that share their drain
 # (source, gate, drain, gate, source), so each side has as many fingers facing
 # left as right. Neighbouring units share a source diffusion only when they
 # carry the same source net, otherwise the strip breaks at difftap.15a.
 proc ccpair::draw {args} {
-    set options [dict merge [ccpair::defaults] $args]
-    foreach key [dict keys $options] {
-        if {$key ni [dict keys [ccpair::defaults]]} {
-            error "unknown option $key"
-        }
-    }
+    set options [draw_options [ccpair::defaults] $args]
     set device [dict get $options -device]
     set model [mos::model $device]
-    set w [ccpair::um_to_nm [dict get $options -w] "finger width"]
-    set l [ccpair::um_to_nm [dict get $options -l] "gate length"]
+    set w [um_to_nm [dict get $options -w] "finger width"]
+    set l [um_to_nm [dict get $options -l] "gate length"]
     set fingers [dict get $options -fingers]
     set rows [dict get $options -rows]
     set dummies [dict get $options -dummies]
-    foreach {name value} [list fingers $fingers rows $rows dummies $dummies] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$name must be a positive integer, not '$value'"
-        }
-    }
+    positive_integers $options {fingers rows dummies}
     if {$fingers % (2 * $rows)} {
         error "$fingers fingers a side do not fill $rows rows of two-finger units"
     }

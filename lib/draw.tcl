@@ -53,3 +53,34 @@ proc via_at {layer x y {height 0}} {
         rect metal1 [expr {$x - $half}] [expr {$y - $h - $over}] [expr {$x + $half}] [expr {$y + $h + $over}]
     }
 }
+
+# Options of a generator call over its defaults, refusing any other key
+proc draw_options {defaults arguments} {
+    set options [dict merge $defaults $arguments]
+    foreach key [dict keys $options] {
+        if {$key ni [dict keys $defaults]} {
+            error "unknown option $key"
+        }
+    }
+    return $options
+}
+
+proc positive_integers {options names} {
+    foreach name $names {
+        set value [dict get $options -$name]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$name must be a positive integer, not '$value'"
+        }
+    }
+}
+
+proc um_to_nm {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$what must be a positive number of um, not '$value'"
+    }
+    set nm [expr {round($value * 1000)}]
+    if {$nm % 10} {
+        error "$what of $value um is not on the 10 nm grid"
+    }
+    return $nm
+}

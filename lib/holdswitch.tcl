@@ -12,14 +12,9 @@ proc holdswitch::defaults {} {
 # gates, as narrow as its contact allows, so that it leaks and injects as
 # little as it can. The driven side D is the two outer diffusions.
 proc holdswitch::draw {args} {
-    set options [dict merge [holdswitch::defaults] $args]
-    foreach key [dict keys $options] {
-        if {$key ni [dict keys [holdswitch::defaults]]} {
-            error "unknown option $key"
-        }
-    }
-    set w [ccpair::um_to_nm [dict get $options -w] "finger width"]
-    set l [ccpair::um_to_nm [dict get $options -l] "gate length"]
+    set options [draw_options [holdswitch::defaults] $args]
+    set w [um_to_nm [dict get $options -w] "finger width"]
+    set l [um_to_nm [dict get $options -l] "gate length"]
     set fingers [dict get $options -fingers]
     if {$fingers ne "2"} {
         error "the held node is the one diffusion between two gates, so fingers must be 2, not '$fingers'"

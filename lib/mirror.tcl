@@ -122,26 +122,17 @@ proc mirror::placement {units rows} {
 }
 
 proc mirror::draw {args} {
-    set options [dict merge [mirror::defaults] $args]
-    foreach key [dict keys $options] {
-        if {$key ni [dict keys [mirror::defaults]]} {
-            error "unknown option $key"
-        }
-    }
+    set options [draw_options [mirror::defaults] $args]
     set device [dict get $options -device]
     set model [mos::model $device]
-    set w [ccpair::um_to_nm [dict get $options -w] "finger width"]
-    set l [ccpair::um_to_nm [dict get $options -l] "gate length"]
+    set w [um_to_nm [dict get $options -w] "finger width"]
+    set l [um_to_nm [dict get $options -l] "gate length"]
     set ratio [dict get $options -ratio]
     set fingers [dict get $options -fingers]
     set rows [dict get $options -rows]
     set dummies [dict get $options -dummies]
     set cascode [dict get $options -cascode]
-    foreach {name value} [list fingers $fingers rows $rows dummies $dummies] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$name must be a positive integer, not '$value'"
-        }
-    }
+    positive_integers $options {fingers rows dummies}
     if {$cascode ni {0 1}} {
         error "cascode must be 0 or 1, not '$cascode'"
     }

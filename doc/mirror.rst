@@ -1,0 +1,276 @@
+Current mirror
+==============
+
+The mirror generator (``mirror::draw`` in ``lib/mirror.tcl``) draws a current
+mirror of 5 V devices with one reference branch and one or more output branches,
+in one or more rows, with dummy fingers at each row end and a guard ring. It takes
+the finger strip, gate contacts, ring and routing of the pair generator. The
+amplifier's folding sinks, cascode loads and tail sources come from it.
+
+Structure
+---------
+
+Branch widths are set by finger count. ``-ratio`` gives each branch's share and
+``-fingers`` the reference's finger count, so ``-ratio {1 4 4} -fingers 2`` is a
+reference of two fingers and two outputs of eight. Fingers come in units that
+share their drain, so each branch faces left as often as right.
+
+- Without cascodes a unit is source, gate, drain, gate, source. With cascodes it is
+  source, mirror gate, X, cascode gate, drain, cascode gate, X, mirror gate,
+  source. X is the contacted diffusion between a mirror device and its cascode,
+  which the folding mirror needs as a port for the input pair's drains.
+- Every source is the supply, so each row is one strip in which neighbouring
+  units and the dummies share their source diffusions.
+- The reference is diode-connected. Without cascodes its gate is its drain IN.
+  With cascodes the mirror gates are tied to the reference cascode's drain IN and
+  the cascode gates to VC, which gives the wide-swing form, with the mirror devices
+  of every branch at the same drain voltage.
+- Units are placed so that half a turn about the array centre maps every branch
+  onto itself, which puts each branch's centroid exactly on the centre. A one-row
+  array with an odd branch places that branch in the middle unit. Places are given
+  out from the outside in, a tie going to the branch served last, so that an
+  output pair comes out as BCCB rather than BCBC and takes equal shares of outer
+  and inner places.
+- Mirror gates are joined by a poly bar above the row and cascode gates by one
+  below, each exactly poly.2 from the other gates' endcaps. Dummy gates have their
+  own contacts above the row and are strapped to the outer columns.
+- Metal2 buses run along each row. The supply bus takes what the others leave at
+  0.5 um each, because it carries every branch's current to the row ends, where
+  the outer dummy columns tie it to the ring. Every other net has a metal3 riser
+  at the middle of the array, which also carries its port label.
+
+The centroid and dummy checks read a mirror as they read a pair. The centroid
+check groups fingers by their drain and source nets, so a cascoded branch is two
+groups, and both must lie on the centre. The fault ``mirror_unit_swapped`` lets
+the first two units of the first row trade places. LVS still matches and the
+centroid check fails on all three cells.
+
+Cells
+-----
+
+The sizes come from the architecture's current budget. Each output's mismatch is
+set by (gm/Id) sqrt(2) A_VT / sqrt(W L n), with A_VT of 8.2 mV um for
+nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5, and each cell is drawn to about
+0.3 % sigma against the own rows' 0.5 %. The PMOS cells use long gates, because a
+lower gm/Id buys matching without more area. Areas are those of the sign-off run
+named under Figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers (W/L, um)
+     - Ratio
+     - Cascode
+     - Rows
+     - Currents (uA)
+     - Area (um2)
+   * - mirror_nfold
+     - nfet_g5v0d10v5
+     - 2 + 8 + 8 (10/4)
+     - 1:4:4
+     - yes
+     - 1 (BCCBABCCB)
+     - 31.25 in, 125 each out
+     - 2149
+   * - mirror_pload
+     - pfet_g5v0d10v5
+     - 4 + 4 (10/6)
+     - 1:1
+     - yes
+     - 2 (AB, BA)
+     - 65 in, 65 out
+     - 1625
+   * - mirror_ptail
+     - pfet_g5v0d10v5
+     - 2 + 8 + 8 (6/6)
+     - 1:4:4
+     - no
+     - 1 (BCCBABCCB)
+     - 15 in, 60 each out
+     - 1125
+
+With cascodes every finger count doubles, because each mirror finger has a
+cascode finger of the same size. The centroid check needs one finger size a cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+   * - mirror_nfold
+     - IN, OUT1, OUT2, VC, X1, X2, VSS
+   * - mirror_pload
+     - IN, OUT1, VC, X1, VDD
+   * - mirror_ptail
+     - IN, OUT1, OUT2, VDD
+
+Benches
+-------
+
+Each cell has a bench that feeds IN from an ideal current, holds the outputs at
+fixed voltages and reads their currents. The error that sets the amplifier's
+offset is the one between the two sides of the signal path, so ``error_pct`` is
+sink to sink for ``mirror`` (mirror_nfold), output to input for ``load``
+(mirror_pload) and tail to tail for ``tail`` (mirror_ptail). The reference-to-output
+error moves only the bias and is printed beside it as ``ref_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Outputs held at
+     - Cascode gate
+   * - mirror
+     - VDD/2
+     - 1.8 V
+   * - load
+     - VDD/2
+     - VDD - 2.8 V
+   * - tail
+     - VDD - 1 V, near the input pair's sources
+     - none
+
+The output resistance is read from two operating points 0.1 V either side of the
+held output voltage.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/primitives.toml`` in
+``.ci/run`` on a clean clone of commit 021935f (2026-12-23), on the extracted
+netlists with wiring resistance. The sigma rows use the 30 fixed-seed samples at
+tt. The layout rows are mirror_error_layout (locked) and our own
+load_error_layout and tail_error_layout, all at most 0.2 %. The sigma rows are
+mirror_error_sigma (locked, 1 %) and our own mirror_budget_sigma,
+load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - mirror: sink-to-sink error, no mismatch (%)
+     - 0.039
+     - 0.030
+     - 0.048
+   * - mirror: reference-to-sink error (%)
+     - 0.33
+     - 0.29
+     - 0.39
+   * - mirror: sink current (uA)
+     - 125.4
+     - 125.4
+     - 125.5
+   * - mirror: X, the mirror devices' drain (V)
+     - 0.487
+     - 0.496
+     - 0.486
+   * - mirror: output resistance (MOhm)
+     - 69.1
+     - 38.1
+     - 50.6
+   * - load: output-to-input error, no mismatch (%)
+     - 0.014
+     - 0.056
+     - 0.007
+   * - load: source-drain voltage of the mirror devices (V)
+     - 0.774
+     - 0.756
+     - 0.808
+   * - load: output resistance (MOhm)
+     - 97.2
+     - 16.3
+     - 238.5
+   * - tail: tail-to-tail error, no mismatch (%)
+     - 0.033
+     - 0.027
+     - 0.039
+   * - tail: reference-to-tail error (%)
+     - -0.72
+     - -0.80
+     - -0.72
+   * - tail: output resistance (MOhm)
+     - 1.08
+     - 0.78
+     - 1.12
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Sigma over 30 samples (%)
+     - Hand estimate (%)
+     - Limit (%)
+   * - mirror_error_sigma, mirror_budget_sigma
+     - 0.318
+     - 0.35
+     - 1 and 0.5
+   * - load_budget_sigma
+     - 0.236
+     - 0.26
+     - 0.5
+   * - tail_budget_sigma
+     - 0.292
+     - 0.27
+     - 0.5
+
+The hand estimates take gm/Id from a one-device operating point at tt in a deck
+that was not kept (5.4 /V for the sinks, 2.4 /V for the load, 2.7 /V for the
+tails).
+
+The load's mirror devices sit only about 0.1 V above their saturation voltage at
+ss_hot with the bench's cascode gate. The amplifier's cascode bias must keep at
+least that margin.
+
+``checks/mirror_ratio.tcl`` holds the current ratio at tt against the drawn width
+ratio of 4, within 5 %, for mirror_nfold (X1 against the reference's X, 4.013)
+and mirror_ptail (OUT1 against IN, 3.971). The tails read 0.7 % low because the
+reference's source-drain voltage is its gate voltage, 1.69 V, and the tails' is
+1 V.
+
+Layout error
+------------
+
+Most of the folding mirror's layout error comes from the supply drop along its
+single row. Both ends of the supply bus are tied to the ring, so the drop is
+highest mid-row, and a branch that holds more inner places than the other sees a
+higher source voltage. ``tclsh study/mirror_layout/run.tcl`` builds the cell with
+the supply bus as narrow as the others, with the units in plain alternation, and
+with both, and reads the sink-to-sink error of the extracted cell (commit 4e11cfa,
+2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Units
+     - tt (%)
+     - ss_hot (%)
+     - ff_cold (%)
+   * - as drawn
+     - BCCBABCCB
+     - 0.039
+     - 0.030
+     - 0.048
+   * - narrow supply bus
+     - BCCBABCCB
+     - 0.091
+     - 0.070
+     - 0.113
+   * - plain alternation
+     - BCBCACBCB
+     - 0.162
+     - 0.127
+     - 0.201
+   * - both
+     - BCBCACBCB
+     - 0.263
+     - 0.205
+     - 0.325
+
+With both changes undone the cell fails the 0.2 % row at every corner. The order
+of the units matters more than the width of the bus.
