@@ -57,8 +57,12 @@ build/extracted/holdsw.spice: build/layout/holdsw.mag cells/holdsw.spice signoff
 		|| { cat build/log/holdsw.extract.log; exit 1; }
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
+# The schematic carries the held node's diffusion too, so that its leakage is the layout's
 check-held-node: build/extracted/holdsw.spice
-	tclsh checks/held_node.tcl build/log/holdsw.draw.log build/extracted/holdsw.spice
+	@status=0; \
+	tclsh checks/held_node.tcl build/log/holdsw.draw.log build/extracted/holdsw.spice || status=1; \
+	tclsh checks/held_node.tcl build/log/holdsw.draw.log cells/holdsw.spice || status=1; \
+	exit $$status
 
 # Hand calculations against the figures of the last signoff run
 SPEC := build/signoff/primitives/spec

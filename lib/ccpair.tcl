@@ -90,6 +90,7 @@ proc ccpair::draw {args} {
     # Source/drain buses: metal2 across the row, over the diffusion
     set bus_nets [expr {[dict get $options -source] eq "split"
         ? [list SA DA DB SB] : [list DA S DB]}]
+    # A finger too narrow for its buses fails here, before anything is drawn
     route::bus_width $w [llength $bus_nets]
 
     set dummy_columns {}

@@ -163,6 +163,7 @@ proc mirror::draw {args} {
     foreach branch $branches {
         lappend bus_nets {*}[dict values $branch]
     }
+    # A finger too narrow for its buses fails here, before anything is drawn
     route::bus_width $w [llength $bus_nets]
 
     set buses {}

@@ -9,21 +9,13 @@ if {![file exists [file join $study narrow_bus.patch]]} {
     puts stderr "run.tcl: run from the repository root ($study not found)"
     exit 1
 }
+source [file join $root checks runlog.tcl]
 
 set variants {
     drawn       {}
     narrow_bus  {narrow_bus.patch}
     interleaved {interleaved.patch}
     both        {narrow_bus.patch interleaved.patch}
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
 }
 
 file delete -force $work
@@ -42,11 +34,11 @@ foreach {name patches} $variants {
     exec make all >@ stdout 2>@ stderr
     set code [catch {exec signoff run signoff/primitives.toml --only spec 2>@1} output]
     set pattern ""
-    regexp -line {rows (\S+) \(A is} [read_text [file join build log mirror_nfold.draw.log]] -> pattern
+    regexp -line {rows (\S+) \(A is} [runlog::read_text [file join build log mirror_nfold.draw.log] "draw log"] -> pattern
     set line [format "%-12s %-10s" $name $pattern]
     foreach corner {tt ss_hot ff_cold} {
         set log [file join build signoff primitives spec mirror $corner run.log]
-        if {![file exists $log] || ![regexp -line {^error_pct = (\S+)} [read_text $log] -> value]} {
+        if {![file exists $log] || ![regexp -line {^error_pct = (\S+)} [runlog::read_text $log "run log"] -> value]} {
             puts stderr "run.tcl: $name: no error_pct in $log (signoff exit $code):\n$output"
             exit 1
         }
