@@ -11,6 +11,7 @@ namespace eval magfile {
         pmos nmos nnmos pmoslvt pmosmvt pmoshvt nmoslvt scpmos scnmos scpmoshvt
         npd npass ppu varactor varactorhvt nsonos
         mvpdiff mvndiff mvpdiffc mvndiffc pdiff ndiff pdiffc ndiffc
+        ppolyres xpolyres xpolycontact mimcap mimcapcontact mimcap2 mimcap2contact
     }
     variable text_sections {labels properties}
     variable text_keywords {rlabel flabel label port string}

@@ -40,6 +40,22 @@ array set ::rule {
     met3.4       0.065
     difftap.17   0.33
     difftap.19   0.33
+    poly.9       0.48
+    licon.1c     2.00
+    via3.1       0.20
+    via3.4       0.06
+    met4.1       0.30
+    met4.2       0.30
+    via4.1       0.80
+    via4.4       0.19
+    met5.1       1.60
+    met5.2       1.60
+    met5.3       0.31
+    capm.1       1.00
+    capm.2a      0.84
+    capm.3       0.14
+    capm.4       0.14
+    capm.5       0.14
 }
 
 # Magic draws a via as its cut plus the lower metal's enclosure and places the

@@ -150,6 +150,18 @@ case ring.device_outside {
     expect_fail [ring stray.mag] {*stray: device at (6.15, 2.25) um outside the ring (mvpdiff)*}
 }
 
+case ring.resistor_inside_passes {
+    expect_match [ring resistor_closed.mag] {*resistor_closed: ring of 4 tap rects in 1 piece, 7 x 11 um, encloses all 3 device rects, pass*}
+}
+
+case ring.resistor_head_outside {
+    expect_fail [ring resistor_outside.mag] {*resistor_outside: device at (1.5, 4.5) um outside the ring (xpolycontact)*}
+}
+
+case ring.mim_outside {
+    expect_fail [ring mim_outside.mag] {*mim_outside: device at (7, 1) um outside the ring (mimcap)*}
+}
+
 case ring.two_pieces {
     expect_fail [ring two_pieces.mag] {*two_pieces: tap layer in 2 pieces*}
 }
