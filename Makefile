@@ -51,10 +51,10 @@ check-dummies: all
 check-rings: all
 	tclsh checks/ring.tcl $(CELLS:%=build/flat/%.mag)
 
-build/extracted/holdsw.spice: build/layout/holdsw.mag cells/holdsw.spice signoff/primitives.toml
+build/extracted/%.spice: build/layout/%.mag cells/%.spice signoff/primitives.toml
 	@mkdir -p build/log
-	signoff extract signoff/primitives.toml holdsw > build/log/holdsw.extract.log 2>&1 \
-		|| { cat build/log/holdsw.extract.log; exit 1; }
+	signoff extract signoff/primitives.toml $* > build/log/$*.extract.log 2>&1 \
+		|| { cat build/log/$*.extract.log; exit 1; }
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # The schematic carries the held node's diffusion too, so that its leakage is the layout's
@@ -66,13 +66,15 @@ check-held-node: build/extracted/holdsw.spice
 
 # Hand calculations against the figures of the last signoff run
 SPEC := build/signoff/primitives/spec
-hand-checks: build/extracted/holdsw.spice
+hand-checks: build/extracted/holdsw.spice build/extracted/mimarray_hold.spice build/extracted/mimarray_comp.spice
 	@status=0; \
 	tclsh checks/pair_sigma.tcl || status=1; \
 	tclsh checks/hold_charge.tcl || status=1; \
 	tclsh checks/hold_noise.tcl || status=1; \
 	tclsh checks/mirror_ratio.tcl -cell cells/mirror_ptail.spice -ref IN -out OUT1 $(SPEC)/tail/tt/run.log || status=1; \
 	tclsh checks/mirror_ratio.tcl -cell cells/mirror_nfold.spice -ref X0 -out X1 $(SPEC)/mirror/tt/run.log || status=1; \
+	tclsh checks/res_value.tcl || status=1; \
+	tclsh checks/cap_value.tcl || status=1; \
 	exit $$status
 
 signoff: all

@@ -30,6 +30,7 @@ set crn = "$&c"
 
 * Bottom plate with both top plates driven alike, so that no current crosses the MiM
 alter @vcn[acmag] = 1
+alter @vcrn[acmag] = 1
 alter @vb[acmag] = 1
 ac lin 1 $&freq $&freq
 let c = -imag(i(vb))*1e12/(2*pi*freq)

@@ -7,14 +7,6 @@ set device sky130_fd_pr__pfet_g5v0d10v5
 set cell holdsw
 set vacuum_permittivity 8.854e-12
 
-proc kit_setting {path name} {
-    set value [runlog::kit_parameter $path $name]
-    if {$value eq ""} {
-        runlog::fail "$path: no .param $name"
-    }
-    return $value
-}
-
 # GATE OXIDE AT TT
 
 # The kit scales the overlap capacitances by sw_func_tox_hv_ratio. Only the
@@ -27,15 +19,15 @@ proc tox_ratio {models} {
         sw_func_tox_hv_ratio {{sw_tox_hv/sw_tox_hv_nom}}
         sw_tox_hv {{sw_tox_hv_corner+sw_tox_hv_mc}}
     } {
-        set value [kit_setting $global $name]
+        set value [runlog::kit_setting $global $name]
         if {[runlog::compact $value] ne $form} {
             runlog::fail "$global: $name is $value, and the check takes only $form"
         }
     }
-    set nominal [runlog::number $global sw_tox_hv_nom [kit_setting $global sw_tox_hv_nom]]
-    set monte_carlo [runlog::number $global sw_tox_hv_mc [kit_setting $global sw_tox_hv_mc]]
+    set nominal [runlog::number $global sw_tox_hv_nom [runlog::kit_setting $global sw_tox_hv_nom]]
+    set monte_carlo [runlog::number $global sw_tox_hv_mc [runlog::kit_setting $global sw_tox_hv_mc]]
 
-    set value [kit_setting $corner sw_tox_hv_corner]
+    set value [runlog::kit_setting $corner sw_tox_hv_corner]
     if {[runlog::is_decimal $value]} {
         set thickness [runlog::number $corner sw_tox_hv_corner $value]
     } elseif {[regexp {^\{(.+)\+corner_factor\*(.+)\}$} [runlog::compact $value] -> base step]

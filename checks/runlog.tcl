@@ -264,6 +264,64 @@ proc runlog::kit_parameter {path name} {
     return [lindex $values 0]
 }
 
+# Expression of a kit .param, which must be set
+proc runlog::kit_setting {path name} {
+    set value [kit_parameter $path $name]
+    if {$value eq ""} {
+        fail "$path: no .param $name"
+    }
+    return $value
+}
+
+# Decimal numbers in a compacted kit expression
+namespace eval runlog {
+    variable unsigned {(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?}
+    variable signed "\[-+\]?$unsigned"
+}
+
+# Value at tt of a kit .param. Only the forms of the kit as installed are
+# evaluated, and any other fails, because a guess at an expression could pass
+# a wrong estimate. The process and mismatch terms vanish at tt, where
+# MC_PR_SWITCH and MC_MM_SWITCH are 0.
+proc runlog::corner_value {path name} {
+    variable signed
+    set value [kit_setting $path $name]
+    set form [compact $value]
+    if {[is_decimal $form]} {
+        return [number $path $name $form]
+    }
+    set pattern "^\\{($signed)\\+corner_factor\\*($signed)\\}(\\+process_mc_factor\\*mc_pr_switch\\*a?gauss\\(0,$signed,1\\))?\$"
+    if {[regexp $pattern $form -> base step] && [scan $step %g] == 0} {
+        return [scan $base %g]
+    }
+    fail "$path: $name is $value, and the check takes only a number or\
+        {number+corner_factor*0}, optionally + process_mc_factor*MC_PR_SWITCH*GAUSS(0,sigma,1)"
+}
+
+# .param settings, .model lines and other lines of a subckt of the kit
+proc runlog::kit_subckt {path name} {
+    set body [netlist $path "model file" $name]
+    set settings {}
+    set models {}
+    set elements {}
+    foreach line [lrange $body 1 end] {
+        if {[regexp -nocase {^\.param\M(.*)$} $line -> rest]} {
+            foreach {key value} [assignments $rest] {
+                if {[dict exists $settings $key]} {
+                    fail "$path: $key is set twice in $name"
+                }
+                dict set settings $key $value
+            }
+        } elseif {[regexp -nocase {^\.model\s+(\S+)\s+(\S+)(.*)$} $line -> model type rest]} {
+            dict set models [string tolower $model] \
+                [dict create type [string tolower $type] parameters [assignments $rest]]
+        } else {
+            lappend elements $line
+        }
+    }
+    return [dict create ports [ports $body] settings $settings models $models elements $elements]
+}
+
 # Model bin for a finger in um, bounds in metres. A bound the kit leaves
 # out takes the BSIM default of 0 or 1 m.
 proc runlog::model_bin {path device length width} {

@@ -8,8 +8,9 @@ run that covers it. A row is closed only when that test runs in CI. Until then t
 row names the part of the library that will carry the test and its entry in
 ``signoff/pending``. Nothing of the amplifier is built yet. The common-centroid
 pair (``lib/ccpair.tcl``), the current mirror (``lib/mirror.tcl``), the hold
-switch (``lib/holdswitch.tcl``), the guard ring, their benches and our checks of
-centroid, dummies, ring and held node are built and run in CI.
+switch (``lib/holdswitch.tcl``), the resistor and MiM arrays
+(``lib/resarray.tcl``, ``lib/mimarray.tcl``), the guard ring, their benches and our
+checks of centroid, dummies, ring and held node are built and run in CI.
 
 Rows R1 to R10 and N1 restate the first review of the plan ("Design review of the
 plan"), whose figures came from the reviewers' own small decks. Rows C1 to C3 come
@@ -134,7 +135,9 @@ Figures marked "fresh review" come from those decks, which were not kept.
        dummy ring are counted, more than first budgeted.
      - Area budget raised to about 0.18 mm2 (goal 0.2 mm2), still under the
        0.3 mm2 row.
-     - ``azamp:*`` (area row)
+     - ``azamp:*`` (area row). The built hold pair (``mimarray_hold``, signoff's
+       area figure) takes 32,347 um2, so four hold capacitors take 64,694 um2
+       of the 68,000 um2 budgeted, see the MiM array's design note.
    * - N1
      - note
      - In the held-clock benches the held nodes settle near ground through gmin

@@ -1,8 +1,8 @@
 proc hold_charge {log args} {
-    global CASES
+    global CASES FIXTURES
     set here [file join $CASES hold_charge]
     set options [dict merge [list -cell [file join $here cell.spice] -extracted [file join $here extracted.spice] \
-        -models [file join $here kit]] $args]
+        -models [file join $FIXTURES hold_charge kit]] $args]
     return [run_script checks/hold_charge.tcl {*}$options [file join $here $log]]
 }
 

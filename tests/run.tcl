@@ -1,5 +1,6 @@
 set ROOT [file dirname [file dirname [file normalize [info script]]]]
 set CASES [file join $ROOT tests cases]
+set FIXTURES [file join $ROOT tests fixtures]
 
 set passed 0
 set failed 0
@@ -150,6 +151,7 @@ foreach file $files {
     set child [interp create]
     $child eval [list set ROOT $ROOT]
     $child eval [list set CASES $CASES]
+    $child eval [list set FIXTURES $FIXTURES]
     $child alias case test_case $child
     foreach command {run_script expect_pass expect_fail expect_match} {
         $child alias $command $command

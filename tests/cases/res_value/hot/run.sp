@@ -1,0 +1,3 @@
+Resistor arrays, half-to-half error of 2R and the resistance of each array
+.temp 125
+.end

@@ -45,11 +45,17 @@ and are never edited here.
 | mirror_pload | PMOS cascode load, 1:1, 10/6 um fingers | 2, cross-coupled |
 | mirror_ptail | PMOS tail mirror, 1:4:4, 6/6 um fingers | 1 |
 | holdsw | PMOS hold switch, two 2/0.5 um fingers around one minimum held diffusion | 1 |
+| resarray_2r | 2R, two 1 kOhm halves A-M and B-M, each four 2.85/33.8 um res_high_po units in parallel, a dummy at each end | 1 |
+| resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
+| mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
+| mimarray_comp | compensation capacitor, 18.75 pF of 60 such units, in a ring of dummy units | 6 |
 
 Every pair and mirror has a dummy finger at each row end (gate, source and drain
 on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
 (VSS) around NMOS. Ports are labelled on metal3 risers, the supply on the ring's
-metal1. The hold switch has its ring and its ports on metal1.
+metal1. The hold switch has its ring and its ports on metal1. The resistor and
+MiM arrays sit in a p-tap ring (VSS), with their ports on metal2 (resistors),
+metal5 (top plates) and metal3 (bottom plates).
 
 ## Layout
 
@@ -61,18 +67,22 @@ metal1. The hold switch has its ring and its ports on metal1.
 | lib/ccpair.tcl | common-centroid pair |
 | lib/mirror.tcl | current mirror with dummies, with or without cascodes |
 | lib/holdswitch.tcl | hold switch |
+| lib/resarray.tcl | unit-resistor array, interleaved in one row |
+| lib/mimarray.tcl | MiM capacitor array, one capacitor a column, on one bottom plate |
 | lib/guardring.tcl | tap ring around a cell |
 | layout/CELL.tcl | the generator call of each cell |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
 Our own checks, which `signoff` does not make, run on every built pair and
-mirror (centroid, dummies), on every cell (ring) and on the hold switch (held node):
+mirror (centroid, dummies), on every cell (ring) and on the hold switch (held node).
+The centroid and dummy checks read MOS fingers, so the resistor and MiM arrays'
+order and dummies are held by tests of their generators (`tests/passive_arrays.test`):
 
 | check | reads | passes when |
 |---|---|---|
 | checks/centroid.tcl | flattened extraction (`build/flat/CELL.ext`) | each group of fingers with the same drain and source has its centroid within 5 nm of the array centre in x and y |
 | checks/dummies.tcl | flattened extraction | each row begins and ends with a dummy finger |
-| checks/ring.tcl | flattened layout (`build/flat/CELL.mag`) | the tap ring is one closed piece around every device |
+| checks/ring.tcl | flattened layout (`build/flat/CELL.mag`) | the tap ring is one closed piece around every device, MOS, poly resistor or MiM |
 | checks/held_node.tcl | the hold switch's draw log and `signoff extract`'s netlist | the held node's diffusion area and perimeter printed by the generator agree with the extracted AS/AD and PS/PD within 1 % |
 
 After `signoff run`, hand calculations are held against the figures it left at tt:
@@ -83,6 +93,8 @@ After `signoff run`, hand calculations are held against the figures it left at t
 | checks/hold_charge.tcl | `hold.charge_fc` | it lies within 0.8 to 1.25 times half the channel charge plus the gate overlap and wiring capacitance times the gate swing after turn-off, from the kit's parameters |
 | checks/hold_noise.tcl | `hold.noise_nv` | it lies within 25 % of the square root of 4kT Ron |
 | checks/mirror_ratio.tcl | `tail.ratio`, `mirror.ratio` | the current ratio lies within 5 % of the drawn width ratio |
+| checks/res_value.tcl | `resarray.r2_kohm`, `half_a_kohm`, `half_b_kohm`, `bias_kohm` | each lies within 1 % of the unit count times the kit's head plus sheet resistance times squares, with the body's temperature terms |
+| checks/cap_value.tcl | `mimarray.cn_pf`, `crn_pf`, `comp_pf` and the two bottom-plate figures | each capacitance lies within 0.5 % of the unit count times the kit's area and perimeter density plus the extracted wiring, each bottom plate within 2 % of its extracted wiring |
 
 `tests/run.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`.
 Cases known to fail stay in and are listed in `tests/misses`.
@@ -94,6 +106,8 @@ Cases known to fail stay in and are listed in `tests/misses`.
 | doc/ccpair.rst | the pair generator, its cells and their figures |
 | doc/mirror.rst | the mirror generator, its cells and their figures |
 | doc/holdswitch.rst | the hold switch, its sizing and its figures |
+| doc/resarray.rst | the resistor array generator, its cells and their figures |
+| doc/mimarray.rst | the MiM array generator, its cells and their figures |
 | doc/design_review.rst | review findings on the plan, each with the test or run that covers it |
 | study/review2 | decks behind the design review's C rows, run by hand with `tclsh study/review2/run.tcl` |
 | study/pair_ports | layout offset with the pair's ports at the riser ends, `tclsh study/pair_ports/run.tcl` |
