@@ -76,33 +76,11 @@ proc mim_density {models} {
 proc cell_units {path cell} {
     global unit_model
     set body [runlog::netlist $path "cell netlist" $cell]
-    foreach line [lrange $body 1 end] {
-        if {[string tolower [string index $line 0]] ne "x"} {
-            runlog::fail "$path: $cell holds \"$line\", and the estimate takes only $unit_model units"
-        }
-    }
     set units {}
     set dummies 0
     set sizes {}
-    foreach device [runlog::devices $body] {
-        set name [dict get $device name]
-        if {[dict get $device model] ne $unit_model} {
-            runlog::fail "$path: $name is a [dict get $device model], and the estimate takes only $unit_model"
-        }
+    foreach device [runlog::unit_devices $path $cell $body $unit_model 2 {w l}] {
         set nets [dict get $device nets]
-        if {[llength $nets] != 2} {
-            runlog::fail "$path: $name connects [llength $nets] nets to the 2 ports of $unit_model"
-        }
-        foreach key [dict keys [dict get $device parameters]] {
-            if {$key ni {w l m mult}} {
-                runlog::fail "$path: $name sets $key, and the estimate takes only w and l"
-            }
-        }
-        foreach key {m mult} {
-            if {[runlog::parameter $path $device $key 1] != 1} {
-                runlog::fail "$path: $name has $key other than 1, which the estimate does not take"
-            }
-        }
         lappend sizes [list [runlog::parameter $path $device w ""] [runlog::parameter $path $device l ""]]
         if {[string equal -nocase {*}$nets]} {
             incr dummies

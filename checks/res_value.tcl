@@ -192,30 +192,9 @@ proc cell_units {path cell} {
     set units {}
     set dummies 0
     set lengths {}
-    foreach line [lrange $body 1 end] {
-        if {[string tolower [string index $line 0]] ne "x"} {
-            runlog::fail "$path: $cell holds \"$line\", and the estimate takes only $unit_model units"
-        }
-    }
-    foreach device [runlog::devices $body] {
+    foreach device [runlog::unit_devices $path $cell $body $unit_model 3 l] {
         set name [dict get $device name]
-        if {[dict get $device model] ne $unit_model} {
-            runlog::fail "$path: $name is a [dict get $device model], and the estimate takes only $unit_model"
-        }
         set nets [dict get $device nets]
-        if {[llength $nets] != 3} {
-            runlog::fail "$path: $name connects [llength $nets] nets to the 3 ports of $unit_model"
-        }
-        foreach key [dict keys [dict get $device parameters]] {
-            if {$key ni {l m mult}} {
-                runlog::fail "$path: $name sets $key, and the estimate takes only l"
-            }
-        }
-        foreach key {m mult} {
-            if {[runlog::parameter $path $device $key 1] != 1} {
-                runlog::fail "$path: $name has $key other than 1, which the estimate does not take"
-            }
-        }
         lappend lengths [runlog::parameter $path $device l ""]
 
         lassign $nets first second

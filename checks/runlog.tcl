@@ -322,6 +322,38 @@ proc runlog::kit_subckt {path name} {
     return [dict create ports [ports $body] settings $settings models $models elements $elements]
 }
 
+# Instances of a cell that must all be units of one kit model with the given
+# terminal count, sized only by the given parameters and never multiplied
+proc runlog::unit_devices {path cell body model terminals sizes} {
+    foreach line [lrange $body 1 end] {
+        if {[string tolower [string index $line 0]] ne "x"} {
+            fail "$path: $cell holds \"$line\", and the estimate takes only $model units"
+        }
+    }
+    set devices [devices $body]
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[dict get $device model] ne $model} {
+            fail "$path: $name is a [dict get $device model], and the estimate takes only $model"
+        }
+        set nets [dict get $device nets]
+        if {[llength $nets] != $terminals} {
+            fail "$path: $name connects [llength $nets] nets to the $terminals ports of $model"
+        }
+        foreach key [dict keys [dict get $device parameters]] {
+            if {$key ni [concat $sizes {m mult}]} {
+                fail "$path: $name sets $key, and the estimate takes only [join $sizes { and }]"
+            }
+        }
+        foreach key {m mult} {
+            if {[parameter $path $device $key 1] != 1} {
+                fail "$path: $name has $key other than 1, which the estimate does not take"
+            }
+        }
+    }
+    return $devices
+}
+
 # Model bin for a finger in um, bounds in metres. A bound the kit leaves
 # out takes the BSIM default of 0 or 1 m.
 proc runlog::model_bin {path device length width} {
