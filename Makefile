@@ -12,10 +12,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 FLAT := $(CELLS:%=build/flat/%.ext)
 
-.PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks signoff clean
+.PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks check-sizing sizing-doc signoff clean
 .DELETE_ON_ERROR:
 
-all: $(LAYOUTS) $(FLAT)
+SIZING := sizing/azsize.tcl sizing/point.sp sizing/leakage.sp checks/runlog.tcl $(wildcard cells/*.spice)
+
+all: $(LAYOUTS) $(FLAT) build/sizing/sizing.rst
 
 build/layout/%.mag: layout/%.tcl $(LIB) flow/draw.tcl
 	@mkdir -p build/log
@@ -32,6 +34,7 @@ build/flat/%.ext: build/layout/%.mag flow/flatten.tcl
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(MAKE) --no-print-directory check-sizing || status=1; \
 	$(MAKE) --no-print-directory -k layout-checks || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory hand-checks || status=1; \
@@ -76,6 +79,30 @@ hand-checks: build/extracted/holdsw.spice build/extracted/mimarray_hold.spice bu
 	tclsh checks/res_value.tcl || status=1; \
 	tclsh checks/cap_value.tcl || status=1; \
 	exit $$status
+
+# The sizing's verdict is kept apart from its note, so that make builds the note
+# even when a target is missed and check-sizing reports the miss
+build/sizing/sizing.rst: $(SIZING)
+	@mkdir -p build/sizing
+	@rm -f $@ build/sizing/status
+	tclsh sizing/azsize.tcl -work build/sizing/runs -rst $@ -run "this build" > build/sizing/report.txt 2>&1; \
+		echo $$? > build/sizing/status
+	@test -s $@ || { cat build/sizing/report.txt; exit 1; }
+
+# The committed note must be the one the sizing makes now, apart from the line
+# naming its run
+check-sizing: build/sizing/sizing.rst
+	@status=0; \
+	tail -n 1 build/sizing/report.txt; \
+	test "$$(cat build/sizing/status)" = 0 || { grep '^MISS' build/sizing/report.txt; status=1; }; \
+	grep -v '^Made by the run' doc/sizing.rst > build/sizing/committed.rst || status=1; \
+	grep -v '^Made by the run' build/sizing/sizing.rst > build/sizing/built.rst || status=1; \
+	diff -u build/sizing/committed.rst build/sizing/built.rst \
+		|| { echo "doc/sizing.rst is not what the sizing makes now; run make sizing-doc"; status=1; }; \
+	exit $$status
+
+sizing-doc:
+	tclsh sizing/azsize.tcl -work build/sizing/runs -rst doc/sizing.rst
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -10,7 +10,9 @@ row names the part of the library that will carry the test and its entry in
 pair (``lib/ccpair.tcl``), the current mirror (``lib/mirror.tcl``), the hold
 switch (``lib/holdswitch.tcl``), the resistor and MiM arrays
 (``lib/resarray.tcl``, ``lib/mimarray.tcl``), the guard ring, their benches and our
-checks of centroid, dummies, ring and held node are built and run in CI.
+checks of centroid, dummies, ring and held node are built and run in CI. So is the
+sizing script (``sizing/azsize.tcl``), whose figures are in the sizing note
+(``doc/sizing.rst``).
 
 Rows R1 to R10 and N1 restate the first review of the plan ("Design review of the
 plan"), whose figures came from the reviewers' own small decks. Rows C1 to C3 come
@@ -44,8 +46,11 @@ Figures marked "fresh review" come from those decks, which were not kept.
        (25 mV at tt). At least 14 mV at every corner and crossing, below 40 mV up
        to 150 C. ol_main and ol_null steer the auxiliary pair fully and print
        range_mv.
-     - ``sizing:azsize`` (range procedure and its test), ``azamp:*`` (ol_main and
-       ol_null at three corners), ``study:crossings``
+     - ``sizing/azsize.tcl`` computes the range of both amplifiers at every corner,
+       both crossings and 150 C, steers the auxiliary pair in its deck as a second
+       reading, and fails outside 14 to 40 mV (19.6 to 33.0 mV in the sizing
+       note). ``tests/sizing_equations.test`` holds the range procedure.
+       ``azamp:*`` (ol_main and ol_null at three corners), ``study:crossings``
    * - R2
      - high
      - A strong-inversion constant-gm core runs at 2.08 times its tt current at ss,
@@ -54,16 +59,17 @@ Figures marked "fresh review" come from those decks, which were not kept.
        and never show it.
      - Constant-gm core in weak inversion, so the current goes as T/R. Supply
        current budgeted at 1.3 mA at the crossings.
-     - ``sizing:azsize`` (crossing table), ``study:crossings``, ``azamp:*``
-       (az.idd_ma)
+     - ``sizing/azsize.tcl`` biases every branch from a weak-inversion core at the
+       crossings and fails above 1.3 mA (1.239 mA at ss_hot_rlow in the sizing
+       note). ``study:crossings``, ``azamp:*`` (az.idd_ma)
    * - R3
      - medium-high
      - With the strong-inversion core the range spans 11.6 mV (ff, -40 C, R high)
        to 41 mV (150 C). The quarter-2R fault then still nulls 10 mV when hot.
      - The weak-inversion core of R2. The range window is checked at the crossings
        and at 150 C.
-     - ``sizing:azsize``, ``faults:r2_quarter`` at three corners,
-       ``study:crossings``
+     - ``sizing/azsize.tcl`` (range at both crossings and at 150 C, see R1),
+       ``faults:r2_quarter`` at three corners, ``study:crossings``
    * - R4
      - medium
      - Equation (13) with our own perturbation on 20 pF gives an optimum alpha_n of
@@ -72,8 +78,12 @@ Figures marked "fresh review" come from those decks, which were not kept.
      - alpha_m is set by the window at 25 to 30 (at least 20 C_C / Cm). The sizing
        script prints the optimum of (13) and the offset of (9) beside the chosen
        value.
-     - ``sizing:azsize`` (window test), ``azamp:*`` (loop_phi1, loop_phi2 and az
-       at gain 10)
+     - ``sizing/azsize.tcl`` picks the auxiliary length for alpha_m of 25 to 30 at
+       tt (28.0), fails below 20 for alpha_m C_m / C_C at any corner or crossing
+       (24.5 at least) and prints the optimum of (13) and the offset of (9) beside
+       it. ``tests/sizing_equations.test`` holds the window's order and the
+       reference's alpha_n of 77.5. ``azamp:*`` (loop_phi1, loop_phi2 and az at
+       gain 10)
    * - R5
      - medium
      - az_inject found the main pair by device name. Sign-off renumbers devices,
@@ -126,9 +136,12 @@ Figures marked "fresh review" come from those decks, which were not kept.
        within a factor of 2 and takes the droop from the fit.
      - The bench ``hold`` reads the leakage at gmin 1e-18 with its gmin share, at
        the corner and at 27, 85, 125 and 150 C (hold_leakage and the stretch rows
-       hold_leak_* and hold_gmin_*). ``sizing:azsize`` (fit test). The 27 C point
-       of the built switch is at the solver's resolution, see the hold switch's
-       design note.
+       hold_leak_* and hold_gmin_*). The 27 C point of the bench is at the
+       solver's resolution, see the hold switch's design note, so
+       ``sizing/azsize.tcl`` reads the switch's devices multiplied by 1000 and fits
+       their junction current at 27 C and 85 C. It fails when the fit is more
+       than a factor of 2 off the 125 C reading (1.74 in the sizing note), and
+       ``tests/sizing.test`` has cases just inside and just past that factor.
    * - R10
      - low
      - The MiM hold arrays need 65,000 to 70,000 um2 once capm.2b spacing and the

@@ -1,0 +1,1368 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks runlog.tcl]
+namespace eval azsize {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable boltzmann_ev 8.617333262e-5
+}
+
+# INPUTS
+
+proc azsize::number {name value} {
+    if {![runlog::is_decimal [string trim $value]]} {
+        runlog::fail "$name is \"$value\", expected one finite number"
+    }
+    set value [scan [string trim $value] %g]
+    if {abs($value) > 1e300} {
+        runlog::fail "$name is $value, expected one finite number"
+    }
+    return $value
+}
+
+proc azsize::positive {name value} {
+    set value [number $name $value]
+    if {$value <= 0} {
+        runlog::fail "$name is $value, and it must be above zero"
+    }
+    return $value
+}
+
+proc azsize::not_negative {name value} {
+    set value [number $name $value]
+    if {$value < 0} {
+        runlog::fail "$name is $value, and it must not be negative"
+    }
+    return $value
+}
+
+# Results must stay finite, because inputs near the limits of a double can
+# overflow where no single input is out of range
+proc azsize::finite {name value} {
+    if {![runlog::is_decimal $value] || abs($value) > 1e300} {
+        runlog::fail "$name comes out as $value, so an input is out of range"
+    }
+    return $value
+}
+
+# SILICON, EQUATIONS (14) AND (15)
+
+# Band gap in eV at T in K
+proc azsize::band_gap {kelvin} {
+    set kelvin [positive "temperature (K)" $kelvin]
+    return [expr {1.170 - 4.73e-4 * $kelvin * $kelvin / ($kelvin + 636)}]
+}
+
+# Intrinsic carrier density in cm^-3. The sizing runs from 233 K to 423 K, and
+# other temperatures are refused well before (14) underflows near 9 K.
+proc azsize::intrinsic_density {kelvin} {
+    variable boltzmann_ev
+    set kelvin [positive "temperature (K)" $kelvin]
+    if {$kelvin < 150 || $kelvin > 600} {
+        runlog::fail "temperature $kelvin K is outside the 150 K to 600 K taken for (14)"
+    }
+    set gap [band_gap $kelvin]
+    set density [expr {7.785e15 * pow($kelvin, 1.5) * exp(-$gap / (2 * $boltzmann_ev * $kelvin))}]
+    if {$density <= 0} {
+        runlog::fail "n_i is zero at $kelvin K, which is too cold for (14)"
+    }
+    return [finite n_i $density]
+}
+
+# Surface potential 2 phi_F in V for a doping in cm^-3
+proc azsize::surface_potential {doping kelvin} {
+    variable boltzmann_ev
+    set doping [positive "doping (cm^-3)" $doping]
+    set density [intrinsic_density $kelvin]
+    if {$doping <= $density} {
+        runlog::fail [format "doping %.4g cm^-3 is not above n_i %.4g cm^-3" $doping $density]
+    }
+    return [expr {2 * $boltzmann_ev * $kelvin * log($doping / $density)}]
+}
+
+# BODY EFFECT AND GAIN RATIO, EQUATION (19)
+
+proc azsize::body_factor {gamma surface source_bulk} {
+    set gamma [positive gamma $gamma]
+    set surface [positive "2 phi_F" $surface]
+    set source_bulk [number V_SB $source_bulk]
+    if {$surface + $source_bulk <= 0} {
+        runlog::fail [format "2 phi_F + V_SB is %.4g V, and it must be above zero" [expr {$surface + $source_bulk}]]
+    }
+    return [expr {$gamma / (2 * sqrt($surface + $source_bulk))}]
+}
+
+# R is half of 2R
+proc azsize::gain_ratio {gm11 resistance eta1} {
+    set gm11 [positive gm11 $gm11]
+    set resistance [positive R $resistance]
+    set eta1 [not_negative eta1 $eta1]
+    return [finite alpha [expr {1 / ($gm11 * $resistance * (1 + $eta1))}]]
+}
+
+proc azsize::correction_range {eta1 resistance tail} {
+    set eta1 [not_negative eta1 $eta1]
+    set resistance [positive R $resistance]
+    set tail [positive I_tail $tail]
+    return [expr {(1 + $eta1) * $resistance * $tail}]
+}
+
+# PRIMARY GAIN, EQUATION (17)
+
+proc azsize::primary_gain {gm1 gmb1 resistance output} {
+    set gm1 [positive gm1 $gm1]
+    set gmb1 [not_negative gmb1 $gmb1]
+    set resistance [not_negative R $resistance]
+    set output [positive r_o $output]
+    return [finite A_o [expr {$gm1 * $output / (1 + ($gm1 + $gmb1) * $resistance)}]]
+}
+
+proc azsize::effective_gm {gm1 gmb1 resistance} {
+    return [primary_gain $gm1 $gmb1 $resistance 1.0]
+}
+
+# Resistance looking into a cascode whose source sees BELOW
+proc azsize::cascode_resistance {gm gmb gds below} {
+    set gm [positive gm $gm]
+    set gmb [not_negative gmb $gmb]
+    set gds [positive gds $gds]
+    set below [positive "resistance below the cascode" $below]
+    return [finite "cascode resistance" [expr {$below + 1 / $gds + ($gm + $gmb) * $below / $gds}]]
+}
+
+proc azsize::parallel {args} {
+    if {[llength $args] == 0} {
+        runlog::fail "parallel needs at least one resistance"
+    }
+    set sum 0.0
+    foreach value $args {
+        set sum [expr {$sum + 1 / [positive resistance $value]}]
+    }
+    return [finite "parallel resistance" [expr {1 / $sum}]]
+}
+
+# OFFSET, EQUATIONS (9), (12) AND (13)
+
+proc azsize::optimum_alpha_n {gain perturbation_n offset_n} {
+    set gain [positive A_on $gain]
+    set perturbation_n [positive "Delta V_aux,n" $perturbation_n]
+    set offset_n [positive "V_os,n max" $offset_n]
+    return [finite alpha_n [expr {sqrt($gain * $perturbation_n / $offset_n)}]]
+}
+
+proc azsize::alpha_ratio {perturbation_m perturbation_n offset_m offset_n} {
+    set perturbation_m [positive "Delta V_aux,m" $perturbation_m]
+    set perturbation_n [positive "Delta V_aux,n" $perturbation_n]
+    set offset_m [positive "V_os,m max" $offset_m]
+    set offset_n [positive "V_os,n max" $offset_n]
+    return [finite alpha_m/alpha_n [expr {sqrt($perturbation_m * $offset_n / ($perturbation_n * $offset_m))}]]
+}
+
+# The printed (9) has V_os,n in both places of its first term. (7), (10) and
+# (11) carry V_os,m with alpha_m/alpha_n, and so does this.
+proc azsize::worst_offset {offset_m offset_n alpha_m alpha_n gain perturbation_m perturbation_n} {
+    set offset_m [not_negative "V_os,m max" $offset_m]
+    set offset_n [not_negative "V_os,n max" $offset_n]
+    set alpha_m [positive alpha_m $alpha_m]
+    set alpha_n [positive alpha_n $alpha_n]
+    set gain [positive A_on $gain]
+    set perturbation_m [not_negative "Delta V_aux,m" $perturbation_m]
+    set perturbation_n [not_negative "Delta V_aux,n" $perturbation_n]
+
+    # The first term is (V_os,m alpha_m/alpha_n + V_os,n) over A'_on = A_on/alpha_n
+    return [finite "worst offset" [expr {($offset_m * $alpha_m + $offset_n * $alpha_n) / $gain
+        + $perturbation_n / $alpha_n + $perturbation_m / $alpha_m}]]
+}
+
+# PERTURBATION OF A HELD VOLTAGE, EQUATION (5)
+
+# Three sigma of the difference of two kT/C samples
+proc azsize::sampled_noise {kelvin capacitance} {
+    variable boltzmann
+    set kelvin [positive "temperature (K)" $kelvin]
+    set capacitance [positive C $capacitance]
+    return [expr {3 * sqrt(2 * $boltzmann * $kelvin / $capacitance)}]
+}
+
+proc azsize::droop {leakage hold capacitance} {
+    set leakage [not_negative "Delta I_L" $leakage]
+    set hold [positive "hold time" $hold]
+    set capacitance [positive C $capacitance]
+    return [finite droop [expr {$leakage * $hold / $capacitance}]]
+}
+
+# HOLD SWITCH LEAKAGE
+
+# a and b of a n_i + b n_i^2 through two readings, temperatures in K
+proc azsize::leakage_fit {kelvin1 leakage1 kelvin2 leakage2} {
+    set leakage1 [positive "leakage at the first point" $leakage1]
+    set leakage2 [positive "leakage at the second point" $leakage2]
+    set density1 [intrinsic_density $kelvin1]
+    set density2 [intrinsic_density $kelvin2]
+    if {abs($density2 - $density1) <= 1e-9 * $density2} {
+        runlog::fail "the two readings are at one temperature, so the fit has no solution"
+    }
+    set determinant [expr {$density1 * $density2 * ($density2 - $density1)}]
+    set a [expr {($leakage1 * $density2 * $density2 - $leakage2 * $density1 * $density1) / $determinant}]
+    set b [expr {($leakage2 * $density1 - $leakage1 * $density2) / $determinant}]
+    if {$a < 0 || $b < 0} {
+        runlog::fail [format "the fit gives a = %.4g and b = %.4g, and a negative term has no meaning" $a $b]
+    }
+    return [list [finite a $a] [finite b $b]]
+}
+
+proc azsize::leakage {fit kelvin} {
+    if {[llength $fit] != 2} {
+        runlog::fail "a leakage fit is two numbers a and b, not \"$fit\""
+    }
+    lassign $fit a b
+    set a [number a $a]
+    set b [number b $b]
+    set density [intrinsic_density $kelvin]
+    return [finite leakage [expr {$a * $density + $b * $density * $density}]]
+}
+
+# Ratio of two positive values, larger over smaller
+proc azsize::spread {value reference} {
+    set value [positive value $value]
+    set reference [positive reference $reference]
+    return [finite spread [expr {max($value / $reference, $reference / $value)}]]
+}
+
+# STABILITY, EQUATIONS (20) AND (21)
+
+# The printed (21) puts alpha_m C/C_C below 1/beta and w_o/w_hm above it. The
+# prose of Section III-C says the highest closed-loop gain rises with the hold
+# capacitor and with alpha, and the zero of (20) sits at w_dm A'_om C_C/C, so
+# w_o/w_hm is the lower bound and alpha_m C/C_C the upper one.
+proc azsize::gain_window {unity pole alpha_m hold compensation} {
+    set unity [positive w_o $unity]
+    set pole [positive w_hm $pole]
+    set alpha_m [positive alpha_m $alpha_m]
+    set hold [positive C_m $hold]
+    set compensation [positive C_C $compensation]
+    return [list [finite "lower bound" [expr {$unity / $pole}]] \
+        [finite "upper bound" [expr {$alpha_m * $hold / $compensation}]]]
+}
+
+proc azsize::unity_gain_frequency {gm_effective compensation} {
+    set gm_effective [positive gm_eff $gm_effective]
+    set compensation [positive C_C $compensation]
+    return [finite "unity-gain frequency" [expr {$gm_effective / (2 * acos(-1) * $compensation)}]]
+}
+
+proc azsize::compensation {gm_effective unity} {
+    set gm_effective [positive gm_eff $gm_effective]
+    set unity [positive "unity-gain frequency" $unity]
+    return [finite C_C [expr {$gm_effective / (2 * acos(-1) * $unity)}]]
+}
+
+# Two-pole estimate in degrees
+proc azsize::phase_margin {unity pole} {
+    return [expr {90 - [pole_phase $unity $pole]}]
+}
+
+# Phase in degrees that a pole takes at the unity-gain frequency
+proc azsize::pole_phase {unity pole} {
+    set unity [positive "unity-gain frequency" $unity]
+    set pole [positive pole $pole]
+    return [expr {atan($unity / $pole) * 180 / acos(-1)}]
+}
+
+# Phase in degrees that the Miller zero adds at the unity-gain frequency, with
+# the nulling resistor RZ in series with C_C. Below 1/gm_out the zero lies in
+# the right half-plane and the phase is negative.
+proc azsize::zero_phase {unity compensation nulling gm_out} {
+    set unity [positive "unity-gain frequency" $unity]
+    set compensation [positive C_C $compensation]
+    set nulling [not_negative R_z $nulling]
+    set gm_out [positive gm_out $gm_out]
+    return [expr {atan(2 * acos(-1) * $unity * $compensation * ($nulling - 1 / $gm_out)) * 180 / acos(-1)}]
+}
+
+# BIAS
+
+# Weak-inversion constant-gm core with both bulks at VSS
+proc azsize::core_current {ratio resistance kelvin} {
+    variable boltzmann
+    variable charge
+    set ratio [positive K $ratio]
+    if {$ratio <= 1} {
+        runlog::fail "K is $ratio, and the core needs K above 1"
+    }
+    set resistance [positive R $resistance]
+    set kelvin [positive "temperature (K)" $kelvin]
+    return [finite "core current" [expr {$boltzmann * $kelvin / $charge * log($ratio) / $resistance}]]
+}
+
+# Sum of NAME CURRENT pairs
+proc azsize::total_current {branches} {
+    if {[llength $branches] == 0 || [llength $branches] % 2} {
+        runlog::fail "branches are name and current pairs, not \"$branches\""
+    }
+    set total 0.0
+    foreach {name current} $branches {
+        set total [expr {$total + [not_negative "current of $name" $current]}]
+    }
+    return $total
+}
+
+# TARGETS
+
+# Point and value of the least (min) or greatest (max) of POINT VALUE pairs
+proc azsize::worst {sense pairs} {
+    if {$sense ni {min max}} {
+        runlog::fail "worst takes min or max, not \"$sense\""
+    }
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        runlog::fail "worst takes point and value pairs, not \"$pairs\""
+    }
+    set found {}
+    foreach {point value} $pairs {
+        set value [number "value at $point" $value]
+        if {[llength $found] == 0
+                || ($sense eq "min" && $value < [lindex $found 1])
+                || ($sense eq "max" && $value > [lindex $found 1])} {
+            set found [list $point $value]
+        }
+    }
+    return $found
+}
+
+# 1 when VALUE lies within LOW and HIGH, either of which may be empty
+proc azsize::inside {value low high} {
+    set value [number value $value]
+    if {$low ne ""} {
+        set low [number "lower bound" $low]
+    }
+    if {$high ne ""} {
+        set high [number "upper bound" $high]
+    }
+    return [expr {($low eq "" || $value >= $low) && ($high eq "" || $value <= $high)}]
+}
+
+# MAIN
+
+namespace eval azsize {
+    # Process, supply (V), temperature (C), resistor and capacitor corners
+    variable points {
+        tt            {tt 5.0 27 typical typical}
+        ss_hot        {ss 4.5 125 high high}
+        ff_cold       {ff 5.5 -40 low low}
+        ss_hot_rlow   {ss 4.5 125 low low}
+        ff_cold_rhigh {ff 5.5 -40 high high}
+        ss_150c_rlow  {ss 4.5 150 low low}
+    }
+    variable corners {tt ss_hot ff_cold}
+    variable crossings {ss_hot_rlow ff_cold_rhigh}
+
+    # First cut. Currents are those at tt, and every mirrored branch follows the core.
+    variable design {}
+    dict set design main_tail 50e-6
+    dict set design null_tail 25e-6
+    dict set design aux_tail 20e-6
+    dict set design main_sink 100e-6
+    dict set design null_sink 75e-6
+    dict set design out_current 280e-6
+    dict set design out_w 10
+    dict set design out_l 1
+    dict set design out_fingers 2
+    dict set design aux_w 0.5
+    dict set design aux_l 4
+    dict set design core_w 20
+    dict set design core_l 1
+    dict set design core_unit 8
+    dict set design core_ratio 8
+    dict set design core_pw 10
+    dict set design core_pl 4
+    dict set design vcn_stretch 16          ;# cascode gate diodes are a finger narrowed by this
+    dict set design vcp_stretch 6
+    dict set design aux_drop 1.2            ;# Vsg of the PMOS diodes on the auxiliary drains
+    dict set design swing 0.375             ;# held swing about VREF, 1.25 alpha_m 10 mV at alpha_m 30
+    dict set design bias_branches 60e-6     ;# cascode gates and mirror references not in the deck
+    dict set design divider 13e-6           ;# VREF divider at 5 V
+    dict set design clock 10e-6             ;# clock generator at 20 kHz
+    dict set design offset_max 10e-3        ;# inherent offset of each amplifier, V_os max of (9)
+    dict set design load 20e-12
+    dict set design unity_target 3e6
+    dict set design clocks {1e3 10e3 20e3}
+    dict set design switch_copies 1000
+
+    # Deck names of the auxiliary lengths tried at tt
+    variable lengths {3 3 3h 3.5 4 4 4h 4.5 5 5 5h 5.5 6 6 7 7 8 8}
+    variable alpha_window {25 30}
+    variable alpha_aim 27.5
+}
+
+proc azsize::setting {name} {
+    variable design
+    return [dict get $design $name]
+}
+
+# KIT
+
+proc azsize::kit_folder {pdk kit} {
+    set folder [file join $pdk $kit libs.tech combined]
+    if {![file isdirectory $folder]} {
+        runlog::fail "no kit $kit under $pdk (looked for $folder)"
+    }
+    return $folder
+}
+
+# Model includes of one point, in the order the kit's combined library uses
+proc azsize::kit_includes {folder process resistor capacitor} {
+    set files {}
+    lappend files [file join continuous parameters_fet_$process.spice]
+    foreach {kind corner} [list res $resistor cap $capacitor] {
+        lappend files [file join continuous parameters_${kind}_[expr {$corner eq "typical" ? "nom" : $corner}].spice]
+    }
+    foreach name {global fet bjt diodes resistors capacitors} {
+        lappend files [file join continuous models_$name.spice]
+    }
+    lappend files [file join corners $process.spice] [file join corners $process specialized_cells.spice]
+    lappend files [file join rescap res_${resistor}__cap_$capacitor.spice] \
+        [file join rescap res_${resistor}__cap_${capacitor}__lin.spice]
+
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file $files {
+        set path [file join $folder $file]
+        if {![file isfile $path]} {
+            runlog::fail "the kit has no $file (looked for $path)"
+        }
+        lappend lines ".include [spice_path $path]"
+    }
+    return $lines
+}
+
+# ngspice cannot take a path with blanks on an .include line
+proc azsize::spice_path {path} {
+    if {[regexp {\s} $path]} {
+        runlog::fail "$path: the path holds a blank, which an .include line cannot carry"
+    }
+    return $path
+}
+
+# RUNS
+
+proc azsize::write_text {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+# Every NAME = VALUE line of a run's output, each name once and a number
+proc azsize::figures {path wanted} {
+    set text [runlog::read_text $path "run output"]
+    set found {}
+    foreach {line name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
+        set name [string tolower $name]
+        if {[dict exists $found $name]} {
+            runlog::fail "$path: $name is printed twice"
+        }
+        dict set found $name $value
+    }
+    set figures {}
+    foreach name $wanted {
+        if {![dict exists $found $name]} {
+            runlog::fail "$path: no figure $name"
+        }
+        dict set figures $name [number "$path: $name" [dict get $found $name]]
+    }
+    return $figures
+}
+
+# Runs DECK in FOLDER, or with FROM reads the output a run left there
+proc azsize::simulate {folder deck lines from} {
+    set output [file join $folder out.txt]
+    set errors [file join $folder err.txt]
+    if {!$from} {
+        file delete -force $folder
+        file mkdir $folder
+        write_text [file join $folder .spiceinit] \
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"
+        write_text [file join $folder point.spice] "[join $lines \n]\n"
+        file copy $deck [file join $folder [file tail $deck]]
+
+        set here [pwd]
+        cd $folder
+        try {
+            set status [catch {exec ngspice -b [file tail $deck] < /dev/null > out.txt 2> err.txt} message options]
+        } finally {
+            cd $here
+        }
+        if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            runlog::fail "$folder: ngspice did not run ($message)"
+        }
+        if {$status} {
+            runlog::fail "$folder: ngspice exited with an error, see $errors"
+        }
+    }
+    set text "[runlog::read_text $output "run output"]\n[runlog::read_text $errors "run error output"]"
+    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$|.*(simulation\(s\) aborted|timestep too small).*} $text line]} {
+        runlog::fail "$folder: [string trim $line]"
+    }
+    return $output
+}
+
+# CELLS
+
+namespace eval azsize {
+    variable cells {ccpair_pin mirror_nfold mirror_pload mirror_ptail resarray_2r resarray_bias
+        mimarray_hold mimarray_comp holdsw}
+}
+
+proc azsize::cell_path {root cell} {
+    set path [file join $root cells $cell.spice]
+    if {![file isfile $path]} {
+        runlog::fail "no netlist of $cell (looked for $path)"
+    }
+    return $path
+}
+
+# Fingers of CELL whose instance name matches PATTERN, with their one size
+proc azsize::fingers {root cell pattern} {
+    set path [cell_path $root $cell]
+    set body [runlog::netlist $path netlist $cell]
+    set found {}
+    set sizes {}
+    foreach device [runlog::devices $body] {
+        if {[regexp -nocase $pattern [dict get $device name]]} {
+            lappend found [dict get $device name]
+            set parameters [dict get $device parameters]
+            foreach key {w l} {
+                if {![dict exists $parameters $key]} {
+                    runlog::fail "$path: [dict get $device name] gives no $key"
+                }
+            }
+            lappend sizes [list [dict get $parameters w] [dict get $parameters l]]
+        }
+    }
+    if {[llength $found] == 0} {
+        runlog::fail "$path: no instance of $cell matches $pattern"
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        runlog::fail "$path: the fingers [join $found {, }] differ in size"
+    }
+    lassign [lindex $sizes 0] width length
+    return [list [llength $found] [number "$path: W" $width] [number "$path: L" $length]]
+}
+
+# Body effect of the pair's finger from its model bin: gamma is k1, and 2 phi_F
+# comes from ndep at the kit's tnom
+proc azsize::pair_body {kit root} {
+    lassign [fingers $root ccpair_pin {^xa[0-9]+$}] count width length
+    set models [file join $kit continuous models_fet.spice]
+    set bin [runlog::model_bin $models sky130_fd_pr__pfet_g5v0d10v5 $length $width]
+    set gamma [runlog::bin_number $models $bin k1]
+    set doping [runlog::bin_number $models $bin ndep]
+    set nominal 27.0
+    if {[dict exists $bin parameters tnom]} {
+        set nominal [runlog::bin_number $models $bin tnom]
+    }
+    return [dict create bin [dict get $bin name] gamma $gamma doping $doping nominal $nominal \
+        surface [surface_potential $doping [expr {$nominal + 273.15}]]]
+}
+
+# DECKS
+
+proc azsize::deck_parameters {names} {
+    set words {}
+    foreach name $names {
+        lappend words "$name=[setting $name]"
+    }
+    return ".param [join $words]"
+}
+
+proc azsize::point_lines {kit root point current} {
+    variable points
+    variable cells
+    lassign [dict get $points $point] process supply celsius resistor capacitor
+    set lines [kit_includes $kit $process $resistor $capacitor]
+    lappend lines ".temp $celsius" ".param vdd=$supply icore_tt=$current"
+    lappend lines [deck_parameters {main_tail null_tail aux_tail main_sink null_sink out_current}]
+    lappend lines [deck_parameters {out_w out_l out_fingers aux_w aux_l}]
+    lappend lines [deck_parameters {core_w core_l core_unit core_ratio core_pw core_pl}]
+    lappend lines [deck_parameters {vcn_stretch vcp_stretch aux_drop swing}]
+    foreach cell $cells {
+        lappend lines ".include [spice_path [cell_path $root $cell]]"
+    }
+    return $lines
+}
+
+# The switch's own devices, each multiplied, because the kit's 27 C junction
+# current lies near the solver's resolution for one switch
+proc azsize::leakage_lines {kit root} {
+    set copies [setting switch_copies]
+    set path [cell_path $root holdsw]
+    set body [runlog::netlist $path netlist holdsw]
+    set ports [runlog::ports $body]
+    if {[string toupper $ports] ne {D H G VDD}} {
+        runlog::fail "$path: holdsw has ports $ports, expected D H G VDD"
+    }
+    set devices [runlog::unit_devices $path holdsw $body sky130_fd_pr__pfet_g5v0d10v5 4 {w l ad pd as ps}]
+    foreach device $devices {
+        foreach net [dict get $device nets] {
+            if {[lsearch -exact -nocase $ports $net] < 0} {
+                runlog::fail "$path: [dict get $device name] reaches $net, which is not a port of holdsw"
+            }
+        }
+    }
+    set lines [kit_includes $kit tt typical typical]
+    lappend lines ".temp 27" ".param vdd=5.0" ".csparam switches=$copies"
+    foreach device $devices {
+        set nets [lmap net [dict get $device nets] {string tolower $net}]
+        set words [list [string tolower [dict get $device name]] {*}$nets sky130_fd_pr__pfet_g5v0d10v5]
+        dict for {key value} [dict get $device parameters] {
+            lappend words "$key=$value"
+        }
+        lappend lines "[join $words] m=$copies"
+    }
+    return $lines
+}
+
+# FIGURES OF ONE POINT
+
+namespace eval azsize {
+    variable roles {pair tail aux sink sinkc load loadc}
+    variable keys {gm gmbs gds vth id vds vdsat css capbs capbd}
+}
+
+proc azsize::point_wanted {} {
+    variable roles
+    variable keys
+    variable lengths
+    set wanted {core_ua scale r2_ohm rbias_ohm core_supply_ua main_supply_ua null_supply_ua
+        out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg main_vsb null_vsb
+        main_fold_v null_fold_v main_steer_ua null_steer_ua main_gm_us null_gm_us
+        main_gm_aux_us null_gm_aux_us main_rout_mohm null_rout_mohm hold_pf comp_pf
+        charge_low_fc charge_mid_fc charge_high_fc}
+    foreach key $keys {
+        lappend wanted out_$key core_$key
+        foreach {name length} $lengths {
+            lappend wanted side${name}_$key
+        }
+        foreach stage {main null} {
+            foreach role $roles {
+                lappend wanted ${stage}_${role}_$key
+            }
+        }
+    }
+    return $wanted
+}
+
+# Values a stage derives from its devices, with the second reading of each
+proc azsize::stage_values {figures stage counts body resistance} {
+    set get [list apply {{figures name} {dict get $figures $name}} $figures]
+    foreach role {pair sink sinkc load loadc aux} {
+        set count [dict get $counts $role]
+        foreach key {gm gmbs gds} {
+            set $role.$key [expr {$count * [{*}$get ${stage}_${role}_$key]}]
+        }
+    }
+
+    # Bulk of the pair at VDD
+    set vsb [{*}$get ${stage}_vsb]
+    set eta [body_factor [dict get $body gamma] [dict get $body surface] $vsb]
+    set eta_simulated [expr {${pair.gmbs} / ${pair.gm}}]
+    set gmb1 [expr {$eta * ${pair.gm}}]
+
+    # r_o of (17) is the output resistance read by AC. The one built from gds
+    # alone leaves out the kit's drain-to-bulk currents (impact ionisation in the
+    # NMOS cascode, well current of the PMOS under hsa), and is printed beside it.
+    set below [parallel [expr {1 / ${sink.gds}}] [expr {1 / ${pair.gds}}]]
+    set down [cascode_resistance ${sinkc.gm} ${sinkc.gmbs} ${sinkc.gds} $below]
+    set up [cascode_resistance ${loadc.gm} ${loadc.gmbs} ${loadc.gds} [expr {1 / ${load.gds}}]]
+    set output_devices [parallel $up $down]
+    set output [positive "$stage output resistance" [expr {[{*}$get ${stage}_rout_mohm] * 1e6}]]
+    set gain [primary_gain ${pair.gm} $gmb1 $resistance $output]
+    set gm_effective [effective_gm ${pair.gm} $gmb1 $resistance]
+    set alpha [gain_ratio ${aux.gm} $resistance $eta]
+
+    set gm_simulated [expr {abs([{*}$get ${stage}_gm_us]) * 1e-6}]
+    set gm_aux_simulated [positive "$stage auxiliary transconductance" [expr {abs([{*}$get ${stage}_gm_aux_us]) * 1e-6}]]
+    set scale [{*}$get scale]
+    set range [correction_range $eta $resistance [expr {[setting aux_tail] * $scale}]]
+    set range_simulated [expr {abs([{*}$get ${stage}_steer_ua]) * 1e-6 / [positive "$stage transconductance" $gm_simulated]}]
+
+    # Least margin of saturation over the stage's devices
+    set margins {}
+    foreach role {pair tail aux sink sinkc load loadc} {
+        lappend margins $role [expr {abs([{*}$get ${stage}_${role}_vds]) - abs([{*}$get ${stage}_${role}_vdsat])}]
+    }
+    lassign [worst min $margins] margin_device margin
+
+    # Folding node, device capacitances without overlaps
+    set fold [expr {[dict get $counts sinkc] * ([{*}$get ${stage}_sinkc_css] + [{*}$get ${stage}_sinkc_capbs])
+        + [dict get $counts sink] * [{*}$get ${stage}_sink_capbd] + [dict get $counts pair] * [{*}$get ${stage}_pair_capbd]}]
+
+    return [dict create vsb $vsb eta $eta eta_simulated $eta_simulated gm1 ${pair.gm} gm11 ${aux.gm} \
+        gm_effective $gm_effective gm_simulated $gm_simulated output $output output_devices $output_devices \
+        gain $gain gain_simulated [expr {$gm_simulated * $output}] alpha $alpha \
+        alpha_simulated [expr {$gm_simulated / $gm_aux_simulated}] range $range range_simulated $range_simulated \
+        margin $margin margin_device $margin_device fold_capacitance $fold \
+        fold_pole [expr {(${sinkc.gm} + ${sinkc.gmbs}) / (2 * acos(-1) * $fold)}]]
+}
+
+# LEAKAGE
+
+proc azsize::leakage_wanted {} {
+    set wanted {}
+    foreach celsius {27 85 125 150} {
+        lappend wanted leak_${celsius}c_pa gmin_${celsius}c_pct
+    }
+    return $wanted
+}
+
+# Junction part of each reading in A, the gmin part taken off
+proc azsize::junctions {figures} {
+    set junctions {}
+    foreach celsius {27 85 125 150} {
+        set reading [positive "leakage at $celsius C" [dict get $figures leak_${celsius}c_pa]]
+        set share [dict get $figures gmin_${celsius}c_pct]
+        if {$share < 0 || $share >= 100} {
+            runlog::fail [format "the gmin share at %s C is %.4g %%, outside 0 to 100" $celsius $share]
+        }
+        dict set junctions $celsius [expr {$reading * (1 - $share / 100) * 1e-12}]
+    }
+    return $junctions
+}
+
+# ONE POINT
+
+proc azsize::point_values {point figures counts body fit nominal_bias} {
+    variable boltzmann
+    variable charge
+    variable points
+    lassign [dict get $points $point] process supply celsius
+    set kelvin [expr {$celsius + 273.15}]
+    set values [dict create point $point process $process supply $supply celsius $celsius kelvin $kelvin]
+    foreach name {scale core_ua r2_ohm rbias_ohm hold_pf comp_pf out_vsg} {
+        dict set values $name [dict get $figures $name]
+    }
+    set resistance [expr {[positive "2R" [dict get $figures r2_ohm]] / 2}]
+    dict set values resistance $resistance
+    foreach stage {main null} {
+        dict set values $stage [stage_values $figures $stage $counts $body $resistance]
+    }
+
+    # Core against its hand value, with the slope factor and body effect of the
+    # wide device, whose source sits on the resistor
+    set core [expr {[dict get $figures core_ua] * 1e-6}]
+    set thermal [expr {$boltzmann * $kelvin / $charge}]
+    set slope [expr {$core / ([positive "core gm" [dict get $figures core_gm]] * $thermal)}]
+    set eta_core [expr {[dict get $figures core_gmbs] / [dict get $figures core_gm]}]
+    set hand [expr {[core_current [setting core_ratio] [dict get $figures rbias_ohm] $kelvin] * $slope / (1 + $eta_core)}]
+    dict set values core_hand $hand
+    dict set values core_slope $slope
+
+    # Perturbation of the held difference, (5), at the lowest clock
+    set hold [expr {[positive "hold capacitor" [dict get $figures hold_pf]] * 1e-12}]
+    set middle [dict get $figures charge_mid_fc]
+    set injected [lindex [worst max [list low [expr {abs([dict get $figures charge_low_fc] - $middle)}] \
+        high [expr {abs([dict get $figures charge_high_fc] - $middle)}]]] 1]
+    set injection [expr {$injected * 1e-15 / $hold}]
+    set sampled [sampled_noise $kelvin $hold]
+    set hold_time [expr {0.5 / [lindex [lsort -real [setting clocks]] 0]}]
+    set leakage [leakage $fit $kelvin]
+    set droop [droop $leakage $hold_time $hold]
+    dict set values injection $injection
+    dict set values sampled $sampled
+    dict set values leakage $leakage
+    dict set values droop $droop
+    dict set values perturbation [expr {$injection + $sampled + $droop}]
+
+    # Supply, every mirrored branch following the core
+    set scale [dict get $figures scale]
+    set branches {}
+    foreach name {core main main_aux null null_aux out} {
+        lappend branches $name [expr {[dict get $figures ${name}_supply_ua] * 1e-6}]
+    }
+    lappend branches bias [expr {[setting bias_branches] * $scale}]
+    lappend branches divider [expr {[setting divider] * $supply / 5.0 * $nominal_bias / [dict get $figures rbias_ohm]}]
+    lappend branches clock [setting clock]
+    dict set values branches $branches
+    dict set values supply_current [total_current $branches]
+
+    dict set values gm_out [dict get $figures out_gm]
+    dict set values pole [expr {[dict get $figures out_gm] / (2 * acos(-1) * [setting load])}]
+    return $values
+}
+
+# WHOLE RUN
+
+proc azsize::counts {root} {
+    set counts [dict create aux 4]
+    foreach {role cell pattern} {
+        pair ccpair_pin {^xa[0-9]+$}
+        sink mirror_nfold {^xa[0-9]+$}
+        sinkc mirror_nfold {^xac[0-9]+$}
+        load mirror_pload {^xa[0-9]+$}
+        loadc mirror_pload {^xac[0-9]+$}
+        comp mimarray_comp {^xc[0-9]+$}
+    } {
+        dict set counts $role [lindex [fingers $root $cell $pattern] 0]
+    }
+    return $counts
+}
+
+proc azsize::evaluate {root kit work from} {
+    variable points
+    variable lengths
+    variable alpha_window
+    variable alpha_aim
+    set deck [file join $root sizing point.sp]
+    set counts [counts $root]
+    set body [pair_body $kit $root]
+    set wanted [point_wanted]
+
+    # Core current at tt, which every mirrored branch is scaled to
+    set output [simulate [file join $work tt_trial] $deck [point_lines $kit $root tt 10e-6] $from]
+    set nominal [expr {[dict get [figures $output {core_ua}] core_ua] * 1e-6}]
+    positive "core current at tt" $nominal
+
+    # Leakage, fitted on the junction parts at 27 C and 85 C
+    set output [simulate [file join $work leakage] [file join $root sizing leakage.sp] [leakage_lines $kit $root] $from]
+    set junctions [junctions [figures $output [leakage_wanted]]]
+    set fit [leakage_fit 300.15 [dict get $junctions 27] 358.15 [dict get $junctions 85]]
+    set checks [dict create]
+    foreach celsius {125 150} {
+        set predicted [leakage $fit [expr {$celsius + 273.15}]]
+        dict set checks $celsius [list $predicted [spread $predicted [dict get $junctions $celsius]]]
+    }
+
+    set results [dict create counts $counts body $body nominal $nominal junctions $junctions fit $fit fit_checks $checks]
+    set all {}
+    foreach point [dict keys $points] {
+        set output [simulate [file join $work $point] $deck [point_lines $kit $root $point $nominal] $from]
+        dict set all $point [figures $output $wanted]
+    }
+    set nominal_bias [dict get $all tt rbias_ohm]
+    foreach point [dict keys $points] {
+        dict set results points $point [point_values $point [dict get $all $point] $counts $body $fit $nominal_bias]
+    }
+
+    # Auxiliary length, from alpha_m of each length tried at tt
+    set tt [dict get $results points tt]
+    set eta [dict get $tt main eta]
+    set choices {}
+    foreach {name length} $lengths {
+        set gm [expr {[dict get $counts aux] * [dict get $all tt side${name}_gm]}]
+        lappend choices $length [gain_ratio $gm [dict get $tt resistance] $eta]
+    }
+    set best {}
+    foreach {length alpha} $choices {
+        if {[inside $alpha {*}$alpha_window]
+                && ($best eq "" || abs($alpha - $alpha_aim) < abs([lindex $best 1] - $alpha_aim))} {
+            set best [list $length $alpha]
+        }
+    }
+    dict set results lengths $choices
+    dict set results length_choice $best
+
+    # Compensation for the unity-gain target at tt in whole units of the
+    # compensation array, and the nulling resistor that puts the zero on the
+    # output pole there
+    set unit [expr {[dict get $tt comp_pf] * 1e-12 / [dict get $counts comp]}]
+    set needed [compensation [dict get $tt main gm_effective] [setting unity_target]]
+    set units [expr {int(floor($needed / $unit))}]
+    if {$units < 1} {
+        runlog::fail [format "the compensation needs %.4g F, less than one unit" $needed]
+    }
+    set nulling [expr {(1 + [setting load] / ($units * $unit)) / [dict get $tt gm_out]}]
+    dict set results compensation_needed $needed
+    dict set results compensation_units $units
+    dict set results nulling $nulling
+
+    foreach point [dict keys $points] {
+        set values [dict get $results points $point]
+        set comp [expr {[dict get $values comp_pf] * 1e-12 * $units / [dict get $counts comp]}]
+        set hold [expr {[dict get $values hold_pf] * 1e-12}]
+        set resistor [expr {$nulling * [dict get $values rbias_ohm] / $nominal_bias}]
+        set unity [unity_gain_frequency [dict get $values main gm_effective] $comp]
+        set margin [expr {[phase_margin $unity [dict get $values pole]]
+            - [pole_phase $unity [dict get $values main fold_pole]]
+            + [zero_phase $unity $comp $resistor [dict get $values gm_out]]}]
+        lassign [gain_window $unity [dict get $values pole] [dict get $values main alpha] $hold $comp] lower upper
+        dict set values compensation $comp
+        dict set values nulling $resistor
+        dict set values unity $unity
+        dict set values phase_margin $margin
+        dict set values window [list $lower $upper]
+
+        # Offset of (9), at the optimum of (12) and (13) and at the alphas drawn
+        set perturbation [dict get $values perturbation]
+        set offset [setting offset_max]
+        set gain [dict get $values null gain]
+        set ratio [alpha_ratio $perturbation $perturbation $offset $offset]
+        set optimum_n [optimum_alpha_n $gain $perturbation $offset]
+        set optimum_m [expr {$ratio * $optimum_n}]
+        dict set values alpha_ratio $ratio
+        dict set values optimum_alpha_n $optimum_n
+        dict set values optimum_alpha_m $optimum_m
+        dict set values alpha_n_from_12 [expr {[dict get $values main alpha] / $ratio}]
+        dict set values offset_optimum [worst_offset $offset $offset $optimum_m $optimum_n $gain $perturbation $perturbation]
+        dict set values offset_drawn [worst_offset $offset $offset [dict get $values main alpha] \
+            [dict get $values null alpha] $gain $perturbation $perturbation]
+        if {$point eq "tt"} {
+            set low_n [optimum_alpha_n 1e4 $perturbation $offset]
+            dict set values offset_optimum_1e4 [worst_offset $offset $offset [expr {$ratio * $low_n}] $low_n 1e4 $perturbation $perturbation]
+            dict set values offset_drawn_1e4 [worst_offset $offset $offset [dict get $values main alpha] \
+                [dict get $values null alpha] 1e4 $perturbation $perturbation]
+        }
+        dict set results points $point $values
+    }
+    return $results
+}
+
+# TARGETS
+
+proc azsize::decibels {ratio} {
+    return [expr {20 * log10([positive gain $ratio])}]
+}
+
+# NAME POINT VALUE LOW HIGH UNIT for every judged figure
+proc azsize::targets {results} {
+    variable points
+    variable corners
+    variable crossings
+    variable alpha_window
+    set judged [concat $corners $crossings]
+    set rows {}
+    set tt [dict get $results points tt]
+
+    lappend rows [list "A_on of the nulling amplifier" tt [decibels [dict get $tt null gain]] 86 "" dB]
+    lappend rows [list "alpha_m" tt [dict get $tt main alpha] {*}$alpha_window ""]
+    lappend rows [list "supply current" tt [expr {[dict get $tt supply_current] * 1e3}] "" 0.9 mA]
+    lappend rows [list "unity-gain frequency" tt [expr {[dict get $tt unity] * 1e-6}] 3 "" MHz]
+    lappend rows [list "unity-gain frequency" ss_hot [expr {[dict get $results points ss_hot unity] * 1e-6}] 2.2 "" MHz]
+    lappend rows [list "phase margin" tt [dict get $tt phase_margin] 60 "" deg]
+    foreach point [dict keys $points] {
+        set values [dict get $results points $point]
+        foreach stage {main null} {
+            lappend rows [list "$stage correction range" $point [expr {[dict get $values $stage range] * 1e3}] 14 40 mV]
+        }
+        if {$point ni $judged} {
+            continue
+        }
+        lassign [dict get $values window] lower upper
+        lappend rows [list "A_on of the nulling amplifier" $point [decibels [dict get $values null gain]] 80 "" dB]
+        lappend rows [list "alpha_m C_m / C_C" $point $upper 20 "" ""]
+        lappend rows [list "w_o / w_hm" $point $lower "" 1 ""]
+        lappend rows [list "supply current" $point [expr {[dict get $values supply_current] * 1e3}] "" 1.3 mA]
+        lappend rows [list "offset of (9)" $point [expr {[dict get $values offset_drawn] * 1e6}] "" 50 uV]
+        foreach stage {main null} {
+            lappend rows [list "$stage saturation margin" $point [dict get $values $stage margin] 0 "" V]
+        }
+        if {$point in $corners} {
+            lappend rows [list "phase margin" $point [dict get $values phase_margin] 50 "" deg]
+        }
+    }
+    set choice [dict get $results length_choice]
+    set chosen [expr {[llength $choice] ? [lindex $choice 0] : 0}]
+    lappend rows [list "auxiliary length for alpha_m at tt" tt $chosen [setting aux_l] [setting aux_l] um]
+    lappend rows [list "leakage fit over reading" 125C [lindex [dict get $results fit_checks 125] 1] "" 2 ""]
+
+    # Second readings of the derived figures
+    foreach point [dict keys $points] {
+        set values [dict get $results points $point]
+        foreach stage {main null} {
+            foreach {label hand simulated low high} {
+                "eta1 kit over gmbs/gm" eta eta_simulated 0.8 1.25
+                "alpha (19) over AC" alpha alpha_simulated 0.8 1.25
+                "gm_eff over AC" gm_effective gm_simulated 0.9 1.1
+                "range over steered" range range_simulated 0.9 1.1
+            } {
+                lappend rows [list "$stage $label" $point [expr {[dict get $values $stage $hand] / [dict get $values $stage $simulated]}] $low $high ""]
+            }
+        }
+        lappend rows [list "core hand over simulated" $point [expr {[dict get $values core_hand] / ([dict get $values core_ua] * 1e-6)}] 0.8 1.25 ""]
+    }
+    return $rows
+}
+
+proc azsize::judge {rows} {
+    set misses {}
+    set judged {}
+    foreach row $rows {
+        lassign $row name point value low high unit
+        set passed [inside $value $low $high]
+        lappend judged [list {*}$row $passed]
+        if {!$passed} {
+            lappend misses $row
+        }
+    }
+    return [list $judged $misses]
+}
+
+proc azsize::bound {low high unit} {
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
+    if {$low ne "" && $low eq $high} {
+        return "exactly $low$unit"
+    }
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high$unit"
+    }
+    if {$low ne ""} {
+        return "at least $low$unit"
+    }
+    return "at most $high$unit"
+}
+
+# TABLES
+
+# Label, unit and value of each row across the points
+proc azsize::rows {results} {
+    set rows {
+        {"Process, supply (V), temperature (C)" "" {format "%s %.1f %g" [dict get $v process] [dict get $v supply] [dict get $v celsius]}}
+        {"Core current" uA {format %.3f [dict get $v core_ua]}}
+        {"Core current, hand over simulated" "" {format %.3f [expr {[dict get $v core_hand] / ([dict get $v core_ua] * 1e-6)}]}}
+        {"Mirrored currents over tt" "" {format %.3f [dict get $v scale]}}
+        {"2R" kOhm {format %.3f [expr {[dict get $v r2_ohm] / 1e3}]}}
+        {"Hold capacitor" pF {format %.3f [dict get $v hold_pf]}}
+        {"Main pair V_SB" V {format %.3f [dict get $v main vsb]}}
+        {"eta1, kit (gmbs/gm)" "" {format "%.3f (%.3f)" [dict get $v main eta] [dict get $v main eta_simulated]}}
+        {"Main gm1 per side" uS {format %.1f [expr {[dict get $v main gm1] * 1e6}]}}
+        {"Main gm_eff (AC)" uS {format "%.1f (%.1f)" [expr {[dict get $v main gm_effective] * 1e6}] [expr {[dict get $v main gm_simulated] * 1e6}]}}
+        {"Main r_o, from gds alone" MOhm {format "%.3g (%.3g)" [expr {[dict get $v main output] * 1e-6}] [expr {[dict get $v main output_devices] * 1e-6}]}}
+        {"Nulling r_o, from gds alone" MOhm {format "%.3g (%.3g)" [expr {[dict get $v null output] * 1e-6}] [expr {[dict get $v null output_devices] * 1e-6}]}}
+        {"Main first stage A_o (AC)" dB {format "%.1f (%.1f)" [decibels [dict get $v main gain]] [decibels [dict get $v main gain_simulated]]}}
+        {"A_on (AC)" dB {format "%.1f (%.1f)" [decibels [dict get $v null gain]] [decibels [dict get $v null gain_simulated]]}}
+        {"gm11 per side" uS {format %.2f [expr {[dict get $v main gm11] * 1e6}]}}
+        {"alpha_m from (19) (AC)" "" {format "%.1f (%.1f)" [dict get $v main alpha] [dict get $v main alpha_simulated]}}
+        {"alpha_n from (19) (AC)" "" {format "%.1f (%.1f)" [dict get $v null alpha] [dict get $v null alpha_simulated]}}
+        {"alpha_m/alpha_n from (12)" "" {format %.3f [dict get $v alpha_ratio]}}
+        {"alpha_n from (12) with alpha_m" "" {format %.1f [dict get $v alpha_n_from_12]}}
+        {"Optimum alpha_n from (13)" "" {format %.1f [dict get $v optimum_alpha_n]}}
+        {"Injection difference" uV {format %.1f [expr {[dict get $v injection] * 1e6}]}}
+        {"kT/C, 3 sigma of a difference" uV {format %.1f [expr {[dict get $v sampled] * 1e6}]}}
+        {"Droop at 1 kHz" uV {format %.3g [expr {[dict get $v droop] * 1e6}]}}
+        {"Delta V_aux" uV {format %.1f [expr {[dict get $v perturbation] * 1e6}]}}
+        {"Offset of (9), optimum" uV {format %.2f [expr {[dict get $v offset_optimum] * 1e6}]}}
+        {"Offset of (9), drawn" uV {format %.2f [expr {[dict get $v offset_drawn] * 1e6}]}}
+        {"Main range (steered)" mV {format "%.2f (%.2f)" [expr {[dict get $v main range] * 1e3}] [expr {[dict get $v main range_simulated] * 1e3}]}}
+        {"Nulling range (steered)" mV {format "%.2f (%.2f)" [expr {[dict get $v null range] * 1e3}] [expr {[dict get $v null range_simulated] * 1e3}]}}
+        {"Supply current" mA {format %.3f [expr {[dict get $v supply_current] * 1e3}]}}
+        {"C_C" pF {format %.2f [expr {[dict get $v compensation] * 1e12}]}}
+        {"Unity-gain frequency" MHz {format %.2f [expr {[dict get $v unity] * 1e-6}]}}
+        {"Output pole w_hm / 2 pi" MHz {format %.2f [expr {[dict get $v pole] * 1e-6}]}}
+        {"Folding node pole" MHz {format %.0f [expr {[dict get $v main fold_pole] * 1e-6}]}}
+        {"Phase margin estimate" deg {format %.1f [dict get $v phase_margin]}}
+        {"Window of (21), w_o/w_hm to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
+        {"Output driver Vsg" V {format %.3f [dict get $v out_vsg]}}
+        {"Least saturation margin, main" V {format "%.2f (%s)" [dict get $v main margin] [dict get $v main margin_device]}}
+        {"Least saturation margin, nulling" V {format "%.2f (%s)" [dict get $v null margin] [dict get $v null margin_device]}}
+    }
+    set table {}
+    foreach row $rows {
+        lassign $row label unit script
+        set cells {}
+        dict for {point v} [dict get $results points] {
+            lappend cells [eval $script]
+        }
+        lappend table [list $label $unit $cells]
+    }
+    return $table
+}
+
+proc azsize::droop_rows {results} {
+    set rows {}
+    set fit [dict get $results fit]
+    foreach celsius {125 150} {
+        set current [leakage $fit [expr {$celsius + 273.15}]]
+        set cells {}
+        foreach frequency [setting clocks] {
+            lappend cells [format %.3g [expr {[droop $current [expr {0.5 / $frequency}] 20e-12] * 1e6}]]
+        }
+        lappend rows [list $celsius [format %.3g [expr {$current * 1e12}]] $cells]
+    }
+    return $rows
+}
+
+# REPORT
+
+proc azsize::print_report {results judged} {
+    variable points
+    set width 44
+    puts [format "%-${width}s %-5s %s" "" "" [join [lmap point [dict keys $points] {format %-17s $point}] ""]]
+    foreach row [rows $results] {
+        lassign $row label unit cells
+        puts [format "%-${width}s %-5s %s" $label $unit [join [lmap cell $cells {format %-17s $cell}] ""]]
+    }
+    puts ""
+    set body [dict get $results body]
+    puts [format "pair finger bin %s: gamma (k1) %.4g, ndep %.3g cm^-3, 2 phi_F %.4f V at tnom %g C" \
+        [dict get $body bin] [dict get $body gamma] [dict get $body doping] [dict get $body surface] [dict get $body nominal]]
+    lassign [dict get $results fit] a b
+    puts [format "leakage fit on 27 C and 85 C: a %.4g A cm3, b %.4g A cm6" $a $b]
+    dict for {celsius junction} [dict get $results junctions] {
+        set line [format "  %3d C: junction %.6g pA, n_i %.4g cm^-3" $celsius [expr {$junction * 1e12}] \
+            [intrinsic_density [expr {$celsius + 273.15}]]]
+        if {[dict exists $results fit_checks $celsius]} {
+            lassign [dict get $results fit_checks $celsius] predicted spread
+            append line [format ", fit %.6g pA, spread %.4f" [expr {$predicted * 1e12}] $spread]
+        }
+        puts $line
+    }
+    foreach row [droop_rows $results] {
+        lassign $row celsius current cells
+        puts "droop at $celsius C ($current pA on 20 pF), 1, 10 and 20 kHz: [join $cells {, }] uV"
+    }
+    puts "auxiliary lengths at tt (L um, alpha_m): [dict get $results lengths]"
+    puts [format "compensation for %.3g MHz at tt: %.4g pF, drawn as %d units; nulling resistor %.4g kOhm" \
+        [expr {[setting unity_target] * 1e-6}] [expr {[dict get $results compensation_needed] * 1e12}] \
+        [dict get $results compensation_units] [expr {[dict get $results nulling] * 1e-3}]]
+    set tt [dict get $results points tt]
+    puts [format "offset of (9) at A_on = 1e4, tt: %.2f uV at the optimum, %.2f uV at the drawn alphas" \
+        [expr {[dict get $tt offset_optimum_1e4] * 1e6}] [expr {[dict get $tt offset_drawn_1e4] * 1e6}]]
+    puts ""
+    foreach row $judged {
+        lassign $row name point value low high unit passed
+        puts [format "%-4s %-40s %-14s %-12.6g %s" [expr {$passed ? "MET" : "MISS"}] $name $point $value [bound $low $high $unit]]
+    }
+}
+
+# DESIGN NOTE
+
+proc azsize::list_table {header rows {widths ""}} {
+    set lines [list ".. list-table::" "   :header-rows: 1"]
+    if {$widths ne ""} {
+        lappend lines "   :widths: $widths"
+    }
+    lappend lines ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [string trimright "   [expr {$first ? "*" : " "}] - $cell"]
+            set first 0
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc azsize::devices_table {root results} {
+    set rows {}
+    foreach {device cell pattern note} {
+        "Input pair, a side" ccpair_pin {^xa[0-9]+$} "2R between the sources"
+        "Tail mirror, an output" mirror_ptail {^xa[0-9]+$} "1:4:4"
+        "Folding sink, an output" mirror_nfold {^xa[0-9]+$} "1:4:4, cascoded"
+        "Cascode load, a side" mirror_pload {^xa[0-9]+$} "1:1, cascoded"
+    } {
+        lassign [fingers $root $cell $pattern] count width length
+        lappend rows [list $device $cell "$count x [format %g $width]/[format %g $length]" $note]
+    }
+    set main [expr {([setting main_tail] + [setting aux_tail] / 2) * 1e6}]
+    set null [expr {([setting null_tail] + [setting aux_tail] / 2) * 1e6}]
+    lset rows 0 end "[lindex $rows 0 end], [format %g $main] uA (main) and [format %g $null] uA (nulling)"
+    lset rows 1 end "[lindex $rows 1 end], [format %g [expr {[setting main_tail] * 1e6}]] uA and [format %g [expr {[setting null_tail] * 1e6}]] uA"
+    lset rows 2 end "[lindex $rows 2 end], [format %g [expr {[setting main_sink] * 1e6}]] uA and [format %g [expr {[setting null_sink] * 1e6}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcn_stretch]}]]/4 diode at a finger's current"
+    lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcp_stretch]}]]/6 diode at a finger's current"
+    lappend rows [list "Auxiliary pair, a side" "not drawn" "4 x [setting aux_w]/[setting aux_l]" \
+        "nfet_g5v0d10v5, [format %g [expr {[setting aux_tail] * 1e6}]] uA tail, drains at VDD - [setting aux_drop] V"]
+    lappend rows [list "Output driver" "not drawn" "[setting out_fingers] x [setting out_w]/[setting out_l]" \
+        "pfet_g5v0d10v5, [format %g [expr {[setting out_current] * 1e6}]] uA, main amplifier only"]
+    lappend rows [list "Compensation C_C" mimarray_comp "[dict get $results compensation_units] units" \
+        [format "nulling resistor %.2f kOhm at tt" [expr {[dict get $results nulling] * 1e-3}]]]
+    lappend rows [list "Bias core" "not drawn" \
+        "[setting core_unit] and [expr {[setting core_unit] * [setting core_ratio]}] x [setting core_w]/[setting core_l]" \
+        "nfet_g5v0d10v5, K = [setting core_ratio], resarray_bias, pfet mirror 2 x [setting core_pw]/[setting core_pl]"]
+    return [list_table {Device Cell "Fingers (W/L, um)" "Use at tt"} $rows]
+}
+
+proc azsize::note {root results judged misses run} {
+    variable points
+    set lines {"Sizing of the auto-zeroed amplifier" "===================================" ""}
+    lappend lines "This note is generated by ``tclsh sizing/azsize.tcl -rst doc/sizing.rst`` and must" \
+        "not be edited by hand. ``make test`` regenerates it and fails if it differs." "" \
+        "Made by the run of $run." ""
+    lappend lines \
+        "The script runs the device decks ``sizing/point.sp`` and ``sizing/leakage.sp`` on the kit's" \
+        "models at every point below, one thread and one folder a run, and applies the equations of" \
+        "\"A High Temperature Precision Amplifier\" (Sections II and III) to what they print. The" \
+        "devices are biased as the amplifier will bias them, from a weak-inversion constant-gm core" \
+        "whose current every mirrored branch follows, with the built primitives' netlists from" \
+        "``cells/``. Figures in parentheses are the second reading of the same figure, taken by AC or" \
+        "by steering the auxiliary pair in the same deck." ""
+    lappend lines "First cut" "---------" ""
+    lappend lines {*}[devices_table $root $results]
+
+    lappend lines "Points" "------" ""
+    set header [concat [list Figure Unit] [dict keys $points]]
+    set rows {}
+    foreach row [rows $results] {
+        lassign $row label unit cells
+        lappend rows [concat [list $label $unit] $cells]
+    }
+    lappend lines {*}[list_table $header $rows]
+
+    lappend lines "Leakage and droop" "-----------------" ""
+    lassign [dict get $results fit] a b
+    lappend lines "The hold switch's junction current, the gmin part taken off, is fitted as" \
+        [format "a n_i + b n_i^2 on its 27 C and 85 C readings (a = %.4g A cm3, b = %.4g A cm6)." $a $b]
+    lassign [dict get $results fit_checks 125] predicted spread
+    lappend lines [format "At 125 C the fit gives %.4g pA against %.4g pA read, a factor of %.2f." \
+        [expr {$predicted * 1e12}] [expr {[dict get $results junctions 125] * 1e12}] $spread]
+    lassign [dict get $results fit_checks 150] predicted spread
+    lappend lines [format "At 150 C it gives %.4g pA against %.4g pA read, a factor of %.2f. Droop is the" \
+        [expr {$predicted * 1e12}] [expr {[dict get $results junctions 150] * 1e12}] $spread] \
+        "leakage term of (5) over half a clock period on 20 pF, with the whole fitted current taken" \
+        "as the difference between the two switches." ""
+    set rows {}
+    foreach row [droop_rows $results] {
+        lassign $row celsius current cells
+        lappend rows [concat [list "$celsius C" $current] $cells]
+    }
+    lappend lines {*}[list_table {Temperature "Fitted leakage (pA)" "Droop at 1 kHz (uV)" "At 10 kHz (uV)" "At 20 kHz (uV)"} $rows]
+
+    lappend lines "Targets" "-------" ""
+    lappend lines "Each target of the architecture that the sizing can estimate is judged at the" \
+        "points it names, and each second reading within its band. The table gives the" \
+        "least and greatest value over those points." ""
+    lappend lines {*}[list_table {Figure Target Points Least Greatest Result} [summary $judged]]
+    if {[llength $misses] == 0} {
+        lappend lines "Every target above is met." ""
+    } else {
+        lappend lines "Missed: [join [lmap row $misses {format "%s at %s (%.4g against %s)" [lindex $row 0] [lindex $row 1] [lindex $row 2] [bound {*}[lrange $row 3 5]]}] {, }]." ""
+    }
+    lappend lines {*}[notes $results]
+    return "[join $lines \n]"
+}
+
+proc azsize::notes {results} {
+    set tt [dict get $results points tt]
+    set cold [dict get $results points ff_cold]
+    set crossing [dict get $results points ss_hot_rlow]
+    set hot [dict get $results points ss_150c_rlow]
+    set units [dict get $results compensation_units]
+    set built [dict get $results counts comp]
+    set lines {"Notes" "-----" ""}
+    lappend lines \
+        "- alpha times the range is I_tail / gm11, twice the auxiliary pair's 1/(gm/Id), so" \
+        "  alpha_m of 25 to 30 with a 25 mV range needs gm/Id near 3 /V. Four 0.5 um fingers a side" \
+        "  are taken and the length is picked at tt from the lengths the deck tries. The built" \
+        "  ``ccpair_naux`` (4/4 um fingers) is far wider and must be redrawn at that size." \
+        "- The folding sinks of the main amplifier run at [format %g [expr {[setting main_sink] * 1e6}]] uA, not the 125 uA first" \
+        "  budgeted. The load and its cascode share the output driver's Vsg as headroom" \
+        "  ([format %.2f [dict get $crossing out_vsg]] V at ss_hot_rlow). With 125 uA sinks, 65 uA in each load, a trial of this" \
+        "  deck (not kept) found the load's cascode out of saturation there. With 40 uA the least" \
+        "  margin is [format %.2f [dict get $crossing main margin]] V." \
+        "- The main first stage's r_o at ff_cold is [format %.3g [expr {[dict get $cold main output] * 1e-6}]] MOhm by AC, against" \
+        "  [format %.3g [expr {[dict get $cold main output_devices] * 1e-6}]] MOhm from the devices' gds. The NMOS cascode holds about 3 V there and" \
+        "  the kit's impact-ionisation current to the substrate sets r_o, so (17) takes r_o by AC." \
+        "- Every mirrored current follows the core, whose current goes near T/R, so the supply" \
+        "  current is [format %.3f [expr {[dict get $tt supply_current] * 1e3}]] mA at tt and [format %.3f [expr {[dict get $crossing supply_current] * 1e3}]] mA at ss_hot_rlow." \
+        "- C_C for 3 MHz at tt is $units units of the compensation array. The built" \
+        "  ``mimarray_comp`` holds $built, which gives [format %.2f [expr {[dict get $tt unity] * $units / $built * 1e-6}]] MHz at tt." \
+        "- At 150 C the droop over half a 1 kHz period is [format %.0f [expr {[dict get $hot droop] * 1e6}]] uV, and the offset of (9) at the" \
+        "  drawn alphas is [format %.0f [expr {[dict get $hot offset_drawn] * 1e6}]] uV. Only the correction range is judged at 150 C." \
+        "- The phase margin is an estimate from the output pole, the Miller zero with the nulling" \
+        "  resistor and the folding node. The loop benches measure it." ""
+    return $lines
+}
+
+proc azsize::point_names {names} {
+    variable points
+    variable corners
+    variable crossings
+    if {$names eq [dict keys $points]} {
+        return "every point"
+    }
+    if {$names eq [concat $corners $crossings]} {
+        return "corners and crossings"
+    }
+    return [join $names {, }]
+}
+
+# Judged rows grouped by figure and target, with the least and greatest value
+proc azsize::summary {judged} {
+    set groups {}
+    foreach row $judged {
+        lassign $row name point value low high unit passed
+        set key [list $name [bound $low $high $unit]]
+        dict lappend groups $key $point $value $passed
+    }
+    set rows {}
+    dict for {key members} $groups {
+        lassign $key name target
+        set pairs {}
+        set points {}
+        set missed {}
+        foreach {point value passed} $members {
+            lappend pairs $point $value
+            lappend points $point
+            if {!$passed} {
+                lappend missed $point
+            }
+        }
+        set least [worst min $pairs]
+        set greatest [worst max $pairs]
+        set result [expr {[llength $missed] ? "missed at [join $missed {, }]" : "met"}]
+        lappend rows [list $name $target [point_names $points] \
+            [format "%.4g (%s)" [lindex $least 1] [lindex $least 0]] \
+            [format "%.4g (%s)" [lindex $greatest 1] [lindex $greatest 0]] $result]
+    }
+    return $rows
+}
+
+# COMMAND LINE
+
+proc azsize::main {arguments} {
+    global root env
+    set usage "usage: tclsh sizing/azsize.tcl ?-work FOLDER? ?-from FOLDER? ?-rst FILE? ?-run TEXT? ?-kit NAME?"
+    lassign [runlog::arguments $arguments {-work "" -from "" -rst "" -run "" -kit sky130A} {} $usage] options
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        runlog::fail "PDK_ROOT is not set"
+    }
+    set kit [kit_folder $env(PDK_ROOT) [dict get $options -kit]]
+    set from [expr {[dict get $options -from] ne ""}]
+    if {$from && [dict get $options -work] ne ""} {
+        runlog::fail "give -work or -from, not both"
+    }
+    set work [expr {$from ? [dict get $options -from] : [dict get $options -work]}]
+    if {$work eq ""} {
+        set work [file join $root build sizing runs]
+    }
+    if {$from && ![file isdirectory $work]} {
+        runlog::fail "$work: no such folder of runs"
+    }
+    if {!$from && [auto_execok ngspice] eq ""} {
+        runlog::fail "ngspice is not on the PATH"
+    }
+    set run [dict get $options -run]
+    if {[dict get $options -rst] ne "" && $run eq ""} {
+        if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} commit]} {
+            runlog::fail "the commit cannot be read ($commit), so give -run"
+        }
+        set run "commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+    }
+
+    set results [evaluate $root $kit [file normalize $work] $from]
+    lassign [judge [targets $results]] judged misses
+    print_report $results $judged
+
+    if {[dict get $options -rst] ne ""} {
+        set path [dict get $options -rst]
+        set temporary "$path.new"
+        file mkdir [file dirname $path]
+        write_text $temporary "[note $root $results $judged $misses $run]\n"
+        file rename -force $temporary $path
+    }
+    if {[llength $misses] > 0} {
+        puts "azsize: MISS ([llength $misses] of [llength $judged] targets: [join [lmap row $misses {string cat [lindex $row 0] " at " [lindex $row 1]}] {, }])"
+        return 1
+    }
+    puts "azsize: PASS ([llength $judged] targets met at [llength [dict keys $azsize::points]] points)"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    runlog::main azsize {azsize::main $argv}
+}

@@ -1,0 +1,279 @@
+set sizing_runs [file join $CASES sizing runs]
+set sizing_work [file join $ROOT build tests sizing]
+
+proc sizing {folder args} {
+    return [run_script sizing/azsize.tcl -from $folder {*}$args]
+}
+
+# Copy of the recorded runs with each EDIT applied: folder, file, the one line
+# to replace (matched whole) and its replacement, empty to drop the line. An
+# empty line to replace appends the replacement.
+proc sizing_edited {name edits} {
+    global sizing_runs sizing_work
+    set folder [file join $sizing_work $name]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    file copy $sizing_runs $folder
+    foreach edit $edits {
+        lassign $edit run file old new
+        set path [file join $folder $run $file]
+        set channel [open $path r]
+        set lines [split [read $channel] \n]
+        close $channel
+        if {$old eq ""} {
+            set lines [linsert $lines end-1 $new]
+            set channel [open $path w]
+            puts -nonewline $channel [join $lines \n]
+            close $channel
+            continue
+        }
+        set found [lsearch -all -exact $lines $old]
+        if {[llength $found] != 1} {
+            error "$run/$file holds \"$old\" [llength $found] times, not once"
+        }
+        if {$new eq ""} {
+            set lines [lreplace $lines [lindex $found 0] [lindex $found 0]]
+        } else {
+            lset lines [lindex $found 0] $new
+        }
+        set channel [open $path w]
+        puts -nonewline $channel [join $lines \n]
+        close $channel
+    }
+    return $folder
+}
+
+# Value of the judged line NAME at POINT
+proc judged_value {result name point} {
+    set pattern "(?n)^(?:MET|MISS) +[string map {( \\( ) \\)} $name] +$point +(\\S+) "
+    if {![regexp $pattern [dict get $result output] -> value]} {
+        error "no judged line \"$name\" at $point in:\n[dict get $result output]"
+    }
+    return $value
+}
+
+# RECORDED RUNS
+# tests/cases/sizing/runs holds out.txt and err.txt of every run that
+# `tclsh sizing/azsize.tcl -work` made at the commit that added it.
+
+case sizing_recorded_pass {
+    set result [sizing $sizing_runs]
+    expect_pass $result
+    expect_match $result {(?n)^azsize: PASS \(112 targets met at 6 points\)$}
+    expect_match $result {(?n)^MET  alpha_m +tt +27\.994 +25 to 30$}
+    expect_match $result {(?n)^MET  auxiliary length for alpha_m at tt +tt +4 +exactly 4 um$}
+    expect_match $result {(?n)^compensation for 3 MHz at tt: 18\.57 pF, drawn as 59 units; nulling resistor 3\.532 kOhm$}
+}
+
+# (19) from the recorded tt figures, worked apart from the script: gm11 is four
+# fingers of 7.335548e-6 S, R half of 1996.531 Ohm, and eta1 0.602594 / (2 sqrt(0.836997 + 1.046493))
+case sizing_recorded_alpha_hand {
+    set result [sizing $sizing_runs]
+    set gm11 [expr {4 * 7.335548e-06}]
+    set eta [expr {0.602594 / (2 * sqrt(0.836997 + 1.046493))}]
+    set hand [expr {1 / ($gm11 * 1996.531 / 2 * (1 + $eta))}]
+    set printed [judged_value $result alpha_m tt]
+    if {abs($printed / $hand - 1) > 2e-3} {
+        error "alpha_m printed $printed, worked by hand $hand"
+    }
+}
+
+case sizing_writes_note {
+    set note [file join $sizing_work note.rst]
+    file delete $note
+    set result [sizing $sizing_runs -rst $note -run "the recorded runs"]
+    expect_pass $result
+    set channel [open $note r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?n)^Made by the run of the recorded runs\.$} {(?n)^Every target above is met\.$}
+            {(?n)^   \* - Input pair, a side$}} {
+        if {![regexp $pattern $text]} {
+            error "the note lacks $pattern"
+        }
+    }
+}
+
+# LIMITS
+# The supply current at ss_hot_rlow is 1.2385 mA. The output branch is moved so
+# that the total lands 0.1 uA past 1.3 mA, then 0.1 uA inside it.
+case sizing_supply_just_past {
+    set old 3.986289e+02
+    set folder [sizing_edited supply_past [list [list ss_hot_rlow out.txt "out_supply_ua = $old" \
+        [format "out_supply_ua = %.7e" [expr {$old + (1.3001 - [judged_value [sizing $sizing_runs] "supply current" ss_hot_rlow]) * 1e3}]]]]]
+    set result [sizing $folder]
+    expect_fail $result {(?n)^azsize: MISS \(1 of 112 targets: supply current at ss_hot_rlow\)$}
+    expect_match $result {(?n)^MISS supply current +ss_hot_rlow +1\.3001 +at most 1\.3 mA$}
+}
+
+case sizing_supply_just_inside {
+    set old 3.986289e+02
+    set folder [sizing_edited supply_inside [list [list ss_hot_rlow out.txt "out_supply_ua = $old" \
+        [format "out_supply_ua = %.7e" [expr {$old + (1.2999 - [judged_value [sizing $sizing_runs] "supply current" ss_hot_rlow]) * 1e3}]]]]]
+    set result [sizing $folder]
+    expect_pass $result
+    expect_match $result {(?n)^MET  supply current +ss_hot_rlow +1\.2999 +at most 1\.3 mA$}
+}
+
+# The fit gives 0.586208 pA at 125 C. A reading of 0.2930936 pA (gmin share
+# 0.001448 %) puts it 2.0001 times above, one of 0.2931522 pA 1.9997 times.
+case sizing_fit_just_past {
+    set folder [sizing_edited fit_past {{leakage out.txt "leak_125c_pa = 3.367550e-01" "leak_125c_pa = 2.930936e-01"}}]
+    set result [sizing $folder]
+    expect_fail $result {leakage fit over reading at 125C}
+    expect_match $result {(?n)^MISS leakage fit over reading +125C +2\.0001 +at most 2$}
+}
+
+case sizing_fit_just_inside {
+    set folder [sizing_edited fit_inside {{leakage out.txt "leak_125c_pa = 3.367550e-01" "leak_125c_pa = 2.931522e-01"}}]
+    set result [sizing $folder]
+    expect_pass $result
+    expect_match $result {(?n)^MET  leakage fit over reading +125C +1\.9997 +at most 2$}
+}
+
+# WORST PICKS
+# The held charges at tt are 5.70, 6.68 and 7.68 fC, so the step above VREF is
+# the larger (1.00 fC, 50.0 uV on 20 pF). With 5.60 fC the step below wins (54.0 uV).
+case sizing_injection_high_step {
+    expect_match [sizing $sizing_runs] {(?n)^Injection difference +uV +50\.0 }
+}
+
+case sizing_injection_low_step {
+    set folder [sizing_edited injection_low {{tt out.txt "charge_low_fc = 5.700000e+00" "charge_low_fc = 5.600000e+00"}}]
+    expect_match [sizing $folder] {(?n)^Injection difference +uV +54\.0 }
+}
+
+# BAD INPUT
+case sizing_garbled_figure {
+    set folder [sizing_edited garbled {{tt out.txt "main_aux_gm = 7.335548e-06" "main_aux_gm = nan"}}]
+    expect_fail [sizing $folder] {tt/out.txt: main_aux_gm is "nan", expected one finite number}
+}
+
+case sizing_missing_figure {
+    set folder [sizing_edited missing {{ss_hot out.txt "hold_pf = 2.264025e+01" ""}}]
+    expect_fail [sizing $folder] {ss_hot/out.txt: no figure hold_pf}
+}
+
+case sizing_figure_twice {
+    set folder [sizing_edited twice {{tt out.txt "hold_pf = 2.000000e+01" "hold_pf = 2.000000e+01\nhold_pf = 2.000000e+01"}}]
+    expect_fail [sizing $folder] {tt/out.txt: hold_pf is printed twice}
+}
+
+case sizing_error_in_run {
+    set folder [sizing_edited error {{tt err.txt "" "Error: no such vector vref"}}]
+    expect_fail [sizing $folder] {tt: Error: no such vector vref}
+}
+
+case sizing_missing_run {
+    set folder [sizing_edited missing_run {}]
+    file delete [file join $folder ff_cold out.txt]
+    expect_fail [sizing $folder] {ff_cold/out.txt: no such run output}
+}
+
+case sizing_no_runs {
+    expect_fail [run_script sizing/azsize.tcl -from [file join $sizing_work none]] {none: no such folder of runs}
+}
+
+case sizing_wrong_kit {
+    expect_fail [sizing $sizing_runs -kit nokit] {azsize: error: no kit nokit under }
+}
+
+case sizing_no_pdk {
+    set code [catch {exec env -u PDK_ROOT tclsh [file join $ROOT sizing azsize.tcl] -from $sizing_runs 2>@1} output]
+    if {$code == 0 || ![string match "*PDK_ROOT is not set*" $output]} {
+        error "expected a failure naming PDK_ROOT, got: $output"
+    }
+}
+
+case sizing_bad_option {
+    expect_fail [run_script sizing/azsize.tcl -depth 3] {usage: tclsh sizing/azsize.tcl}
+}
+
+case sizing_work_and_from {
+    expect_fail [run_script sizing/azsize.tcl -work x -from $sizing_runs] {give -work or -from, not both}
+}
+
+# A note is written only after every run was read
+case sizing_note_kept_on_error {
+    set note [file join $sizing_work kept.rst]
+    file mkdir $sizing_work
+    set channel [open $note w]
+    puts -nonewline $channel "earlier note\n"
+    close $channel
+    set folder [sizing_edited kept {{tt out.txt "main_aux_gm = 7.335548e-06" "main_aux_gm = x"}}]
+    expect_fail [sizing $folder -rst $note -run test]
+    set channel [open $note r]
+    set text [read $channel]
+    close $channel
+    if {$text ne "earlier note\n"} {
+        error "the earlier note was overwritten"
+    }
+}
+
+# CELLS AND KIT
+source [file join $ROOT sizing azsize.tcl]
+
+# A root holding one cell netlist, edited
+proc sizing_root {name cell old new} {
+    global ROOT sizing_work
+    set root [file join $sizing_work $name]
+    file delete -force $root
+    file mkdir [file join $root cells]
+    set channel [open [file join $ROOT cells $cell.spice] r]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {
+        error "$cell.spice holds no \"$old\""
+    }
+    set channel [open [file join $root cells $cell.spice] w]
+    puts -nonewline $channel [string map [list $old $new] $text]
+    close $channel
+    return $root
+}
+
+proc refused_input {script pattern} {
+    if {![catch {uplevel 1 $script} message options]} {
+        error "expected an error matching \"$pattern\", got \"$message\""
+    }
+    if {![regexp -- $pattern $message] || [dict get $options -errorcode] ne {RUNLOG INPUT}} {
+        error "the error \"$message\" ([dict get $options -errorcode]) does not match \"$pattern\""
+    }
+}
+
+case sizing_finger_counts {
+    set counts [azsize::counts $ROOT]
+    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 60} {
+        if {[dict get $counts $role] != $count} {
+            error "$role has [dict get $counts $role] fingers, expected $count"
+        }
+    }
+}
+
+case sizing_fingers_differ {
+    set root [sizing_root differ ccpair_pin "XA2 DA GA SA VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2" \
+        "XA2 DA GA SA VDD sky130_fd_pr__pfet_g5v0d10v5 W=9 L=2"]
+    refused_input {azsize::fingers $root ccpair_pin {^xa[0-9]+$}} {the fingers .* differ in size$}
+}
+
+case sizing_switch_multiplied {
+    set root [sizing_root multiplied holdsw "PS=2.28\nXB" "PS=2.28 m=2\nXB"]
+    refused_input {azsize::leakage_lines [file join $env(PDK_ROOT) sky130A libs.tech combined] $root} \
+        {has m other than 1}
+}
+
+case sizing_switch_inner_net {
+    set root [sizing_root inner holdsw "XB D G H VDD" "XB D G X VDD"]
+    refused_input {azsize::leakage_lines [file join $env(PDK_ROOT) sky130A libs.tech combined] $root} \
+        {XB reaches X, which is not a port of holdsw$}
+}
+
+case sizing_kit_file_missing {
+    set kit [file join $sizing_work kit]
+    file delete -force $kit
+    file mkdir [file join $kit continuous]
+    refused_input {azsize::kit_includes $kit tt typical typical} {the kit has no continuous/parameters_fet_tt.spice}
+}
+
+case sizing_no_cell {
+    refused_input {azsize::fingers [file join $sizing_work nowhere] ccpair_pin {^xa}} {no netlist of ccpair_pin}
+}
