@@ -27,6 +27,12 @@ reran the C1 to C3 figures in its own one-off decks, found the rules too weak in
 places and raised C4 to C6. Its changes are entered in the rows and rules below.
 Figures marked "fresh review" come from those decks, which were not kept.
 
+The sizing's first cut departs from the plan's current budget (the main folding
+sinks at 100 uA, the output stage at 280 uA) and resizes the auxiliary pair and
+C_C. Another fresh reviewer read it against the plan with one-off decks of its
+own, not kept, and raised C7 to C10. The figures quoted from the reviewer's decks
+say so, and the others come from the sizing note.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 34 30 22
@@ -48,7 +54,7 @@ Figures marked "fresh review" come from those decks, which were not kept.
        range_mv.
      - ``sizing/azsize.tcl`` computes the range of both amplifiers at every corner,
        both crossings and 150 C, steers the auxiliary pair in its deck as a second
-       reading, and fails outside 14 to 40 mV (19.6 to 33.0 mV in the sizing
+       reading, and fails outside 14 to 40 mV (19.2 to 33.0 mV in the sizing
        note). ``tests/sizing_equations.test`` holds the range procedure.
        ``azamp:*`` (ol_main and ol_null at three corners), ``study:crossings``
    * - R2
@@ -60,8 +66,8 @@ Figures marked "fresh review" come from those decks, which were not kept.
      - Constant-gm core in weak inversion, so the current goes as T/R. Supply
        current budgeted at 1.3 mA at the crossings.
      - ``sizing/azsize.tcl`` biases every branch from a weak-inversion core at the
-       crossings and fails above 1.3 mA (1.239 mA at ss_hot_rlow in the sizing
-       note). ``study:crossings``, ``azamp:*`` (az.idd_ma)
+       six crossings and fails above 1.3 mA (1.248 mA at ff_hot_low, the highest,
+       in the sizing note). ``study:crossings``, ``azamp:*`` (az.idd_ma)
    * - R3
      - medium-high
      - With the strong-inversion core the range spans 11.6 mV (ff, -40 C, R high)
@@ -80,7 +86,7 @@ Figures marked "fresh review" come from those decks, which were not kept.
        value.
      - ``sizing/azsize.tcl`` picks the auxiliary length for alpha_m of 25 to 30 at
        tt (28.0), fails below 20 for alpha_m C_m / C_C at any corner or crossing
-       (24.5 at least) and prints the optimum of (13) and the offset of (9) beside
+       (28.3 at least) and prints the optimum of (13) and the offset of (9) beside
        it. ``tests/sizing_equations.test`` holds the window's order and the
        reference's alpha_n of 77.5. ``azamp:*`` (loop_phi1, loop_phi2 and az at
        gain 10)
@@ -269,6 +275,53 @@ Figures marked "fresh review" come from those decks, which were not kept.
        (through the crossings configuration), and the datasheet prints the worst
        corner.
      - ``azamp:spec:input_range_ss_cold``, ``views:datasheet``
+   * - C7
+     - high
+     - Raised by the fresh review of the sizing's first cut. The unity-gain
+       frequency was taken as gm_eff / C_C, as if the output stage had no limit
+       of gain. Into 10 kOhm the driver's gain is only about 5 (4.3 at ss_hot),
+       and the reviewer's loop deck read 1.99 MHz at ss_hot and 1.93 MHz at
+       sf_hot against the 2 MHz rows, where the script printed 2.29 MHz. Its
+       gm_eff check agreed only because both readings held the stage's output
+       with an ideal source.
+     - The estimate keeps A2/(1 + A2) of gm_eff/C_C and the magnitude of the
+       Miller zero and the output pole. The device deck runs the main amplifier
+       with its driver, C_C, nulling resistor, CL and RL and reads its open-loop
+       gain by AC at every point, now at all six crossings. C_C is 51 units of the
+       MiM array, one 2R unit is the nulling resistor.
+     - ``sizing/azsize.tcl``: unity-gain frequency at least 3 MHz at tt, 2.2 MHz
+       at ss_hot and 2 MHz at every corner and crossing by AC (2.34 MHz at sf_hot
+       at least), and the estimate within 0.8 to 1.25 of the AC reading.
+       ``azamp:*`` (loop_phi1, loop_phi2)
+   * - C8
+     - medium
+     - Raised by the same review. The main folding sinks (100 uA) carry less than
+       the pair's 120 uA, so the first stage delivers at most 100 uA, and the
+       sizing did not estimate slew at all. A follower's 1 V step slews at about
+       4.8 V/us at tt in the reviewer's deck, against the 5 V/us stretch row.
+     - The sizing deck steps the main amplifier as a follower and prints the
+       lesser edge from 20 % to 80 %. More slew needs more sink current than the
+       load's headroom allows at 1.3 mA, so the row stays short and listed.
+     - ``sizing/azsize.tcl`` prints the stretch row at the corners (4.50 V/us at
+       tt, 3.80 V/us at ss_hot). ``azamp:spec:slew`` in ``signoff/pending``
+   * - C9
+     - low
+     - Raised by the same review. The load's cascode margin was read with OUT at
+       VREF only. With OUT 1 V below VREF the driver carries 100 uA less, its Vsg
+       falls and the cascode leaves saturation at the hot points with R low.
+       No row fails, because the open-loop gain stays above 83 dB.
+     - The sizing deck reads the driver's Vsg at 100 uA less and prints the
+       load's margin there, without a bound.
+     - ``sizing/azsize.tcl`` (the row "Load margin with OUT 1 V below VREF",
+       -0.16 V at 150 C the least), ``azamp:*`` (the output swing benches)
+   * - C10
+     - low
+     - Raised by the same review. The injected charge was read for a fixed held
+       swing of 0.375 V, while alpha_m reaches 36 at the hot points, where the
+       swing is about 0.45 V.
+     - The injection difference is scaled from the deck's swing to 1.25 alpha
+       times 10 mV with the larger alpha of the point.
+     - ``sizing/azsize.tcl``, ``tests/sizing.test`` (the injection cases)
 
 Rules for built parts
 ---------------------

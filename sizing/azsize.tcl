@@ -250,6 +250,38 @@ proc azsize::unity_gain_frequency {gm_effective compensation} {
     return [finite "unity-gain frequency" [expr {$gm_effective / (2 * acos(-1) * $compensation)}]]
 }
 
+# Low-frequency gain of the output stage into its load
+proc azsize::second_stage_gain {gm_out gds load} {
+    set gm_out [positive gm_out $gm_out]
+    set gds [not_negative gds $gds]
+    set load [positive R_L $load]
+    return [finite A2 [expr {$gm_out / ($gds + 1 / $load)}]]
+}
+
+# Unity-gain frequency of gm_eff/C_C (UNITY) moved by the Miller zero with the
+# nulling resistor and by the output pole, each taken by its magnitude only.
+# Fifty fixed-point steps settle it while the output pole lies above it.
+proc azsize::crossover {unity compensation nulling gm_out pole} {
+    set unity [positive "unity-gain frequency" $unity]
+    set compensation [positive C_C $compensation]
+    set nulling [not_negative R_z $nulling]
+    set gm_out [positive gm_out $gm_out]
+    set pole [positive pole $pole]
+    set inverse [finite 1/gm_out [expr {1 / $gm_out}]]
+    set time [finite "zero time constant" [expr {2 * acos(-1) * $compensation * abs($nulling - $inverse)}]]
+    set frequency $unity
+    for {set step 0} {$step < 50} {incr step} {
+        set frequency [expr {$unity * sqrt(1 + pow($frequency * $time, 2)) / sqrt(1 + pow($frequency / $pole, 2))}]
+    }
+    return [finite "unity-gain frequency" $frequency]
+}
+
+# Share of gm_eff/C_C that a Miller loop around a stage of gain A2 keeps
+proc azsize::miller_share {gain} {
+    set gain [positive A2 $gain]
+    return [expr {$gain / (1 + $gain)}]
+}
+
 proc azsize::compensation {gm_effective unity} {
     set gm_effective [positive gm_eff $gm_effective]
     set unity [positive "unity-gain frequency" $unity]
@@ -348,12 +380,16 @@ namespace eval azsize {
         tt            {tt 5.0 27 typical typical}
         ss_hot        {ss 4.5 125 high high}
         ff_cold       {ff 5.5 -40 low low}
+        ss_cold       {ss 4.5 -40 high high}
+        ff_hot_low    {ff 4.5 125 low low}
         ss_hot_rlow   {ss 4.5 125 low low}
         ff_cold_rhigh {ff 5.5 -40 high high}
+        sf_hot        {sf 4.5 125 high high}
+        fs_cold       {fs 5.5 -40 low low}
         ss_150c_rlow  {ss 4.5 150 low low}
     }
     variable corners {tt ss_hot ff_cold}
-    variable crossings {ss_hot_rlow ff_cold_rhigh}
+    variable crossings {ss_cold ff_hot_low ss_hot_rlow ff_cold_rhigh sf_hot fs_cold}
 
     # First cut. Currents are those at tt, and every mirrored branch follows the core.
     variable design {}
@@ -382,7 +418,9 @@ namespace eval azsize {
     dict set design divider 13e-6           ;# VREF divider at 5 V
     dict set design clock 10e-6             ;# clock generator at 20 kHz
     dict set design offset_max 10e-3        ;# inherent offset of each amplifier, V_os max of (9)
-    dict set design load 20e-12
+    dict set design load_c 20e-12
+    dict set design load_r 10e3
+    dict set design comp_units 51            ;# MiM units of C_C
     dict set design unity_target 3e6
     dict set design clocks {1e3 10e3 20e3}
     dict set design switch_copies 1000
@@ -591,6 +629,7 @@ proc azsize::point_lines {kit root point current} {
     lappend lines [deck_parameters {out_w out_l out_fingers aux_w aux_l}]
     lappend lines [deck_parameters {core_w core_l core_unit core_ratio core_pw core_pl}]
     lappend lines [deck_parameters {vcn_stretch vcp_stretch aux_drop swing}]
+    lappend lines [deck_parameters {comp_units load_c load_r}]
     foreach cell $cells {
         lappend lines ".include [spice_path [cell_path $root $cell]]"
     }
@@ -643,7 +682,8 @@ proc azsize::point_wanted {} {
         out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg main_vsb null_vsb
         main_fold_v null_fold_v main_steer_ua null_steer_ua main_gm_us null_gm_us
         main_gm_aux_us null_gm_aux_us main_rout_mohm null_rout_mohm hold_pf comp_pf
-        charge_low_fc charge_mid_fc charge_high_fc}
+        charge_low_fc charge_mid_fc charge_high_fc out_vsg_low loop_out_v loop_ugb_mhz
+        loop_pm_deg loop_gain_db rise_vus fall_vus}
     foreach key $keys {
         lappend wanted out_$key core_$key
         foreach {name length} $lengths {
@@ -768,7 +808,12 @@ proc azsize::point_values {point figures counts body fit nominal_bias} {
     set middle [dict get $figures charge_mid_fc]
     set injected [lindex [worst max [list low [expr {abs([dict get $figures charge_low_fc] - $middle)}] \
         high [expr {abs([dict get $figures charge_high_fc] - $middle)}]]] 1]
-    set injection [expr {$injected * 1e-15 / $hold}]
+    # The deck steps the held node by SWING. The swing of a point is 1.25 alpha
+    # times the inherent offset, and the charge goes linearly with it.
+    set alpha_high [lindex [worst max [list main [dict get $values main alpha] null [dict get $values null alpha]]] 1]
+    set swing [expr {1.25 * $alpha_high * [setting offset_max]}]
+    set injection [expr {$injected * 1e-15 * $swing / [setting swing] / $hold}]
+    dict set values swing $swing
     set sampled [sampled_noise $kelvin $hold]
     set hold_time [expr {0.5 / [lindex [lsort -real [setting clocks]] 0]}]
     set leakage [leakage $fit $kelvin]
@@ -791,8 +836,28 @@ proc azsize::point_values {point figures counts body fit nominal_bias} {
     dict set values branches $branches
     dict set values supply_current [total_current $branches]
 
-    dict set values gm_out [dict get $figures out_gm]
-    dict set values pole [expr {[dict get $figures out_gm] / (2 * acos(-1) * [setting load])}]
+    # Output stage and the main amplifier's own loop
+    set gm_out [dict get $figures out_gm]
+    dict set values gm_out $gm_out
+    dict set values second_gain [second_stage_gain $gm_out [dict get $figures out_gds] [setting load_r]]
+    dict set values pole [expr {$gm_out / (2 * acos(-1) * [setting load_c])}]
+    dict set values nulling [expr {[dict get $figures rbias_ohm] / 2}]
+    dict set values out_vsg_low [dict get $figures out_vsg_low]
+    dict set values loop_unity [expr {[dict get $figures loop_ugb_mhz] * 1e6}]
+    dict set values loop_margin [dict get $figures loop_pm_deg]
+    dict set values loop_gain_db [dict get $figures loop_gain_db]
+    set edges [list rise [dict get $figures rise_vus] fall [dict get $figures fall_vus]]
+    lassign [worst min $edges] edge slew
+    dict set values slew $slew
+    dict set values slew_edge $edge
+    dict set values rise [dict get $figures rise_vus]
+    dict set values fall [dict get $figures fall_vus]
+
+    # The load's cascode with OUT 1 V below VREF, where the driver's Vsg is lower
+    set drop [expr {[dict get $figures out_vsg] - [dict get $figures out_vsg_low]}]
+    set cascode [expr {abs([dict get $figures main_loadc_vds]) - abs([dict get $figures main_loadc_vdsat]) - $drop}]
+    set load [expr {abs([dict get $figures main_load_vds]) - abs([dict get $figures main_load_vdsat])}]
+    dict set values swing_margin [lindex [worst min [list load $load loadc $cascode]] 1]
     return $values
 }
 
@@ -867,32 +932,41 @@ proc azsize::evaluate {root kit work from} {
     dict set results lengths $choices
     dict set results length_choice $best
 
-    # Compensation for the unity-gain target at tt in whole units of the
-    # compensation array, and the nulling resistor that puts the zero on the
-    # output pole there
+    # Compensation for the unity-gain target at tt: the most whole units of the
+    # compensation array whose estimate still reaches it. The Miller loop keeps
+    # A2/(1 + A2) of gm_eff/C_C.
     set unit [expr {[dict get $tt comp_pf] * 1e-12 / [dict get $counts comp]}]
-    set needed [compensation [dict get $tt main gm_effective] [setting unity_target]]
-    set units [expr {int(floor($needed / $unit))}]
-    if {$units < 1} {
-        runlog::fail [format "the compensation needs %.4g F, less than one unit" $needed]
+    set drive [expr {[dict get $tt main gm_effective] * [miller_share [dict get $tt second_gain]]}]
+    dict set results compensation_needed [compensation $drive [setting unity_target]]
+    set fit 0
+    for {set units 1} {$units <= 4 * [dict get $counts comp]} {incr units} {
+        set comp [expr {$units * $unit}]
+        set unity [crossover [unity_gain_frequency $drive $comp] $comp [dict get $tt nulling] \
+            [dict get $tt gm_out] [dict get $tt pole]]
+        if {$unity >= [setting unity_target]} {
+            set fit $units
+        }
     }
-    set nulling [expr {(1 + [setting load] / ($units * $unit)) / [dict get $tt gm_out]}]
-    dict set results compensation_needed $needed
+    dict set results compensation_fit $fit
+    set units [setting comp_units]
     dict set results compensation_units $units
-    dict set results nulling $nulling
+
+    # A nulling resistor that would put the zero on the output pole at tt, beside
+    # the one 2R unit drawn
+    dict set results nulling [expr {(1 + [setting load_c] / ($units * $unit)) / [dict get $tt gm_out]}]
 
     foreach point [dict keys $points] {
         set values [dict get $results points $point]
         set comp [expr {[dict get $values comp_pf] * 1e-12 * $units / [dict get $counts comp]}]
         set hold [expr {[dict get $values hold_pf] * 1e-12}]
-        set resistor [expr {$nulling * [dict get $values rbias_ohm] / $nominal_bias}]
-        set unity [unity_gain_frequency [dict get $values main gm_effective] $comp]
+        set unity [crossover [expr {[unity_gain_frequency [dict get $values main gm_effective] $comp]
+            * [miller_share [dict get $values second_gain]]}] $comp [dict get $values nulling] \
+            [dict get $values gm_out] [dict get $values pole]]
         set margin [expr {[phase_margin $unity [dict get $values pole]]
             - [pole_phase $unity [dict get $values main fold_pole]]
-            + [zero_phase $unity $comp $resistor [dict get $values gm_out]]}]
+            + [zero_phase $unity $comp [dict get $values nulling] [dict get $values gm_out]]}]
         lassign [gain_window $unity [dict get $values pole] [dict get $values main alpha] $hold $comp] lower upper
         dict set values compensation $comp
-        dict set values nulling $resistor
         dict set values unity $unity
         dict set values phase_margin $margin
         dict set values window [list $lower $upper]
@@ -928,7 +1002,9 @@ proc azsize::decibels {ratio} {
     return [expr {20 * log10([positive gain $ratio])}]
 }
 
-# NAME POINT VALUE LOW HIGH UNIT for every judged figure
+# NAME POINT VALUE LOW HIGH UNIT for every judged figure. A seventh word
+# "stretch" marks a stretch row of the specification, which is printed and
+# never fails the run.
 proc azsize::targets {results} {
     variable points
     variable corners
@@ -941,9 +1017,11 @@ proc azsize::targets {results} {
     lappend rows [list "A_on of the nulling amplifier" tt [decibels [dict get $tt null gain]] 86 "" dB]
     lappend rows [list "alpha_m" tt [dict get $tt main alpha] {*}$alpha_window ""]
     lappend rows [list "supply current" tt [expr {[dict get $tt supply_current] * 1e3}] "" 0.9 mA]
-    lappend rows [list "unity-gain frequency" tt [expr {[dict get $tt unity] * 1e-6}] 3 "" MHz]
-    lappend rows [list "unity-gain frequency" ss_hot [expr {[dict get $results points ss_hot unity] * 1e-6}] 2.2 "" MHz]
-    lappend rows [list "phase margin" tt [dict get $tt phase_margin] 60 "" deg]
+    lappend rows [list "unity-gain frequency" tt [expr {[dict get $tt loop_unity] * 1e-6}] 3 "" MHz]
+    lappend rows [list "unity-gain frequency" ss_hot [expr {[dict get $results points ss_hot loop_unity] * 1e-6}] 2.2 "" MHz]
+    lappend rows [list "phase margin" tt [dict get $tt loop_margin] 60 "" deg]
+    lappend rows [list "C_C units for 3 MHz" tt [dict get $results compensation_fit] \
+        [setting comp_units] [setting comp_units] ""]
     foreach point [dict keys $points] {
         set values [dict get $results points $point]
         foreach stage {main null} {
@@ -958,11 +1036,13 @@ proc azsize::targets {results} {
         lappend rows [list "w_o / w_hm" $point $lower "" 1 ""]
         lappend rows [list "supply current" $point [expr {[dict get $values supply_current] * 1e3}] "" 1.3 mA]
         lappend rows [list "offset of (9)" $point [expr {[dict get $values offset_drawn] * 1e6}] "" 50 uV]
+        lappend rows [list "unity-gain frequency" $point [expr {[dict get $values loop_unity] * 1e-6}] 2 "" MHz]
+        lappend rows [list "phase margin" $point [dict get $values loop_margin] 50 "" deg]
         foreach stage {main null} {
             lappend rows [list "$stage saturation margin" $point [dict get $values $stage margin] 0 "" V]
         }
         if {$point in $corners} {
-            lappend rows [list "phase margin" $point [dict get $values phase_margin] 50 "" deg]
+            lappend rows [list "slew rate" $point [dict get $values slew] 5 "" V/us stretch]
         }
     }
     set choice [dict get $results length_choice]
@@ -983,6 +1063,8 @@ proc azsize::targets {results} {
                 lappend rows [list "$stage $label" $point [expr {[dict get $values $stage $hand] / [dict get $values $stage $simulated]}] $low $high ""]
             }
         }
+        lappend rows [list "unity-gain estimate over AC" $point [expr {[dict get $values unity] / [dict get $values loop_unity]}] 0.8 1.25 ""]
+        lappend rows [list "phase margin estimate over AC" $point [expr {[dict get $values phase_margin] / [dict get $values loop_margin]}] 0.8 1.25 ""]
         lappend rows [list "core hand over simulated" $point [expr {[dict get $values core_hand] / ([dict get $values core_ua] * 1e-6)}] 0.8 1.25 ""]
     }
     return $rows
@@ -992,10 +1074,10 @@ proc azsize::judge {rows} {
     set misses {}
     set judged {}
     foreach row $rows {
-        lassign $row name point value low high unit
+        lassign $row name point value low high unit kind
         set passed [inside $value $low $high]
-        lappend judged [list {*}$row $passed]
-        if {!$passed} {
+        lappend judged [list $name $point $value $low $high $unit $passed $kind]
+        if {!$passed && $kind ne "stretch"} {
             lappend misses $row
         }
     }
@@ -1031,8 +1113,8 @@ proc azsize::rows {results} {
         {"eta1, kit (gmbs/gm)" "" {format "%.3f (%.3f)" [dict get $v main eta] [dict get $v main eta_simulated]}}
         {"Main gm1 per side" uS {format %.1f [expr {[dict get $v main gm1] * 1e6}]}}
         {"Main gm_eff (AC)" uS {format "%.1f (%.1f)" [expr {[dict get $v main gm_effective] * 1e6}] [expr {[dict get $v main gm_simulated] * 1e6}]}}
-        {"Main r_o, from gds alone" MOhm {format "%.3g (%.3g)" [expr {[dict get $v main output] * 1e-6}] [expr {[dict get $v main output_devices] * 1e-6}]}}
-        {"Nulling r_o, from gds alone" MOhm {format "%.3g (%.3g)" [expr {[dict get $v null output] * 1e-6}] [expr {[dict get $v null output_devices] * 1e-6}]}}
+        {"Main r_o by AC (from gds alone)" MOhm {format "%.3g (%.3g)" [expr {[dict get $v main output] * 1e-6}] [expr {[dict get $v main output_devices] * 1e-6}]}}
+        {"Nulling r_o by AC (from gds alone)" MOhm {format "%.3g (%.3g)" [expr {[dict get $v null output] * 1e-6}] [expr {[dict get $v null output_devices] * 1e-6}]}}
         {"Main first stage A_o (AC)" dB {format "%.1f (%.1f)" [decibels [dict get $v main gain]] [decibels [dict get $v main gain_simulated]]}}
         {"A_on (AC)" dB {format "%.1f (%.1f)" [decibels [dict get $v null gain]] [decibels [dict get $v null gain_simulated]]}}
         {"gm11 per side" uS {format %.2f [expr {[dict get $v main gm11] * 1e6}]}}
@@ -1051,14 +1133,20 @@ proc azsize::rows {results} {
         {"Nulling range (steered)" mV {format "%.2f (%.2f)" [expr {[dict get $v null range] * 1e3}] [expr {[dict get $v null range_simulated] * 1e3}]}}
         {"Supply current" mA {format %.3f [expr {[dict get $v supply_current] * 1e3}]}}
         {"C_C" pF {format %.2f [expr {[dict get $v compensation] * 1e12}]}}
-        {"Unity-gain frequency" MHz {format %.2f [expr {[dict get $v unity] * 1e-6}]}}
+        {"Nulling resistor" kOhm {format %.3f [expr {[dict get $v nulling] * 1e-3}]}}
+        {"Output stage gain into RL" "" {format %.2f [dict get $v second_gain]}}
+        {"Main open-loop gain at 100 Hz (AC)" dB {format %.1f [dict get $v loop_gain_db]}}
+        {"Unity-gain frequency, estimate (AC)" MHz {format "%.2f (%.2f)" [expr {[dict get $v unity] * 1e-6}] [expr {[dict get $v loop_unity] * 1e-6}]}}
         {"Output pole w_hm / 2 pi" MHz {format %.2f [expr {[dict get $v pole] * 1e-6}]}}
         {"Folding node pole" MHz {format %.0f [expr {[dict get $v main fold_pole] * 1e-6}]}}
-        {"Phase margin estimate" deg {format %.1f [dict get $v phase_margin]}}
+        {"Phase margin, estimate (AC)" deg {format "%.1f (%.1f)" [dict get $v phase_margin] [dict get $v loop_margin]}}
+        {"Slew rate of the follower, rise and fall" V/us {format "%.2f, %.2f" [dict get $v rise] [dict get $v fall]}}
         {"Window of (21), w_o/w_hm to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
-        {"Output driver Vsg" V {format %.3f [dict get $v out_vsg]}}
+        {"Output driver Vsg, with OUT 1 V below VREF" V {format "%.3f, %.3f" [dict get $v out_vsg] [dict get $v out_vsg_low]}}
         {"Least saturation margin, main" V {format "%.2f (%s)" [dict get $v main margin] [dict get $v main margin_device]}}
         {"Least saturation margin, nulling" V {format "%.2f (%s)" [dict get $v null margin] [dict get $v null margin_device]}}
+        {"Load margin with OUT 1 V below VREF" V {format %.2f [dict get $v swing_margin]}}
+        {"Held swing for the injection" V {format %.3f [dict get $v swing]}}
     }
     set table {}
     foreach row $rows {
@@ -1116,16 +1204,20 @@ proc azsize::print_report {results judged} {
         puts "droop at $celsius C ($current pA on 20 pF), 1, 10 and 20 kHz: [join $cells {, }] uV"
     }
     puts "auxiliary lengths at tt (L um, alpha_m): [dict get $results lengths]"
-    puts [format "compensation for %.3g MHz at tt: %.4g pF, drawn as %d units; nulling resistor %.4g kOhm" \
+    puts [format "compensation for %.3g MHz at tt: %.4g pF without the zero, %d units fit with it, %d drawn; zero on the output pole with %.4g kOhm, one 2R unit drawn" \
         [expr {[setting unity_target] * 1e-6}] [expr {[dict get $results compensation_needed] * 1e12}] \
-        [dict get $results compensation_units] [expr {[dict get $results nulling] * 1e-3}]]
+        [dict get $results compensation_fit] [dict get $results compensation_units] [expr {[dict get $results nulling] * 1e-3}]]
     set tt [dict get $results points tt]
     puts [format "offset of (9) at A_on = 1e4, tt: %.2f uV at the optimum, %.2f uV at the drawn alphas" \
         [expr {[dict get $tt offset_optimum_1e4] * 1e6}] [expr {[dict get $tt offset_drawn_1e4] * 1e6}]]
     puts ""
     foreach row $judged {
-        lassign $row name point value low high unit passed
-        puts [format "%-4s %-40s %-14s %-12.6g %s" [expr {$passed ? "MET" : "MISS"}] $name $point $value [bound $low $high $unit]]
+        lassign $row name point value low high unit passed kind
+        set target [bound $low $high $unit]
+        if {$kind eq "stretch"} {
+            append target ", stretch row"
+        }
+        puts [format "%-4s %-40s %-14s %-12.6g %s" [expr {$passed ? "MET" : "MISS"}] $name $point $value $target]
     }
 }
 
@@ -1170,7 +1262,7 @@ proc azsize::devices_table {root results} {
     lappend rows [list "Output driver" "not drawn" "[setting out_fingers] x [setting out_w]/[setting out_l]" \
         "pfet_g5v0d10v5, [format %g [expr {[setting out_current] * 1e6}]] uA, main amplifier only"]
     lappend rows [list "Compensation C_C" mimarray_comp "[dict get $results compensation_units] units" \
-        [format "nulling resistor %.2f kOhm at tt" [expr {[dict get $results nulling] * 1e-3}]]]
+        "one 2R unit in series as the nulling resistor"]
     lappend rows [list "Bias core" "not drawn" \
         "[setting core_unit] and [expr {[setting core_unit] * [setting core_ratio]}] x [setting core_w]/[setting core_l]" \
         "nfet_g5v0d10v5, K = [setting core_ratio], resarray_bias, pfet mirror 2 x [setting core_pw]/[setting core_pl]"]
@@ -1237,12 +1329,20 @@ proc azsize::note {root results judged misses run} {
 }
 
 proc azsize::notes {results} {
+    variable crossings
     set tt [dict get $results points tt]
     set cold [dict get $results points ff_cold]
     set crossing [dict get $results points ss_hot_rlow]
     set hot [dict get $results points ss_150c_rlow]
     set units [dict get $results compensation_units]
     set built [dict get $results counts comp]
+    lassign [worst min [point_values_of $results swing_margin]] swing_point swing_least
+    set slews {}
+    foreach point [concat {tt ss_hot ff_cold} $crossings] {
+        lappend slews $point [dict get $results points $point slew]
+    }
+    lassign [worst min $slews] slew_point slew_least
+
     set lines {"Notes" "-----" ""}
     lappend lines \
         "- alpha times the range is I_tail / gm11, twice the auxiliary pair's 1/(gm/Id), so" \
@@ -1250,22 +1350,41 @@ proc azsize::notes {results} {
         "  are taken and the length is picked at tt from the lengths the deck tries. The built" \
         "  ``ccpair_naux`` (4/4 um fingers) is far wider and must be redrawn at that size." \
         "- The folding sinks of the main amplifier run at [format %g [expr {[setting main_sink] * 1e6}]] uA, not the 125 uA first" \
-        "  budgeted. The load and its cascode share the output driver's Vsg as headroom" \
-        "  ([format %.2f [dict get $crossing out_vsg]] V at ss_hot_rlow). With 125 uA sinks, 65 uA in each load, a trial of this" \
-        "  deck (not kept) found the load's cascode out of saturation there. With 40 uA the least" \
-        "  margin is [format %.2f [dict get $crossing main margin]] V." \
+        "  budgeted, and the output stage at [format %g [expr {[setting out_current] * 1e6}]] uA, not 400 uA, which keeps the supply" \
+        "  current at [format %.3f [expr {[dict get $crossing supply_current] * 1e3}]] mA at ss_hot_rlow against 1.3 mA. The load and its cascode share the" \
+        "  output driver's Vsg as headroom ([format %.2f [dict get $crossing out_vsg]] V at ss_hot_rlow). With 125 uA sinks, 65 uA in" \
+        "  each load, a trial of this deck (not kept) found the load's cascode out of saturation" \
+        "  there. With 40 uA the least margin at OUT = VREF is [format %.2f [dict get $crossing main margin]] V." \
+        "- With OUT 1 V below VREF the driver carries 100 uA less and its Vsg falls, so the load's" \
+        "  cascode leaves saturation at the hot points with R low, worst at $swing_point ([format %.2f $swing_least] V). The main" \
+        "  amplifier's open-loop gain at 100 Hz stays at [format %.1f [lindex [worst min [point_values_of $results loop_gain_db]] 1]] dB or more at VREF, but this margin is not" \
+        "  judged, and the output swing benches must read it." \
+        "- The unity-gain frequency takes A2/(1 + A2) of gm_eff/C_C, A2 being the output stage's" \
+        "  gain into 10 kOhm ([format %.2f [dict get $tt second_gain]] at tt), and is read again by AC on the main amplifier" \
+        "  with its driver, C_C, nulling resistor, CL and RL. C_C for 3 MHz at tt is $units units" \
+        "  of the compensation array, so the built ``mimarray_comp`` ($built units) must be" \
+        "  redrawn. One 2R unit is the nulling resistor." \
+        "- The slew rate, read from 20 % to 80 % of a 1 V step of the follower, is short of the" \
+        "  5 V/us stretch row at tt and ss_hot, and the least over the corners and crossings is" \
+        "  [format %.2f $slew_least] V/us at $slew_point. The first stage can deliver no more than its [format %g [expr {[setting main_sink] * 1e6}]] uA sinks, and" \
+        "  the step ends in small-signal settling." \
         "- The main first stage's r_o at ff_cold is [format %.3g [expr {[dict get $cold main output] * 1e-6}]] MOhm by AC, against" \
         "  [format %.3g [expr {[dict get $cold main output_devices] * 1e-6}]] MOhm from the devices' gds. The NMOS cascode holds about 3 V there and" \
         "  the kit's impact-ionisation current to the substrate sets r_o, so (17) takes r_o by AC." \
-        "- Every mirrored current follows the core, whose current goes near T/R, so the supply" \
-        "  current is [format %.3f [expr {[dict get $tt supply_current] * 1e3}]] mA at tt and [format %.3f [expr {[dict get $crossing supply_current] * 1e3}]] mA at ss_hot_rlow." \
-        "- C_C for 3 MHz at tt is $units units of the compensation array. The built" \
-        "  ``mimarray_comp`` holds $built, which gives [format %.2f [expr {[dict get $tt unity] * $units / $built * 1e-6}]] MHz at tt." \
         "- At 150 C the droop over half a 1 kHz period is [format %.0f [expr {[dict get $hot droop] * 1e6}]] uV, and the offset of (9) at the" \
         "  drawn alphas is [format %.0f [expr {[dict get $hot offset_drawn] * 1e6}]] uV. Only the correction range is judged at 150 C." \
-        "- The phase margin is an estimate from the output pole, the Miller zero with the nulling" \
-        "  resistor and the folding node. The loop benches measure it." ""
+        "- The core's hand value takes the slope factor and body effect from the wide device's own" \
+        "  gm/Id and gmbs/gm, so it holds the weak-inversion relation, not the temperature law." ""
     return $lines
+}
+
+# POINT VALUE pairs of one figure over every point
+proc azsize::point_values_of {results name} {
+    set pairs {}
+    dict for {point values} [dict get $results points] {
+        lappend pairs $point [dict get $values $name]
+    }
+    return $pairs
 }
 
 proc azsize::point_names {names} {
@@ -1285,9 +1404,12 @@ proc azsize::point_names {names} {
 proc azsize::summary {judged} {
     set groups {}
     foreach row $judged {
-        lassign $row name point value low high unit passed
-        set key [list $name [bound $low $high $unit]]
-        dict lappend groups $key $point $value $passed
+        lassign $row name point value low high unit passed kind
+        set target [bound $low $high $unit]
+        if {$kind eq "stretch"} {
+            append target ", stretch row that does not bind"
+        }
+        dict lappend groups [list $name $target] $point $value $passed
     }
     set rows {}
     dict for {key members} $groups {
@@ -1359,7 +1481,19 @@ proc azsize::main {arguments} {
         puts "azsize: MISS ([llength $misses] of [llength $judged] targets: [join [lmap row $misses {string cat [lindex $row 0] " at " [lindex $row 1]}] {, }])"
         return 1
     }
-    puts "azsize: PASS ([llength $judged] targets met at [llength [dict keys $azsize::points]] points)"
+    set short {}
+    foreach row $judged {
+        lassign $row name point value low high unit passed kind
+        if {!$passed} {
+            lappend short "$name at $point"
+        }
+    }
+    set count [expr {[llength $judged] - [llength $short]}]
+    if {[llength $short] > 0} {
+        puts "azsize: PASS ($count targets met at [llength [dict keys $azsize::points]] points, stretch rows short: [join $short {, }])"
+    } else {
+        puts "azsize: PASS ($count targets met at [llength [dict keys $azsize::points]] points)"
+    }
     return 0
 }
 

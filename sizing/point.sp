@@ -18,10 +18,10 @@ bscale s 0 v={i(vcore)/icore_tt}
 
 * INPUT STAGE
 * Split-source PMOS pair with 2R, the auxiliary NMOS pair mirrored into both
-* sources, folding sinks and cascode load, and the output held at LEVEL. Each
-* cascode gate comes from a narrow diode at one finger's current, so that it
-* tracks the finger's saturation voltage over the corners.
-.subckt stage vdd s level vinp vinn vap van
+* sources, folding sinks and cascode load. Each cascode gate comes from a narrow
+* diode at one finger's current, so that it tracks the finger's saturation
+* voltage over the corners.
+.subckt stage vdd s xo1 vinp vinn vap van
 + tail=50u aux=20u sink=125u
 btail tin 0 i={tail/4*v(s)}
 xtail tin sa sb vdd mirror_ptail
@@ -34,7 +34,6 @@ xcn vcn vcn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={10/vcn_stretch} l=4
 xload xo2 xo1 vcp lx vdd mirror_pload
 bcp vcp 0 i={(sink-tail-aux/2)/4*v(s)}
 xcp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={10/vcp_stretch} l=6
-vout level xo1 0
 xaa1 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa2 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa3 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
@@ -53,12 +52,15 @@ fb vdd sb vmb 1
 
 * OUTPUT DEVICE
 * A diode replica sets the main stage's output level at VDD less the driver's Vsg.
+* A second one carries 1 V / RL less, as with OUT 1 V below VREF.
 vdr vddr 0 {vdd}
 vdo vddo 0 {vdd}
 bor gor 0 i={out_current*v(s)}
 xor gor gor vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w={out_w} l={out_l} m={out_fingers}
 xout od gor vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w={out_w} l={out_l} m={out_fingers}
 vod od 0 {vref}
+bol gol 0 i={out_current*v(s) - 1/load_r}
+xol gol gol vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w={out_w} l={out_l} m={out_fingers}
 
 * AUXILIARY PAIR LENGTHS
 * One side of four fingers at each candidate length, for the choice of alpha_m at tt.
@@ -89,12 +91,39 @@ vdn vddn 0 {vdd}
 elm lm 0 gor 0 1
 vlm lmd lm dc 0 ac 0
 vln lnd 0 dc {vref} ac 0
-xmain vddm s lmd vip vin vap van stage tail={main_tail} aux={aux_tail} sink={main_sink}
-xnull vddn s lnd vip vin vap van stage tail={null_tail} aux={aux_tail} sink={null_sink}
+vom lmd om 0
+von lnd on 0
+xmain vddm s om vip vin vap van stage tail={main_tail} aux={aux_tail} sink={main_sink}
+xnull vddn s on vip vin vap van stage tail={null_tail} aux={aux_tail} sink={null_sink}
 vip vip 0 dc {vref} ac 0.5
 vin vin 0 dc {vref} ac -0.5
 vap vap 0 dc {vref} ac 0
 van van 0 dc {vref} ac 0
+
+* MAIN AMPLIFIER
+* The main stage with its driver, an output sink that follows the core, C_C of
+* the MiM unit, one 2R unit as the nulling resistor, and CL and RL to VREF. The
+* inductor closes the follower at DC only, so that AC reads the open-loop gain.
+.subckt amplifier vdd s out inp inn vap van
+xstage vdd s o1 inn inp vap van stage tail={main_tail} aux={aux_tail} sink={main_sink}
+xdriver out o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={out_w} l={out_l} m={out_fingers}
+bsink out 0 i={out_current*v(s)}
+xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35 m={comp_units}
+xrz z out 0 sky130_fd_pr__res_high_po_2p85 l=33.8
+cload out 0 {load_c}
+rload out rl {load_r}
+vrl rl 0 {vref}
+.ends
+vda vdda 0 {vdd}
+xopen vdda s ao alp aln vap van amplifier
+lservo ao aln 1e6
+cservo aln 0 1
+valp alp 0 dc {vref} ac 0
+
+* A follower for the slew rate, stepped by 1 V about VREF
+vdf vddf 0 {vdd}
+xfollow vddf s fo fin fo vap van amplifier
+vfin fin 0 pulse({vref-0.5} {vref+0.5} 0.2u 1n 1n 1.4u 10u)
 
 * PASSIVES
 * 2R and the bias resistor by a test current, the capacitors by one AC point.
@@ -134,13 +163,15 @@ let null_supply_ua = -1e6*i(vdn)
 let main_aux_supply_ua = -1e6*i(v.xmain.vda)
 let null_aux_supply_ua = -1e6*i(v.xnull.vda)
 let out_vsg = v(vddr) - v(gor)
+let out_vsg_low = v(vddr) - v(gol)
+let loop_out_v = v(ao)
 let out_supply_ua = -1e6*i(vdo)
 let main_vsb = v(vddm) - v(xmain.sa)
 let null_vsb = v(vddn) - v(xnull.sa)
 let main_fold_v = v(xmain.da)
 let null_fold_v = v(xnull.da)
 print core_ua scale r2_ohm rbias_ohm core_supply_ua main_supply_ua null_supply_ua
-print out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg main_vsb null_vsb main_fold_v null_fold_v
+print out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg out_vsg_low loop_out_v main_vsb null_vsb main_fold_v null_fold_v
 foreach key gm gmbs gds vth id vds vdsat css capbs capbd
   let out_{$key} = @m.xout.msky130_fd_pr__pfet_g5v0d10v5[{$key}]
   let core_{$key} = @m.xn2.msky130_fd_pr__nfet_g5v0d10v5[{$key}]
@@ -161,8 +192,8 @@ foreach key gm gmbs gds vth id vds vdsat css capbs capbd
     print {$stage}_sinkc_{$key} {$stage}_load_{$key} {$stage}_loadc_{$key}
   end
 end
-let main_idc_ua = 1e6*i(v.xmain.vout)
-let null_idc_ua = 1e6*i(v.xnull.vout)
+let main_idc_ua = 1e6*i(vom)
+let null_idc_ua = 1e6*i(von)
 print main_idc_ua null_idc_ua
 
 * STEERED AUXILIARY PAIR
@@ -180,16 +211,16 @@ set centre = "$&centre"
 alter vap dc = $steer_high
 alter van dc = $steer_low
 op
-let main_steer_ua = 1e6*i(v.xmain.vout) - $main_idc
-let null_steer_ua = 1e6*i(v.xnull.vout) - $null_idc
+let main_steer_ua = 1e6*i(vom) - $main_idc
+let null_steer_ua = 1e6*i(von) - $null_idc
 print main_steer_ua null_steer_ua
 alter vap dc = $centre
 alter van dc = $centre
 
 * TRANSCONDUCTANCES AND OUTPUT RESISTANCE AT 10 HZ
 ac lin 1 10 10
-let main_gm_us = 1e6*real(i(v.xmain.vout))
-let null_gm_us = 1e6*real(i(v.xnull.vout))
+let main_gm_us = 1e6*real(i(vom))
+let null_gm_us = 1e6*real(i(von))
 print main_gm_us null_gm_us
 alter vip acmag=0
 alter vin acmag=0
@@ -197,19 +228,31 @@ alter vap acmag=0.5
 alter van acmag=0.5
 alter van acphase=180
 ac lin 1 10 10
-let main_gm_aux_us = 1e6*real(i(v.xmain.vout))
-let null_gm_aux_us = 1e6*real(i(v.xnull.vout))
+let main_gm_aux_us = 1e6*real(i(vom))
+let null_gm_aux_us = 1e6*real(i(von))
 print main_gm_aux_us null_gm_aux_us
 alter vap acmag=0
 alter van acmag=0
 alter vlm acmag=1
 alter vln acmag=1
 ac lin 1 10 10
-let main_rout_mohm = 1e-6/real(i(v.xmain.vout))
-let null_rout_mohm = 1e-6/real(i(v.xnull.vout))
+let main_rout_mohm = 1e-6/real(i(vom))
+let null_rout_mohm = 1e-6/real(i(von))
 print main_rout_mohm null_rout_mohm
 alter vlm acmag=0
 alter vln acmag=0
+
+* OPEN-LOOP GAIN OF THE MAIN AMPLIFIER
+alter valp acmag=1
+ac dec 40 100 100meg
+meas ac loop_ugb_hz when vdb(ao)=0
+let loop_phase_rad = cph(ao)
+meas ac loop_phase find loop_phase_rad when vdb(ao)=0
+meas ac loop_gain_db find vdb(ao) at=100
+let loop_ugb_mhz = loop_ugb_hz/1e6
+let loop_pm_deg = 180 + loop_phase*180/pi
+print loop_ugb_mhz loop_pm_deg
+alter valp acmag=0
 alter vch acmag=1
 alter vcc acmag=1
 ac lin 1 1e6 1e6
@@ -218,7 +261,7 @@ let comp_pf = 1e12*abs(imag(i(vcc)))/(2*pi*1e6)
 print hold_pf comp_pf
 
 * INJECTED CHARGE
-tran 1n 3u
+tran 10n 3u
 meas tran low_before find v(hl) at=0.99u
 meas tran low_after find v(hl) at=2u
 meas tran mid_before find v(hm) at=0.99u
@@ -229,6 +272,17 @@ let charge_low_fc = 20e3*(low_after - low_before)
 let charge_mid_fc = 20e3*(mid_after - mid_before)
 let charge_high_fc = 20e3*(high_after - high_before)
 print charge_low_fc charge_mid_fc charge_high_fc
+
+* SLEW RATE, 20 % TO 80 % OF EACH STEP
+let step_low = $centre - 0.3
+let step_high = $centre + 0.3
+meas tran rise_low when v(fo)=$&step_low rise=1
+meas tran rise_high when v(fo)=$&step_high rise=1
+meas tran fall_high when v(fo)=$&step_high fall=1
+meas tran fall_low when v(fo)=$&step_low fall=1
+let rise_vus = 0.6e-6/(rise_high - rise_low)
+let fall_vus = 0.6e-6/(fall_low - fall_high)
+print rise_vus fall_vus
 .endc
 
 .end

@@ -59,10 +59,11 @@ proc judged_value {result name point} {
 case sizing_recorded_pass {
     set result [sizing $sizing_runs]
     expect_pass $result
-    expect_match $result {(?n)^azsize: PASS \(112 targets met at 6 points\)$}
+    expect_match $result {(?n)^azsize: PASS \(221 targets met at 10 points, stretch rows short: slew rate at tt, slew rate at ss_hot\)$}
+    expect_match $result {(?n)^MISS slew rate +tt +4\.4966 +at least 5 V/us, stretch row$}
     expect_match $result {(?n)^MET  alpha_m +tt +27\.994 +25 to 30$}
     expect_match $result {(?n)^MET  auxiliary length for alpha_m at tt +tt +4 +exactly 4 um$}
-    expect_match $result {(?n)^compensation for 3 MHz at tt: 18\.57 pF, drawn as 59 units; nulling resistor 3\.532 kOhm$}
+    expect_match $result {(?n)^MET  C_C units for 3 MHz +tt +51 +exactly 51$}
 }
 
 # (19) from the recorded tt figures, worked apart from the script: gm11 is four
@@ -102,7 +103,7 @@ case sizing_supply_just_past {
     set folder [sizing_edited supply_past [list [list ss_hot_rlow out.txt "out_supply_ua = $old" \
         [format "out_supply_ua = %.7e" [expr {$old + (1.3001 - [judged_value [sizing $sizing_runs] "supply current" ss_hot_rlow]) * 1e3}]]]]]
     set result [sizing $folder]
-    expect_fail $result {(?n)^azsize: MISS \(1 of 112 targets: supply current at ss_hot_rlow\)$}
+    expect_fail $result {(?n)^azsize: MISS \(1 of 223 targets: supply current at ss_hot_rlow\)$}
     expect_match $result {(?n)^MISS supply current +ss_hot_rlow +1\.3001 +at most 1\.3 mA$}
 }
 
@@ -132,15 +133,30 @@ case sizing_fit_just_inside {
 }
 
 # WORST PICKS
-# The held charges at tt are 5.70, 6.68 and 7.68 fC, so the step above VREF is
-# the larger (1.00 fC, 50.0 uV on 20 pF). With 5.60 fC the step below wins (54.0 uV).
+# The held charges at tt are 5.70, 6.68 and 7.68 fC for 0.375 V of swing, so
+# the step above VREF is the larger (1.00 fC). The swing at tt is 1.25 alpha
+# 10 mV with the larger alpha, alpha_n = 28.045 (gm11 4 x 7.335548e-6 S, R
+# 998.27 Ohm, eta1 0.21730 at V_SB 1.0856 V), so 0.35057 V, which gives
+# 1.00 fC x 0.35057 / 0.375 / 20 pF = 46.74 uV. With 5.60 fC the step below
+# wins, 1.08 fC and 50.48 uV.
 case sizing_injection_high_step {
-    expect_match [sizing $sizing_runs] {(?n)^Injection difference +uV +50\.0 }
+    expect_match [sizing $sizing_runs] {(?n)^Injection difference +uV +46\.7 }
 }
 
 case sizing_injection_low_step {
     set folder [sizing_edited injection_low {{tt out.txt "charge_low_fc = 5.700000e+00" "charge_low_fc = 5.600000e+00"}}]
-    expect_match [sizing $folder] {(?n)^Injection difference +uV +54\.0 }
+    expect_match [sizing $folder] {(?n)^Injection difference +uV +50\.5 }
+}
+
+# The slew rate is the lesser of the two edges: 4.4966 V/us rising and 4.5345
+# falling at tt. With the falling edge at 4.40 it is taken instead.
+case sizing_slew_lesser_edge {
+    set rising [judged_value [sizing $sizing_runs] "slew rate" tt]
+    set folder [sizing_edited slew_fall {{tt out.txt "fall_vus = 4.534530e+00" "fall_vus = 4.400000e+00"}}]
+    set falling [judged_value [sizing $folder] "slew rate" tt]
+    if {$rising != 4.4966 || $falling != 4.4} {
+        error "slew rate $rising with the recorded edges, $falling with the falling edge at 4.40"
+    }
 }
 
 # BAD INPUT

@@ -189,6 +189,23 @@ case sizing_equations.zero_phase_value {
     }
 }
 
+# gm_out / (gds + 1/R_L) = 0.6 mS / (12 uS + 100 uS) = 5.3571, of which a
+# Miller loop keeps 5.3571 / 6.3571 = 0.84270
+case sizing_equations.second_stage_value {
+    near [azsize::second_stage_gain 0.6e-3 12e-6 10e3] 5.35714 1e-5
+    near [azsize::second_stage_gain 0.6e-3 0 10e3] 6.0 1e-12
+    near [azsize::miller_share 5.35714] 0.842697 1e-5
+}
+
+# The fixed point f = u sqrt(1 + (f tau)^2) / sqrt(1 + (f/p)^2), with u 3 MHz,
+# p 5 MHz and tau = 2 pi 16 pF (4 kOhm - 1666.7 Ohm) = 2.3457e-7 s, solves
+# x^2/p^2 + x (1 - u^2 tau^2) - u^2 = 0 for x = f^2: f = 3.1565 MHz. With the
+# zero gone (R_z = 1/gm_out) tau is 0 and f = 2.6506 MHz.
+case sizing_equations.crossover_value {
+    near [azsize::crossover 3e6 16e-12 4000 0.6e-3 5e6] 3.1565e6 1e-4
+    near [azsize::crossover 3e6 16e-12 [expr {1 / 0.6e-3}] 0.6e-3 5e6] 2.65059e6 1e-4
+}
+
 case sizing_equations.decibels_value {
     near [azsize::decibels 1e5] 100 1e-12
     near [azsize::decibels 0.5] -6.0206 1e-5
@@ -278,6 +295,9 @@ set limits {
     pole_phase {1e6 3e6} {0 1} {}
     zero_phase {3e6 18e-12 3500 0.6e-3} {0 1 3} {2}
     decibels {1e5} {0} {}
+    second_stage_gain {0.6e-3 12e-6 10e3} {0 2} {1}
+    miller_share {5.357} {0} {}
+    crossover {3e6 16e-12 4000 0.6e-3 5e6} {0 1 3 4} {2}
     core_current {8 8e3 300.15} {1 2} {}
 }
 
@@ -450,7 +470,7 @@ set equations {
     cascode_resistance optimum_alpha_n alpha_ratio worst_offset sampled_noise
     droop leakage_fit leakage spread gain_window unity_gain_frequency
     compensation phase_margin pole_phase zero_phase decibels core_current
-    total_current worst inside finite
+    total_current worst inside finite second_stage_gain miller_share crossover
 }
 
 case sizing_equations.argument_count {

@@ -104,7 +104,7 @@ Cases known to fail stay in and are listed in `tests/misses`.
 `tclsh sizing/azsize.tcl` sizes the auto-zeroed amplifier with the equations of
 "A High Temperature Precision Amplifier" (Sections II and III), one procedure an
 equation. It runs the device decks `sizing/point.sp` and `sizing/leakage.sp` with
-ngspice at the three corners, at the crossings ss_hot_rlow and ff_cold_rhigh and at
+ngspice at the three corners, at the six crossings of the crossings study and at
 150 C, one thread and one folder a run under `build/sizing/runs`, prints every value
 it derives and judges each against the architecture's design targets. Its last line
 is `azsize: PASS` or `azsize: MISS` with the missed targets.
