@@ -309,7 +309,8 @@ say so, and the others come from the sizing note.
      - Raised by the same review. The load's cascode margin was read with OUT at
        VREF only. With OUT 1 V below VREF the driver carries 100 uA less, its Vsg
        falls and the cascode leaves saturation at the hot points with R low.
-       No row fails, because the open-loop gain stays above 83 dB.
+       No row is known to fail, because the main gain stayed at 83 dB or more
+       there in the reviewer's deck.
      - The sizing deck reads the driver's Vsg at 100 uA less and prints the
        load's margin there, without a bound.
      - ``sizing/azsize.tcl`` (the row "Load margin with OUT 1 V below VREF",

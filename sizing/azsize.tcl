@@ -1337,6 +1337,11 @@ proc azsize::notes {results} {
     set units [dict get $results compensation_units]
     set built [dict get $results counts comp]
     lassign [worst min [point_values_of $results swing_margin]] swing_point swing_least
+    set supplies {}
+    foreach point [concat {tt ss_hot ff_cold} $crossings] {
+        lappend supplies $point [dict get $results points $point supply_current]
+    }
+    lassign [worst max $supplies] supply_point supply_most
     set slews {}
     foreach point [concat {tt ss_hot ff_cold} $crossings] {
         lappend slews $point [dict get $results points $point slew]
@@ -1351,7 +1356,7 @@ proc azsize::notes {results} {
         "  ``ccpair_naux`` (4/4 um fingers) is far wider and must be redrawn at that size." \
         "- The folding sinks of the main amplifier run at [format %g [expr {[setting main_sink] * 1e6}]] uA, not the 125 uA first" \
         "  budgeted, and the output stage at [format %g [expr {[setting out_current] * 1e6}]] uA, not 400 uA, which keeps the supply" \
-        "  current at [format %.3f [expr {[dict get $crossing supply_current] * 1e3}]] mA at ss_hot_rlow against 1.3 mA. The load and its cascode share the" \
+        "  current at [format %.3f [expr {$supply_most * 1e3}]] mA at most ($supply_point) against 1.3 mA. The load and its cascode share the" \
         "  output driver's Vsg as headroom ([format %.2f [dict get $crossing out_vsg]] V at ss_hot_rlow). With 125 uA sinks, 65 uA in" \
         "  each load, a trial of this deck (not kept) found the load's cascode out of saturation" \
         "  there. With 40 uA the least margin at OUT = VREF is [format %.2f [dict get $crossing main margin]] V." \
