@@ -167,7 +167,6 @@ case sizing_equations.compensation_value {
     near [azsize::compensation 0.354e-3 3e6] 18.78028e-12 1e-6
 }
 
-# 90 - atan(1) = 45 deg, 90 - atan(1/3) = 90 - 18.43495 = 71.56505 deg
 # A pole at the unity-gain frequency takes 45 deg, one three times above it
 # atan(1/3) = 18.435 deg
 case sizing_equations.pole_phase_value {
@@ -219,6 +218,7 @@ case sizing_equations.finite_result {
     refused {azsize::gain_ratio 1e-200 1e-200 0} {^alpha comes out as}
 }
 
+# 90 - atan(1) = 45 deg, 90 - atan(1/3) = 90 - 18.43495 = 71.56505 deg
 case sizing_equations.phase_margin_value {
     near [azsize::phase_margin 2e6 2e6] 45 1e-9
     near [azsize::phase_margin 1e6 3e6] 71.56505 1e-6
