@@ -489,14 +489,20 @@ proc garbled {value fragment} {
     set pattern "$fragment, expected one finite number$"
     foreach {name arguments positive zero} $limits {
         for {set position 0} {$position < [llength $arguments]} {incr position} {
-            if {$name ne "leakage" || $position > 0} {
-                refused [substitute $name $arguments $position $value] $pattern
-            }
+            refused [substitute $name $arguments $position $value] $pattern
         }
     }
     foreach {name arguments} {number {x 1} positive {x 1} not_negative {x 0}} {
         refused [substitute $name $arguments 1 $value] $pattern
     }
+
+    # Procedures whose limits are cases of their own
+    foreach {name arguments} {intrinsic_density {300} leakage_fit {373.15 4e-12 473.15 1e-9}} {
+        for {set position 0} {$position < [llength $arguments]} {incr position} {
+            refused [substitute $name $arguments $position $value] $pattern
+        }
+    }
+    refused [list azsize::leakage {2e-24 3e-38} $value] $pattern
 
     # An empty bound of inside means no bound
     refused [list azsize::inside $value 2 3] $pattern
