@@ -496,23 +496,11 @@ proc azsize::write_text {path text} {
     }
 }
 
-# Every NAME = VALUE line of a run's output, each name once and a number
+# The wanted figures of a run's output, each printed once as a number
 proc azsize::figures {path wanted} {
-    set text [runlog::read_text $path "run output"]
-    set found {}
-    foreach {line name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
-        set name [string tolower $name]
-        if {[dict exists $found $name]} {
-            runlog::fail "$path: $name is printed twice"
-        }
-        dict set found $name $value
-    }
     set figures {}
     foreach name $wanted {
-        if {![dict exists $found $name]} {
-            runlog::fail "$path: no figure $name"
-        }
-        dict set figures $name [number "$path: $name" [dict get $found $name]]
+        dict set figures $name [runlog::figure $path $name]
     }
     return $figures
 }

@@ -162,17 +162,17 @@ case sizing_slew_lesser_edge {
 # BAD INPUT
 case sizing_garbled_figure {
     set folder [sizing_edited garbled {{tt out.txt "main_aux_gm = 7.335548e-06" "main_aux_gm = nan"}}]
-    expect_fail [sizing $folder] {tt/out.txt: main_aux_gm is "nan", expected one finite number}
+    expect_fail [sizing $folder] {tt/out.txt: garbled main_aux_gm "nan", expected one finite number}
 }
 
 case sizing_missing_figure {
     set folder [sizing_edited missing {{ss_hot out.txt "hold_pf = 2.264025e+01" ""}}]
-    expect_fail [sizing $folder] {ss_hot/out.txt: no figure hold_pf}
+    expect_fail [sizing $folder] {ss_hot/out.txt: expected one line "hold_pf = number", found 0}
 }
 
 case sizing_figure_twice {
     set folder [sizing_edited twice {{tt out.txt "hold_pf = 2.000000e+01" "hold_pf = 2.000000e+01\nhold_pf = 2.000000e+01"}}]
-    expect_fail [sizing $folder] {tt/out.txt: hold_pf is printed twice}
+    expect_fail [sizing $folder] {tt/out.txt: expected one line "hold_pf = number", found 2}
 }
 
 case sizing_error_in_run {
