@@ -84,14 +84,17 @@ proc ccpair::draw {args} {
     set inner [mos::inner_width]
     set break [rule difftap.15a]
     set bar [mos::gate_bar_height]
-    set bar_gap [expr {[rule poly.8] + [rule poly.2]}]
-    set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]
 
     # Source/drain buses: metal2 across the row, over the diffusion
     set bus_nets [expr {[dict get $options -source] eq "split"
         ? [list SA DA DB SB] : [list DA S DB]}]
-    # A finger too narrow for its buses fails here, before anything is drawn
-    route::bus_width $w [llength $bus_nets]
+
+    # A finger narrower than its buses has its column metal1 and endcaps
+    # carried past the diffusion by reach, and the gate bars move out with them
+    set reach [expr {max(0, [grid [expr {([route::stack_height [llength $bus_nets]] - $w + 1) / 2}]])}]
+    set span [expr {$w + 2 * $reach}]
+    set bar_gap [expr {$reach + [rule poly.8] + [rule poly.2]}]
+    set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]
 
     set dummy_columns {}
     set straps {}
@@ -122,7 +125,7 @@ proc ccpair::draw {args} {
         foreach strip $strips {
             lassign $strip kind content
             if {$kind eq "dummy"} {
-                set geometry [mos::strip $device $w $l $content $x $y0]
+                set geometry [mos::strip $device $w $l $content $x $y0 $reach]
                 foreach column [dict get $geometry columns] {
                     lappend dummy_columns $column
                 }
@@ -132,7 +135,7 @@ proc ccpair::draw {args} {
                     lappend straps [mos::gate_contact $gx0 [expr {$y1 + $bar_gap}] $gx1 [expr {$y1 + $bar_gap + $bar}]]
                 }
             } else {
-                set geometry [mos::strip $device $w $l [expr {2 * [llength $content]}] $x $y0]
+                set geometry [mos::strip $device $w $l [expr {2 * [llength $content]}] $x $y0 $reach]
                 set column_nets {}
                 foreach side $content {
                     lappend column_nets [dict get $nets $side source] [dict get $nets $side drain]
@@ -177,7 +180,7 @@ proc ccpair::draw {args} {
         # Metal2 buses, in the same order on every row. With the ports at the
         # middle of the risers, side A's buses then lie as far from its port as
         # side B's, and the riser resistance adds no offset.
-        lappend buses [route::buses $columns $bus_nets $y0 $w]
+        lappend buses [route::buses $columns $bus_nets [expr {$y0 - $reach}] $span]
         lappend gate_straps $gate_strap($r)
     }
 

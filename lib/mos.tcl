@@ -35,8 +35,10 @@ proc mos::strip_length {ngates l} {
 # Draw ngates gates of width w and length l from (x0, y0). The poly stops at
 # the endcap; the caller extends it to its gate contacts. Every diffusion column
 # gets contacts, li, mcon and a metal1 strip. Returns a dict with the x ranges
-# of the gates and of the column contacts, and the strip's right end.
-proc mos::strip {device w l ngates x0 y0} {
+# of the gates and of the column contacts, and the strip's right end. A reach
+# carries the endcaps and the column metal1 that far past the diffusion on
+# both sides, for buses wider than a narrow finger.
+proc mos::strip {device w l ngates x0 y0 {reach 0}} {
     set layer [mos::layers $device]
     if {$ngates < 1} {
         error "a strip needs at least one gate"
@@ -58,7 +60,7 @@ proc mos::strip {device w l ngates x0 y0} {
     set gates {}
     set gx [expr {$x0 + $end}]
     for {set i 0} {$i < $ngates} {incr i} {
-        rect poly $gx [expr {$y0 - [rule poly.8]}] [expr {$gx + $l}] [expr {$y1 + [rule poly.8]}]
+        rect poly $gx [expr {$y0 - [rule poly.8] - $reach}] [expr {$gx + $l}] [expr {$y1 + [rule poly.8] + $reach}]
         lappend gates [list $gx [expr {$gx + $l}]]
         set gx [expr {$gx + $l + $inner}]
     }
@@ -78,8 +80,8 @@ proc mos::strip {device w l ngates x0 y0} {
         rect [dict get $layer contact] $cx $cy0 $cx1 $cy1
         rect locali $cx [expr {$cy0 - [rule li.5]}] $cx1 [expr {$cy1 + [rule li.5]}]
         rect viali $cx $cy0 $cx1 $cy1
-        rect metal1 [expr {$cx - [rule met1.4]}] [expr {$cy0 - [rule met1.5]}] \
-            [expr {$cx1 + [rule met1.4]}] [expr {$cy1 + [rule met1.5]}]
+        rect metal1 [expr {$cx - [rule met1.4]}] [expr {$cy0 - [rule met1.5] - $reach}] \
+            [expr {$cx1 + [rule met1.4]}] [expr {$cy1 + [rule met1.5] + $reach}]
         lappend result [list $cx $cx1]
     }
     return [dict create gates $gates columns $result x1 $x1 y0 $y0 y1 $y1]

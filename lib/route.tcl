@@ -11,6 +11,13 @@ proc route::bus_width {w count} {
     return [expr {min($width, 3000)}]
 }
 
+# Least height of count stacked metal2 buses. The riser's via2 is wider than
+# a via1, and a bus narrower than it breaks via2.4a.
+proc route::stack_height {count} {
+    set width [expr {max([via1_size], [via2_size])}]
+    return [expr {$count * $width + ($count - 1) * [rule met2.3b]}]
+}
+
 # Metal2 buses across a row of diffusion from y0 to y0 + w, one for each net
 # of order and stacked in that order, with a via1 on every column of the net.
 # A wide net, if given, takes what the others leave at 0.5 um each. Columns
