@@ -1,4 +1,4 @@
-* Compensation capacitor, 18.75 pF of 60 units, top plate T and bottom plate B
+* Compensation capacitor, 15.94 pF of 51 units, top plate T and bottom plate B
 * Top plate first. One instance a unit, so that every unit draws its own mismatch
 .subckt mimarray_comp T B VSS
 XC1 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -52,15 +52,6 @@ XC48 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC49 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC50 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC51 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC52 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC53 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC54 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC55 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC56 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC57 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC58 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC59 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC60 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD1 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD2 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD3 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -97,4 +88,12 @@ XD33 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD34 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD35 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD36 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD37 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD38 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD39 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD40 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD41 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD42 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD43 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD44 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 .ends

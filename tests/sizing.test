@@ -258,7 +258,7 @@ proc refused_input {script pattern} {
 
 case sizing_finger_counts {
     set counts [azsize::counts $ROOT]
-    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 60} {
+    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 51} {
         if {[dict get $counts $role] != $count} {
             error "$role has [dict get $counts $role] fingers, expected $count"
         }
