@@ -24,6 +24,11 @@ difftap.15a wherever A meets B.
   pair.
 - Sources and drains are strapped on metal1 and collected by metal2 buses across
   the row, in the same order on every row.
+- A finger too narrow for its buses, which must each be as wide as the riser's
+  via2, has its column metal1 and its gate endcaps carried past the diffusion on
+  both sides, and the buses stack over the column ends. The gate bars move out by
+  the same distance and still lie exactly poly.2 from the other side's endcaps.
+  Only ``ccpair_naux`` needs this, with three buses over 0.5 um fingers.
 - Each port has a metal3 riser near the middle of the array, and the risers of
   side A mirror those of side B. The port label sits at the middle of its riser.
 - Dummies have gate, source and drain on the supply, on their own diffusion, and
@@ -43,8 +48,8 @@ Cells
 -----
 
 Every cell has one dummy finger at each row end, except ``ccpair_p1row``, which
-has two and so exercises the generator's dummy count. Areas are those of the
-sign-off run named under Figures.
+has two and so exercises the generator's dummy count. Areas are those of
+``signoff run signoff/primitives.toml`` on commit ea84bae.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +68,10 @@ sign-off run named under Figures.
      - 1407
    * - ccpair_naux
      - nfet_g5v0d10v5
-     - 4 (4/4)
+     - 4 (0.5/4)
      - 2
      - common
-     - 365
+     - 217
    * - ccpair_p1row
      - pfet_g5v0d10v5
      - 8 (5/1)

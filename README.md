@@ -39,7 +39,7 @@ and are never edited here.
 | cell | content | rows |
 |---|---|---|
 | ccpair_pin | PMOS input pair, split sources, 20 fingers of 10/2 um a side | 2, cross-coupled |
-| ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 4/4 um a side | 2, cross-coupled |
+| ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 0.5/4 um a side | 2, cross-coupled |
 | ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side, two dummies at each end | 1 |
 | mirror_nfold | NMOS folding mirror with cascodes, 1:4:4, 10/4 um fingers | 1 |
 | mirror_pload | PMOS cascode load, 1:1, 10/6 um fingers | 2, cross-coupled |
@@ -48,7 +48,7 @@ and are never edited here.
 | resarray_2r | 2R, two 1 kOhm halves A-M and B-M, each four 2.85/33.8 um res_high_po units in parallel, a dummy at each end | 1 |
 | resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
-| mimarray_comp | compensation capacitor, 18.75 pF of 60 such units, in a ring of dummy units | 6 |
+| mimarray_comp | compensation capacitor, 15.94 pF of 51 such units, in a ring of dummy units | 3 |
 
 Every pair and mirror has a dummy finger at each row end (gate, source and drain
 on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
