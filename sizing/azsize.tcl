@@ -1245,7 +1245,7 @@ proc azsize::devices_table {root results} {
     lset rows 1 end "[lindex $rows 1 end], [format %g [expr {[setting main_tail] * 1e6}]] uA and [format %g [expr {[setting null_tail] * 1e6}]] uA"
     lset rows 2 end "[lindex $rows 2 end], [format %g [expr {[setting main_sink] * 1e6}]] uA and [format %g [expr {[setting null_sink] * 1e6}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcn_stretch]}]]/4 diode at a finger's current"
     lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcp_stretch]}]]/6 diode at a finger's current"
-    lappend rows [list "Auxiliary pair, a side" "not drawn" "4 x [setting aux_w]/[setting aux_l]" \
+    lappend rows [list "Auxiliary pair, a side" ccpair_naux "4 x [setting aux_w]/[setting aux_l]" \
         "nfet_g5v0d10v5, [format %g [expr {[setting aux_tail] * 1e6}]] uA tail, drains at VDD - [setting aux_drop] V"]
     lappend rows [list "Output driver" "not drawn" "[setting out_fingers] x [setting out_w]/[setting out_l]" \
         "pfet_g5v0d10v5, [format %g [expr {[setting out_current] * 1e6}]] uA, main amplifier only"]
@@ -1340,8 +1340,8 @@ proc azsize::notes {results} {
     lappend lines \
         "- alpha times the range is I_tail / gm11, twice the auxiliary pair's 1/(gm/Id), so" \
         "  alpha_m of 25 to 30 with a 25 mV range needs gm/Id near 3 /V. Four 0.5 um fingers a side" \
-        "  are taken and the length is picked at tt from the lengths the deck tries. The built" \
-        "  ``ccpair_naux`` (4/4 um fingers) is far wider and must be redrawn at that size." \
+        "  are taken and the length is picked at tt from the lengths the deck tries. ``ccpair_naux``" \
+        "  is drawn at that size, with four 0.5/4 um fingers a side." \
         "- The folding sinks of the main amplifier run at [format %g [expr {[setting main_sink] * 1e6}]] uA, not the 125 uA first" \
         "  budgeted, and the output stage at [format %g [expr {[setting out_current] * 1e6}]] uA, not 400 uA, which keeps the supply" \
         "  current at [format %.3f [expr {$supply_most * 1e3}]] mA at most ($supply_point) against 1.3 mA. The load and its cascode share the" \
@@ -1355,8 +1355,8 @@ proc azsize::notes {results} {
         "- The unity-gain frequency takes A2/(1 + A2) of gm_eff/C_C, A2 being the output stage's" \
         "  gain into 10 kOhm ([format %.2f [dict get $tt second_gain]] at tt), and is read again by AC on the main amplifier" \
         "  with its driver, C_C, nulling resistor, CL and RL. C_C for 3 MHz at tt is $units units" \
-        "  of the compensation array, so the built ``mimarray_comp`` ($built units) must be" \
-        "  redrawn. One 2R unit is the nulling resistor." \
+        "  of the compensation array, and ``mimarray_comp`` is drawn with $built units. One 2R" \
+        "  unit is the nulling resistor." \
         "- The slew rate, read from 20 % to 80 % of a 1 V step of the follower, is short of the" \
         "  5 V/us stretch row at tt and ss_hot, and the least over the corners and crossings is" \
         "  [format %.2f $slew_least] V/us at $slew_point. The first stage can deliver no more than its [format %g [expr {[setting main_sink] * 1e6}]] uA sinks, and" \
