@@ -1,0 +1,9 @@
+Loop gain of the auto-zeroed signal path as a follower, clock held in phase 1
+
+.param vref={vdd/2}
+.include azbias.spice
+.include corebias.spice
+vphi1 phi1n 0 0
+vphi2 phi2n 0 {vdd}
+.include loop.spice
+.end

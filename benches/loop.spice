@@ -1,0 +1,36 @@
+vsup vdd 0 {vdd}
+vref vref 0 {vref}
+vinp inp 0 {vref}
+xdut vdd 0 inp inn out vref phi1n phi2n mtail msink mcn mcp maux mout ntail nsink ncn ncp naux azamp_core
+rload out mid 10k
+cload out 0 20p
+vmid mid 0 {vref}
+
+* LOOP PROBE
+* The follower's feedback passes through the probe, and INN is a gate, so the
+* voltage ratio across it is the loop gain.
+vprobe inn out dc 0 ac 1
+
+* HELD NODES
+* Each held node is tied to VREF through 1 TOhm. gmin is taken down to 1e-18,
+* because the kit's junction gmin of 1e-12 S a device would otherwise hold
+* the held nodes near VDD, not at VREF.
+rhn xdut.hold_n vref 1e12
+rrn xdut.ref_n vref 1e12
+rhm xdut.hold_m vref 1e12
+rrm xdut.ref_m vref 1e12
+.option gmin=1e-18
+
+.control
+op
+print v(xdut.hold_n) v(xdut.ref_n) v(xdut.hold_m) v(xdut.ref_m) v(out)
+ac dec 40 10 100meg
+let loop = -v(out)/v(inn)
+let loop_db = db(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac ugb_hz when loop_db=0
+meas ac phase_deg find loop_phase at=ugb_hz
+let ugb_mhz = ugb_hz/1e6
+let pm_deg = 180 + phase_deg
+print ugb_mhz pm_deg
+.endc
