@@ -6,7 +6,11 @@ findings. Each row gives a case in which the plan as first written would fail a
 specification row or hide a failure, the change made to the plan, and the test or
 run that covers it. A row is closed only when that test runs in CI. Until then the
 row names the part of the library that will carry the test and its entry in
-``signoff/pending``. Nothing of the amplifier is built yet. The common-centroid
+``signoff/pending``. The amplifier's signal path (``azamp_core`` with both
+amplifiers, the switches and the hold capacitors) is built at schematic level and
+held on its schematics in CI by ``signoff/azamp.toml``, see its design note
+(``doc/azamp.rst``). Its layout, bias block and clock generator are not built yet.
+The common-centroid
 pair (``lib/ccpair.tcl``), the current mirror (``lib/mirror.tcl``), the hold
 switch (``lib/holdswitch.tcl``), the resistor and MiM arrays
 (``lib/resarray.tcl``, ``lib/mimarray.tcl``), the guard ring, their benches and our
@@ -56,7 +60,10 @@ say so, and the others come from the sizing note.
        both crossings and 150 C, steers the auxiliary pair in its deck as a second
        reading, and fails outside 14 to 40 mV (19.2 to 33.0 mV in the sizing
        note). ``tests/sizing_equations.test`` holds the range procedure.
-       ``azamp:*`` (ol_main and ol_null at three corners), ``study:crossings``
+       ol_main and ol_null steer the pair at three corners on the schematics
+       (19.8 to 31.7 mV), and ``study/crossings/run.tcl`` at the six crossings
+       (18.9 to 31.6 mV). ``study:crossings`` stays open until the crossings are
+       run on the laid-out amplifier
    * - R2
      - high
      - A strong-inversion constant-gm core runs at 2.08 times its tt current at ss,
@@ -67,15 +74,20 @@ say so, and the others come from the sizing note.
        current budgeted at 1.3 mA at the crossings.
      - ``sizing/azsize.tcl`` biases every branch from a weak-inversion core at the
        six crossings and fails above 1.3 mA (1.248 mA at ff_hot_low, the highest,
-       in the sizing note). ``study:crossings``, ``azamp:*`` (az.idd_ma)
+       in the sizing note). ``study:crossings``, ``azamp:spec:supply_current``
+       (az.idd_ma). The schematic core prints core_az.idd_ma, 0.80 to 0.88 mA at the
+       corners without the bias block
    * - R3
      - medium-high
      - With the strong-inversion core the range spans 11.6 mV (ff, -40 C, R high)
        to 41 mV (150 C). The quarter-2R fault then still nulls 10 mV when hot.
      - The weak-inversion core of R2. The range window is checked at the crossings
        and at 150 C.
-     - ``sizing/azsize.tcl`` (range at both crossings and at 150 C, see R1),
-       ``faults:r2_quarter`` at three corners, ``study:crossings``
+     - ``sizing/azsize.tcl`` (range at both crossings and at 150 C, see R1). The
+       fault entries r2_quarter_range and r2_quarter_null_range take each
+       amplifier's range to 4.9 to 7.9 mV at the three corners on the schematics,
+       and the rows main_range_150c and null_range_150c hold 34.6 mV at 150 C.
+       ``study:crossings``
    * - R4
      - medium
      - Equation (13) with our own perturbation on 20 pF gives an optimum alpha_n of
@@ -101,7 +113,14 @@ say so, and the others come from the sizing note.
        nets. The command exits non-zero unless it moved exactly the INP-side finger
        count. A held-clock self-check must see the injected offset times the gain
        at OUT within 5 %.
-     - ``azamp:*`` (az_inject self-check), ``faults:r2_quarter``
+     - On the schematic core, ``core_inject_main`` (``benches/inject.tcl``)
+       chooses fingers by gate on INP or INP__* and a diffusion on main_sa or
+       main_sa__*, stops unless exactly 20 moved, and checks OUT with the clock
+       held in phase 1 (0.999 to 1.000 at the corners). ``tests/inject.test`` holds
+       the choice on a nested netlist, on split nets and on Magic's extraction of
+       ``ccpair_pin``. The fault entries r2_quarter_plus and r2_quarter_minus are
+       caught on figures (2.2 to 5.1 mV). The locked az_inject rows on the whole
+       amplifier stay in ``signoff/pending`` with ``faults:r2_quarter``
    * - R6
      - medium
      - The equation (8) check compared magnitudes, so a prediction of the wrong
@@ -111,7 +130,10 @@ say so, and the others come from the sizing note.
        points at least ten times above the floor (the two 10 mV injections and one
        larger one), at reltol 1e-6 and without noise.
      - ``checks:eq8`` (its tests feed a wrong-sign and a factor-of-3 prediction
-       that must fail)
+       that must fail). The core benches print signed residuals, and the design
+       note of the signal path compares the injections with (8) by hand: the
+       nulling pair's difference falls to 0.42 of (8) at tt, because the switch
+       term of (8) moves with the held voltage
    * - R7
      - medium
      - trnoise sized from the 1 kHz density alone overstates the transient noise
@@ -165,7 +187,13 @@ say so, and the others come from the sizing note.
      - The four held nodes (hold_n, ref_n, hold_m, ref_m) are labelled in the top
        cell, and every small-signal bench ties each of them to VREF through
        1 TOhm.
-     - ``azamp:*`` (loop_phi1, loop_phi2, psrr, cmrr, noise)
+     - ``core_loop1`` and ``core_loop2`` tie each held node to VREF through
+       1 TOhm. They also run at gmin 1e-18, because at the default gmin the kit's
+       junction gmin of the two switch devices held the nodes at 4.17 V, not near
+       ground. At ss_hot the switches' leakage through the ties still lifts the
+       undriven held nodes 0.34 V, alike on both nodes of a pair, so a hot
+       held-clock bench needs a lower tie (open, see the signal path's design note).
+       ``azamp:*`` (loop_phi1, loop_phi2, psrr, cmrr, noise)
    * - C1
      - low
      - The case held that the PMOS hold switch stops passing near 2.15 V at ss,
@@ -210,9 +238,13 @@ say so, and the others come from the sizing note.
        the injected offset times the gain within 5 %. The 2R fault is planted in
        the nulling amplifier too, as two fault entries, one for each row. The added
        transients, about 12, are counted in the CI time.
-     - ``azamp:spec:nulling_pair_plus_10mv``,
-       ``azamp:spec:nulling_pair_minus_10mv``,
-       ``azamp:faults:r2_quarter_null_*``
+     - On the schematic core, ``core_inject_null`` with the rows
+       core_null_plus_10mv and core_null_minus_10mv (3.9 to 21.6 uV at the
+       corners) and the self-check held in phase 2, and the fault entries
+       r2_quarter_null_range, r2_quarter_null_plus and r2_quarter_null_minus,
+       caught on figures. The rows on the whole amplifier,
+       ``azamp:spec:nulling_pair_plus_10mv`` and
+       ``azamp:spec:nulling_pair_minus_10mv``, stay open until it is built
    * - C3
      - medium
      - The primitive limits let each internal amplifier's inherent offset exceed the
@@ -235,7 +267,9 @@ say so, and the others come from the sizing note.
        which keeps the true 3 sigma under 10 mV with 90 % confidence. An own row
        holds the folding mirror, the loads and the tail sources at 0.5 % sigma,
        tighter than the locked 1 %, which leaves 8.5 mV plus 1.2 mV of layout.
-     - ``azamp:spec:main_offset_3sigma``, ``azamp:spec:null_offset_3sigma``.
+     - main_offset_3sigma and null_offset_3sigma, met on the schematics at 5.8 mV
+       each (sigma 1.93 and 1.95 mV), and open in ``signoff/pending`` until the
+       layouts exist.
        The own rows mirror_budget_sigma, load_budget_sigma and tail_budget_sigma
        hold the folding mirror, the cascode load and the tail mirror at 0.5 %
        sigma (0.32, 0.24 and 0.29 %, see the mirror's design note), and
@@ -253,7 +287,8 @@ say so, and the others come from the sizing note.
        (worked by hand, not simulated).
      - Own rows on ol_main.range_mv and ol_null.range_mv: at least 14 mV at every
        corner, at most 40 mV at every corner and at 150 C.
-     - ``azamp:spec:main_range_window``, ``azamp:spec:null_range_window``
+     - main_range_window, null_range_window, main_range_150c and
+       null_range_150c, met on the schematics and open until the layouts exist
    * - C5
      - low
      - Raised by the fresh review. The locked list keeps the main amplifier's 2R
@@ -274,7 +309,9 @@ say so, and the others come from the sizing note.
      - The input common-mode range that S1 allows is also measured at ss_cold
        (through the crossings configuration), and the datasheet prints the worst
        corner.
-     - ``azamp:spec:input_range_ss_cold``, ``views:datasheet``
+     - ``azamp:spec:input_range_ss_cold`` (a stretch row with no bench yet, kept
+       open by a 'tool:' row because signoff takes no pending row under a stretch
+       row), ``views:datasheet``
    * - C7
      - high
      - Raised by the fresh review of the sizing's first cut. The unity-gain

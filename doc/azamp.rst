@@ -1,0 +1,715 @@
+Auto-zeroed amplifier, signal path
+==================================
+
+The signal path of the auto-zeroed amplifier follows Fig. 1 and Fig. 3 of "A High
+Temperature Precision Amplifier". The main amplifier amplifies the input all the
+time. The nulling amplifier nulls its own offset in phase 1 and the main
+amplifier's in phase 2, and each amplifier takes its correction through an
+auxiliary input made as in Section III-C of the reference: 2R between the sources
+of the PMOS input pair and an NMOS pair whose drain currents are mirrored into the
+two source nodes. The path is drawn as hand-written transistor netlists and proven
+on its schematics before any of it is laid out. Its sizes are the first cut of the
+sizing note, and every matched device, resistor and capacitor is an instance of the
+unit that a primitive draws, so that the layouts can match the netlists device for
+device.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Primitives used
+   * - azamp_null
+     - folded-cascode nulling amplifier with its auxiliary input
+     - ccpair_pin, resarray_2r, ccpair_naux, mirror_ptail, mirror_nfold, mirror_pload
+   * - azamp_main
+     - the same input stage, a class-A output stage, Miller compensation with a
+       nulling resistor
+     - as azamp_null, and mimarray_comp
+   * - azamp_switch
+     - S1 (two switches), S2 (two switches) and the two reference switches
+     - six holdsw
+   * - azamp_core
+     - both amplifiers, the switches, Cn with Crn and Cm with Crm
+     - two mimarray_hold
+
+Devices that no primitive draws yet are kit devices in the amplifier netlists, one
+instance a finger: the auxiliary pair's tail and its PMOS mirrors into the source
+nodes, the two cascode bias diodes, and the output stage. The hold capacitors'
+bottom plates and the guard rings go to VSS.
+
+Polarity
+~~~~~~~~
+
+INP drives side A of each input pair, whose source node is ``main_sa`` or
+``null_sa``. In the nulling amplifier the load's diode sits on side A, so OUT
+follows INP. In the main amplifier the diode sits on side B and the output driver
+inverts, so OUT follows INP there too. In both, the auxiliary input AN mirrors its
+current into SA and is inverting toward OUT, and AP is non-inverting. Cn
+(``hold_n``) therefore sits on the nulling amplifier's AN and Cm (``hold_m``) on the
+main amplifier's AP, so both loops are negative, and Crn and Crm hold VREF on the
+other inputs.
+
+Ports of azamp_core
+~~~~~~~~~~~~~~~~~~~
+
+The bias currents enter as currents, one port a source of the bench, so that the
+bias block can replace each one for one. A current into the port is delivered from
+VDD, a current out of it is sunk to VSS. The switch drives are low while their
+switches conduct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - At tt
+     - Takes
+   * - VDD, VSS
+     - 5 V
+     - supply, substrate
+   * - INP, INN, OUT
+     -
+     - the amplifier's inputs and output
+   * - VREF
+     - VDD/2
+     - reference of both auxiliary inputs
+   * - PHI1N, PHI2N
+     - 0 V or VDD
+     - drives of the phase 1 switches (S1 to INP, S2 to Cn, Crn to VREF) and the
+       phase 2 switches (S1 to INN, S2 to Cm, Crm to VREF)
+   * - MTAIL, NTAIL
+     - 12.5 uA, 6.25 uA out
+     - tail mirror reference, 1:4 to each source node
+   * - MSINK, NSINK
+     - 25 uA, 18.75 uA in
+     - folding mirror reference, 1:4 to each folding node
+   * - MCN, NCN
+     - 12.5 uA, 9.375 uA in
+     - the 0.625/4 um diode that biases the folding cascodes
+   * - MCP, NCP
+     - 10 uA out
+     - the 1.67/6 um diode that biases the load's cascodes
+   * - MAUX, NAUX
+     - 5 uA in
+     - auxiliary pair tail reference, 1:4
+   * - MOUT
+     - 35 uA in
+     - output sink reference, 1:8
+
+Devices
+-------
+
+Currents, transconductances and saturation margins (|Vds| less |Vdsat|) are read at
+tt with the clock held in phase 2 and the amplifier as a follower, by the bench
+``core_op`` of ``tclsh study/crossings/run.tcl`` on the tree of commit c3f7ed9.
+Currents and gm are those of all the fingers of the line together, and the margin
+that of one finger.
+
+Main amplifier
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Current (uA)
+     - gm (uS)
+     - Margin (V)
+   * - input pair, a side
+     - pfet
+     - 10/2
+     - 20
+     - 59.5
+     - 609
+     - 2.90
+   * - tail source, a side
+     - pfet
+     - 6/6
+     - 8
+     - 49.7
+     - 149
+     - 0.53
+   * - tail reference
+     - pfet
+     - 6/6
+     - 2
+     - 12.5
+     - 37.5
+     - 1.11
+   * - auxiliary pair, a side
+     - nfet
+     - 0.5/4
+     - 4
+     - 9.95
+     - 29.3
+     - 2.33
+   * - auxiliary tail
+     - nfet
+     - 5/4
+     - 4
+     - 19.9
+     - 134
+     - 0.55
+   * - auxiliary mirror diode, a side
+     - pfet
+     - 5/2
+     - 2
+     - 9.95
+     - 57.7
+     - 1.04
+   * - auxiliary mirror output, a side
+     - pfet
+     - 5/2
+     - 2
+     - 9.84
+     - 57.1
+     - 0.77
+   * - folding sink, a side
+     - nfet
+     - 10/4
+     - 8
+     - 100.2
+     - 603
+     - 0.63
+   * - folding cascode, a side
+     - nfet
+     - 10/4
+     - 8
+     - 40.7
+     - 398
+     - 2.09
+   * - folding reference and its cascode
+     - nfet
+     - 10/4
+     - 2 and 2
+     - 25.0
+     - 150
+     - 0.53 and 0.03
+   * - load, a side
+     - pfet
+     - 10/6
+     - 4
+     - 40.7
+     - 124
+     - 0.25
+   * - load cascode, a side
+     - pfet
+     - 10/6
+     - 4
+     - 40.7
+     - 124
+     - 0.52
+   * - cascode bias diodes
+     - nfet, pfet
+     - 0.625/4, 1.67/6
+     - 1, 1
+     - 12.5, 10.0
+     - 17.2, 11.1
+     - 1.12, 1.29
+   * - output driver
+     - pfet
+     - 10/1
+     - 2
+     - 283
+     - 585
+     - 1.87
+   * - output sink
+     - nfet
+     - 10/2
+     - 8
+     - 283
+     - 1402
+     - 2.22
+
+C_C is ``mimarray_comp``, 51 units (15.94 pF of units, 16.85 pF with its wiring at tt
+in the MiM array's note), with its bottom plate on OUT, and the nulling resistor is
+one unit of 2R (2.85/33.8 um, about 4 kOhm) between the first stage's output and
+C_C's top plate.
+
+Nulling amplifier
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Fingers
+     - Current (uA)
+     - gm (uS)
+     - Margin (V)
+   * - input pair, a side
+     - pfet
+     - 10/2
+     - 20
+     - 34.8
+     - 429
+     - 3.04
+   * - tail source, a side
+     - pfet
+     - 6/6
+     - 8
+     - 24.9
+     - 110
+     - 0.72
+   * - tail reference
+     - pfet
+     - 6/6
+     - 2
+     - 6.25
+     - 27.7
+     - 1.07
+   * - auxiliary pair, a side
+     - nfet
+     - 0.5/4
+     - 4
+     - 9.97
+     - 29.3
+     - 2.33
+   * - auxiliary tail
+     - nfet
+     - 5/4
+     - 4
+     - 19.9
+     - 134
+     - 0.55
+   * - auxiliary mirror diode, a side
+     - pfet
+     - 5/2
+     - 2
+     - 9.97
+     - 57.7
+     - 1.04
+   * - auxiliary mirror output, a side
+     - pfet
+     - 5/2
+     - 2
+     - 9.87
+     - 57.3
+     - 0.81
+   * - folding sink, a side
+     - nfet
+     - 10/4
+     - 8
+     - 75.1
+     - 520
+     - 0.51
+   * - folding cascode, a side
+     - nfet
+     - 10/4
+     - 8
+     - 40.4
+     - 394
+     - 2.46
+   * - folding reference and its cascode
+     - nfet
+     - 10/4
+     - 2 and 2
+     - 18.75
+     - 130
+     - 0.45 and 0.13
+   * - load, a side
+     - pfet
+     - 10/6
+     - 4
+     - 40.4
+     - 123
+     - 0.26
+   * - load cascode, a side
+     - pfet
+     - 10/6
+     - 4
+     - 40.4
+     - 123
+     - 1.19
+   * - cascode bias diodes
+     - nfet, pfet
+     - 0.625/4, 1.67/6
+     - 1, 1
+     - 9.38, 10.0
+     - 15.1, 11.1
+     - 1.07, 1.29
+
+The folding reference's cascode of the main amplifier has only 0.03 V of margin at
+tt (0.34 V at ss_cold). It sits in the reference branch alone, so it moves both
+sinks together and adds no offset, but it is the first device to watch in the
+layout's extraction.
+
+Switches and capacitors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each switch is ``holdsw``, two 2/0.5 um pfet_g5v0d10v5 fingers around one minimum
+held diffusion, with its well on VDD. The held diffusion faces the hold or reference
+capacitor (S2 and the reference switches) or the nulling amplifier's INN (S1). Each
+hold capacitor is one side of ``mimarray_hold``, 64 units (20.0 pF at tt).
+
+Headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 4.5 V (the same bench at the crossing ss_cold) every device is in
+saturation. The least margin of each stacked branch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Main (V)
+     - Nulling (V)
+   * - tail source, input pair, folding sink
+     - 0.38 (tail)
+     - 0.39 (sink)
+   * - auxiliary mirror output into the source node
+     - 0.55
+     - 0.58
+   * - auxiliary tail, auxiliary pair, mirror diode
+     - 0.47 (tail)
+     - 0.47 (tail)
+   * - folding sink, cascode, load cascode, load
+     - 0.23 (load)
+     - 0.21 (load)
+   * - folding reference with its cascode
+     - 0.34 (cascode)
+     - 0.34 (sink reference)
+   * - load reference with its cascode
+     - 0.23 (load reference)
+     - 0.20 (load reference)
+   * - output driver and sink
+     - 1.80 (driver)
+     -
+
+Benches
+-------
+
+The configuration ``signoff/azamp.toml`` lists the four cells with no layout, so
+every row is held on the schematic (the item ROW/schematic) and the row itself
+stays open in ``signoff/pending`` until the layouts exist. All benches run at
+reltol 1e-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cell
+     - Set-up
+     - Figures
+   * - ol_null, ol_main
+     - azamp_null, azamp_main
+     - follower at DC through 1e9 H, AC at 1 Hz, auxiliary inputs at VREF, then
+       steered 1.5 V each way; ol_main with CL 20 pF and RL 10 kOhm to VDD/2
+     - gain_db, aux_db, offset_mv, range_mv (the lesser of the two steered shifts)
+   * - core_az
+     - azamp_core
+     - gain of 10 (90 kOhm, 10 kOhm to VREF), CL and RL, input at VDD/2, clock at
+       10 kHz with 200 ns between phases, six periods
+     - offset_uv and signed_uv (mean of (OUT - VDD/2)/10 over the last four periods),
+       idd_ma, settle_periods
+   * - core_inject_main, core_inject_null
+     - azamp_core
+     - the command ``benches/inject.tcl``: core_az with +10 mV and -10 mV on the
+       pair's INP-side gates
+     - main_plus_uv, main_minus_uv, null_plus_uv, null_minus_uv, their signed
+       values, the self-check ratios
+   * - core_loop1, core_loop2
+     - azamp_core
+     - follower into CL and RL, clock held in phase 1 or 2, loop gain by a voltage
+       probe at INN
+     - ugb_mhz, pm_deg
+
+Every bias current of the benches is an ideal source scaled by a replica of the
+sizing deck's weak-inversion core (node s, 1 at tt), so that the currents follow
+T/R at each corner as the bias block's will. The replica runs from a copy of the
+supply, and idd_ma is the current of the signal path with its bias currents, not of
+the bias block.
+
+The clocked benches start in phase 1, so that the operating point at t = 0 is the
+nulling amplifier nulling itself, with Cm and Crm set to VREF by ``.ic``. The
+residual then settles in one period at every corner and sample, and six periods
+leave one period of margin before the four that are averaged.
+
+The held-clock benches (the loops and the injection self-checks) tie each held node
+to VREF through 1 TOhm (design review N1) and run at gmin 1e-18. At the default
+gmin the kit's junction gmin of each switch device pulls the held nodes toward its
+well: in a trial at tt all four sat at 4.17 V, the 2:1 divider of two switch devices'
+gmin against the 1 TOhm tie, which lifts both auxiliary pairs' common mode by
+1.67 V. At gmin 1e-18 the undriven held nodes sit within 5 uV of VREF at tt and
+ff_cold. At ss_hot they sit 0.34 V above it, because the switches' junction
+leakage (0.34 pA at 125 C) flows through the 1 TOhm ties. Both nodes of a pair move
+alike, so the auxiliary pair sees common mode only, and the loop rows are met there,
+but the tie no longer sets the held-clock operating point when hot. At 150 C the
+same leakage is 2.4 pA, so a held-clock bench at 150 C would need a tie below
+about 1 GOhm.
+
+Injection
+~~~~~~~~~
+
+``benches/inject.tcl`` reads the netlist that signoff gives the command. A
+schematic netlist is flattened, with an inner net named after its instance path
+(x1/n becomes X1_n), as Magic's extraction names it, and an extracted one is
+already flat. A finger is moved when it is a MOS whose gate is on INP or INP__* and
+one of whose diffusions is on ``main_sa`` or ``main_sa__*`` (``null_sa`` for the
+nulling pair). The diffusions are matched in either order, because Magic writes
+source and drain in either order. The bench stops with an error unless exactly 20
+fingers moved. Before its transients it holds the clock in phase 1 (main pair) or
+phase 2 (nulling pair) and checks that OUT moves by 10 times the injected offset
+within 5 %. ``tests/inject.test`` holds the flattening, the choice on a nested
+netlist, on a flat one with split nets and on Magic's own extraction of
+``ccpair_pin``, and the self-check just inside and just past 0.95 and 1.05.
+
+Figures at the corners
+----------------------
+
+From ``signoff run signoff/azamp.toml`` on commit c3f7ed9 (SIGNOFF OPEN, every row
+met on the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Row
+   * - main gain_db / aux_db
+     - 103.6 / 74.6
+     - 99.7 / 70.0
+     - 83.7 / 55.2
+     - no bound
+   * - nulling gain_db / aux_db
+     - 95.7 / 66.7
+     - 89.4 / 59.7
+     - 90.5 / 62.0
+     - 80 dB (stretch)
+   * - alpha_m, alpha_n (from the gains)
+     - 28.1, 28.1
+     - 30.5, 30.6
+     - 26.4, 26.4
+     -
+   * - main range_mv
+     - 24.46
+     - 31.67
+     - 19.76
+     - 14 to 40
+   * - nulling range_mv
+     - 24.46
+     - 31.61
+     - 19.77
+     - 14 to 40
+   * - core_az offset_uv (signed)
+     - 14.75 (-14.75)
+     - 12.84 (-12.84)
+     - 14.98 (-14.98)
+     - 150 max
+   * - main pair +10 mV, -10 mV (signed, uV)
+     - -11.27, -19.07
+     - -2.05, -22.72
+     - -10.43, -27.32
+     - 150 max
+   * - nulling pair +10 mV, -10 mV (signed, uV)
+     - -12.23, -16.12
+     - -4.83, -21.63
+     - -3.85, -17.25
+     - 150 max
+   * - UGB phase 1, phase 2 (MHz)
+     - 3.04, 3.00
+     - 2.40, 2.36
+     - 4.01, 3.95
+     - 2 min
+   * - phase margin phase 1, phase 2 (deg)
+     - 88.0, 86.8
+     - 91.9, 90.8
+     - 82.4, 81.1
+     - 45 min
+   * - idd_ma
+     - 0.823
+     - 0.878
+     - 0.802
+     - no bound
+   * - settle_periods
+     - 1
+     - 1
+     - 1
+     - no bound
+
+The range at 150 C is 33.5 to 34.6 mV for both amplifiers, under 40 mV. Every
+injection self-check read 0.999 to 1.000 at the corners.
+
+The residual of about -14 uV with no injection holds at every corner and is a
+third of the 50 uV design target. Its cause has not been separated by a run. The
+likely one is the switches: S2 opens onto the nulling amplifier's output, a
+high-impedance node, while the reference switch beside it opens onto VREF, so the
+two split their channel charge differently and leave a difference on Cn and Cm.
+
+Mismatch
+~~~~~~~~
+
+Over the 30 samples of the same run at tt:
+
+- ol_main offset_mv has a mean of 0.21 mV and a sigma of 1.93 mV, 3 sigma 5.8 mV
+  against the 8.3 mV of main_offset_3sigma;
+- ol_null offset_mv has a mean of 0.44 mV and a sigma of 1.95 mV, 3 sigma 5.8 mV
+  against 8.3 mV;
+- core_az offset_uv lies between 13.6 and 16.6 uV (mean 14.7 uV, sigma 0.79 uV),
+  every sample negative and settled in one period.
+
+Faults
+~~~~~~
+
+2R cut to a quarter (four 2R arrays in parallel) in either amplifier is caught by
+its range window and by its own pair's two injection rows, each entry on a figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Row
+     - Under the fault (worst at ff_cold)
+   * - r2_quarter_range, r2_quarter_null_range
+     - main_range_window, null_range_window
+     - 4.94 to 7.90 mV, below 14 mV at all three corners
+   * - r2_quarter_plus, r2_quarter_minus
+     - core_main_plus_10mv, core_main_minus_10mv
+     - 2,166 to 5,102 uV
+   * - r2_quarter_null_plus, r2_quarter_null_minus
+     - core_null_plus_10mv, core_null_minus_10mv
+     - 2,161 to 5,308 uV
+
+Crossings, 150 C and power-up
+-----------------------------
+
+``tclsh study/crossings/run.tcl`` on the tree of commit c3f7ed9 runs the benches
+through ``study/crossings/crossings.toml`` (the amplifier's configuration with the
+crossing corners) without mismatch. It is run by hand, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Main range (mV)
+     - Nulling range (mV)
+   * - ss_cold
+     - 18.88
+     - 18.86
+   * - ff_hot_low
+     - 31.54
+     - 31.57
+   * - ss_hot_rlow
+     - 31.24
+     - 31.24
+   * - ff_cold_rhigh
+     - 19.97
+     - 19.98
+   * - sf_hot
+     - 31.60
+     - 31.63
+   * - fs_cold
+     - 19.65
+     - 19.65
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - core_az (uV)
+     - main pair +10, -10 mV (uV)
+     - nulling pair +10, -10 mV (uV)
+   * - ss_cold
+     - -12.67
+     - -8.91, -16.70
+     - -10.25, -14.62
+   * - tt at 150 C
+     - -14.56
+     - -7.28, -23.52
+     - -7.57, -19.68
+   * - ss_hot at 150 C
+     - -12.94
+     - +1.25, -27.82
+     - +0.02, -25.10
+   * - ff_cold at 150 C
+     - -14.94
+     - -8.44, -22.93
+     - -8.96, -19.11
+
+Every residual is under 30 uV, and the injection self-checks read 0.985 to 1.000.
+The nulling pair's self-check falls to 0.985 at 150 C, where the held nodes of the
+self-check are lifted by the switches' leakage through their 1 TOhm ties (see
+Benches). At
+ss_hot and 150 C the +10 mV residual of the nulling pair is 0.016 uV, a crossing of
+zero, so the residual figures are taken as printed.
+
+From power-up, with every source ramped from 0 V in 10 us and every node, the four
+held nodes among them, at 0 V at t = 0, the residual reaches its final value in the
+first period: -12.67 uV at ss_cold and -14.99 uV at ff_cold after one period of
+20 (``core_powerup`` of the same study run).
+
+The low end of the input common-mode range at ss_cold is not measured yet.
+
+Equation (8)
+------------
+
+A first comparison, by hand, of the injection residuals with equation (8) of the
+reference. Between the +10 mV and -10 mV runs of one pair the switch terms of (8)
+would cancel if they did not depend on the held voltage, and the difference is
+20 mV (alpha_m / alpha_n) / A'_on for the main pair and 20 mV / A'_on for the
+nulling pair, with A'_on = A_on / alpha_n from the open-loop gains above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A'_on
+     - (8) (uV)
+     - Main pair, simulated (uV)
+     - Nulling pair, simulated (uV)
+   * - tt
+     - 2157
+     - 9.27
+     - 7.80 (0.84)
+     - 3.89 (0.42)
+   * - ss_hot
+     - 966
+     - 20.7
+     - 20.67 (1.00)
+     - 16.80 (0.81)
+   * - ff_cold
+     - 1262
+     - 15.9
+     - 16.89 (1.07)
+     - 13.40 (0.85)
+   * - ss_cold (study)
+     - 2256
+     - 8.87
+     - 7.79 (0.88)
+     - 4.37 (0.49)
+
+The signs agree everywhere: a positive injection moves the residual up. The
+nulling pair falls short at the cold and typical points, at tt beyond the factor of
+2 that the equation (8) check will allow. The switch term does depend on the held
+voltage there: an injection of +-10 mV moves Cn by alpha_n times 10 mV, about
++-0.28 V, and the step of Cn less Crn when S2 opens is then +139 uV and -12 uV at
+ss_cold. That difference over alpha_n is 5.5 uV, and (8) with it gives 3.40 uV
+against 4.37 uV simulated (0.78). This reading comes from the study's ss_cold decks
+run once more with the phase means and the step of Cn less Crn printed, a one-off
+that was not kept. The equation (8) check must therefore take the switch
+perturbations from simulation at each held voltage, as the plan says, or use
+injections whose held swing is small.
+
+CI cost
+-------
+
+``signoff run signoff/azamp.toml`` makes 69 transients, each of six periods:
+
+- core_az at three corners and 30 samples, 33 runs;
+- the two injection benches at three corners, two transients each, 12 runs;
+- the four injection fault entries, which run their row at three corners, 24 runs.
+
+One core_az run at tt takes 12 s on one thread (``signoff sim`` on commit c3f7ed9),
+and one injection bench at one corner 24 s, so the transients take about 14 min of
+thread time. azamp_core holds 299 five-volt devices, 455 MiM units and 21 poly
+resistors. The whole run took 3 min 4 s on 8 cores and 17.5 min of CPU.
