@@ -76,7 +76,10 @@ one a port, as the bias block and the clock generator will. The injection benche
 `core_inject_main` and `core_inject_null` are the command `benches/inject.tcl`, which
 flattens the netlist it is given, moves exactly the pair's 20 INP-side fingers to an
 injected gate and checks the move with the clock held before its transients. The
-design note is `doc/azamp.rst`.
+design note is `doc/azamp.rst`. `tests/inject.test` holds the injection command,
+and `tests/bench_control.test` runs the control scripts of the clocked and open-loop
+benches (`benches/az_periods.spice`, `benches/open_loop.spice`) on stand-in circuits
+whose figures are known.
 
 ## Layout
 
