@@ -551,10 +551,10 @@ Mismatch
 
 Over the 30 samples of the same run at tt:
 
-- ol_main offset_mv has a mean of 0.21 mV and a sigma of 1.93 mV, 3 sigma 5.8 mV
-  against the 8.3 mV of main_offset_3sigma;
-- ol_null offset_mv has a mean of 0.44 mV and a sigma of 1.95 mV, 3 sigma 5.8 mV
-  against 8.3 mV;
+- ol_main offset_mv has a mean of 0.21 mV and a sigma of 1.93 mV, so the mean
+  plus 3 sigma that main_offset_3sigma judges is 6.0 mV against 8.3 mV;
+- ol_null offset_mv has a mean of 0.44 mV and a sigma of 1.95 mV, 6.3 mV against
+  the 8.3 mV of null_offset_3sigma;
 - core_az offset_uv lies between 13.6 and 16.6 uV (mean 14.7 uV, sigma 0.79 uV),
   every sample negative and settled in one period.
 

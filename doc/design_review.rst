@@ -267,9 +267,9 @@ say so, and the others come from the sizing note.
        which keeps the true 3 sigma under 10 mV with 90 % confidence. An own row
        holds the folding mirror, the loads and the tail sources at 0.5 % sigma,
        tighter than the locked 1 %, which leaves 8.5 mV plus 1.2 mV of layout.
-     - main_offset_3sigma and null_offset_3sigma, met on the schematics at 5.8 mV
-       each (sigma 1.93 and 1.95 mV), and open in ``signoff/pending`` until the
-       layouts exist.
+     - main_offset_3sigma and null_offset_3sigma, met on the schematics at 6.0
+       and 6.3 mV (sigma 1.93 and 1.95 mV), and open in ``signoff/pending`` until
+       the layouts exist.
        The own rows mirror_budget_sigma, load_budget_sigma and tail_budget_sigma
        hold the folding mirror, the cascode load and the tail mirror at 0.5 %
        sigma (0.32, 0.24 and 0.29 %, see the mirror's design note), and
