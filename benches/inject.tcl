@@ -157,7 +157,8 @@ proc inject::rewrite {path cells cell gate source expected port} {
 proc inject::circuit {bench cell port phase} {
     set lines [runlog::spice_lines [runlog::read_text $bench "bench deck"]]
     set body {}
-    foreach line [lrange $lines 0 end] {
+    set held 0
+    foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".control"} {
@@ -167,6 +168,7 @@ proc inject::circuit {bench cell port phase} {
             set file [file join [file dirname $bench] [string trim [lindex $words 1] {"'}]]
             if {$phase ne "" && [file tail $file] eq "clock.spice"} {
                 lappend body {*}[held_clock $phase]
+                set held 1
                 continue
             }
             set line ".include \"[file normalize $file]\""
@@ -180,6 +182,9 @@ proc inject::circuit {bench cell port phase} {
     }
     if {[lsearch -regexp -nocase $body {^xdut\M}] < 0} {
         runlog::fail "$bench: no xdut line before .control"
+    }
+    if {$phase ne "" && !$held} {
+        runlog::fail "$bench: no .include of clock.spice, so the clock cannot be held in phase $phase"
     }
     return [lrange $body 1 end]
 }

@@ -712,4 +712,7 @@ CI cost
 One core_az run at tt takes 12 s on one thread (``signoff sim`` on commit c3f7ed9),
 and one injection bench at one corner 24 s, so the transients take about 14 min of
 thread time. azamp_core holds 299 five-volt devices, 455 MiM units and 21 poly
-resistors. The whole run took 3 min 4 s on 8 cores and 17.5 min of CPU.
+resistors. The whole ``signoff run signoff/azamp.toml`` on commit c3f7ed9 took
+3 min 4 s on 8 cores and 17.5 min of CPU. In ``bash .ci/run`` on a clean clone of
+commit c508bcb on two cores it took 7.5 min (spec 298 s, faults 151 s) of the
+13 min 41 s of the whole CI run.

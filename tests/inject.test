@@ -208,6 +208,10 @@ case inject.circuit_bad_phase {
     refused {inject::circuit [file join $ROOT benches core_az.sp] azamp_core inject 3} {no phase 3}
 }
 
+case inject.circuit_no_clock {
+    refused {inject::circuit [netlist other_clock.sp] azamp_core inject 1} {no \.include of clock\.spice}
+}
+
 case inject.circuit_no_dut {
     refused {inject::circuit [netlist no_dut.sp] azamp_core inject ""} {no xdut line}
 }
