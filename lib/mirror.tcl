@@ -15,7 +15,8 @@ proc mirror::defaults {} {
 
 # Branch 0 is the reference, diode-connected through its cascode when there
 # is one. Branch k drives OUTk, and with cascodes its mirror device's drain is
-# the port Xk. The reference's Xk is internal.
+# the port Xk. The reference's Xk is internal. A ratio of one part draws the
+# reference alone, a diode for a bias line.
 proc mirror::nets {count cascode} {
     set branches {}
     for {set k 0} {$k < $count} {incr k} {
@@ -57,6 +58,14 @@ proc mirror::placement {units rows} {
         error "$total units do not fill $rows rows evenly"
     }
     set per_row [expr {$total / $rows}]
+
+    # A lone branch takes every place. Returning here also keeps the fault
+    # mirror_unit_swapped, which trades the first two places of the first row,
+    # away from the diodes, whose rows have a single place.
+    if {[llength $units] == 1} {
+        return [lrepeat $rows [lrepeat $per_row 0]]
+    }
+
     set centre [expr {$rows % 2 == 1 && $per_row % 2 == 1}]
     set odd {}
     for {set b 0} {$b < [llength $units]} {incr b} {
@@ -136,8 +145,8 @@ proc mirror::draw {args} {
     if {$cascode ni {0 1}} {
         error "cascode must be 0 or 1, not '$cascode'"
     }
-    if {[llength $ratio] < 2} {
-        error "a mirror needs a reference and at least one output, not ratio '$ratio'"
+    if {[llength $ratio] < 1} {
+        error "ratio must give at least the reference's share, not '$ratio'"
     }
     set units {}
     foreach part $ratio {
@@ -154,8 +163,6 @@ proc mirror::draw {args} {
     set supply [expr {$device eq "pfet" ? "VDD" : "VSS"}]
 
     set bar [mos::gate_bar_height]
-    set bar_gap [expr {[rule poly.8] + [rule poly.2]}]
-    set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]
     set unit_gates [expr {$cascode ? 4 : 2}]
 
     # Buses: the supply, then every branch's nets
@@ -163,8 +170,29 @@ proc mirror::draw {args} {
     foreach branch $branches {
         lappend bus_nets {*}[dict values $branch]
     }
-    # A finger too narrow for its buses fails here, before anything is drawn
-    route::bus_width $w [llength $bus_nets]
+
+    # A finger narrower than its buses has its column metal1 and endcaps
+    # carried past the diffusion by reach, and the gate bars move out with them
+    set reach [expr {max(0, [grid [expr {([route::stack_height [llength $bus_nets]] - $w + 1) / 2}]])}]
+    set span [expr {$w + 2 * $reach}]
+    set bar_gap [expr {$reach + [rule poly.8] + [rule poly.2]}]
+    set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]
+
+    # Tap strips between the rows when the middle of the array lies beyond
+    # the ring's latch-up reach. The kit grows that reach from the contact's
+    # edge, which the contact's centre line used here covers.
+    set tap_width [guardring::width]
+    set tap_gap [guardring::gap]
+    set low [expr {$cascode ? -$bar_gap - $bar : -[rule poly.8] - $reach}]
+    set high [expr {($rows - 1) * $row_pitch + $w + $bar_gap + $bar}]
+    set strips {}
+    if {($high - $low) / 2 + $tap_gap + $tap_width / 2 >= [rule lu.2]} {
+        set row_pitch [expr {$w + 2 * ($bar_gap + $bar + $tap_gap) + $tap_width}]
+        for {set r 0} {$r < $rows - 1} {incr r} {
+            set sy0 [expr {$r * $row_pitch + $w + $bar_gap + $bar + $tap_gap}]
+            lappend strips [list $sy0 [expr {$sy0 + $tap_width}]]
+        }
+    }
 
     set buses {}
     set gate_straps {}
@@ -175,7 +203,7 @@ proc mirror::draw {args} {
         set y1 [expr {$y0 + $w}]
         set row [lindex $grid $r]
         set ngates [expr {2 * $dummies + [llength $row] * $unit_gates}]
-        set geometry [mos::strip $device $w $l $ngates 0 $y0]
+        set geometry [mos::strip $device $w $l $ngates 0 $y0 $reach]
         set gates [dict get $geometry gates]
         set columns [dict get $geometry columns]
 
@@ -260,7 +288,7 @@ proc mirror::draw {args} {
         foreach column $columns net $column_nets {
             lappend bus_columns [list $column $net]
         }
-        lappend buses [route::buses $bus_columns $bus_nets $y0 $w $supply]
+        lappend buses [route::buses $bus_columns $bus_nets [expr {$y0 - $reach}] $span $supply]
     }
 
     # Risers for every net but the supply, which reaches the ring through the
@@ -270,7 +298,7 @@ proc mirror::draw {args} {
     if {$cascode} {
         lappend riser_nets VC
     }
-    set bottom [expr {$cascode ? -$bar_gap - $bar : 0}]
+    set bottom [expr {$cascode ? -$bar_gap - $bar : -$reach}]
     set top [expr {($rows - 1) * $row_pitch + $w + $bar_gap + $bar}]
     set risers [route::risers $riser_nets $mid $bottom $top $buses $gate_straps]
 
@@ -282,6 +310,23 @@ proc mirror::draw {args} {
         rect metal1 [expr {$cx0 - [rule met1.4]}] $iy0 [expr {$cx1 + [rule met1.4]}] $iy1
     }
 
+    # Tap strips join the ring's sides. Their contacts meet the side contacts
+    # head on rather than at a corner, so they stop short by the mcon spacing,
+    # which is wider than licon.2.
+    set layer [mos::layers $device]
+    set edge [rule licon.5c]
+    set clear [expr {max([rule licon.2], [rule ct.2])}]
+    foreach strip $strips {
+        lassign $strip sy0 sy1
+        rect [dict get $layer tap] $ix0 $sy0 $ix1 $sy1
+        rect locali $ix0 $sy0 $ix1 $sy1
+        rect metal1 $ix0 $sy0 $ix1 $sy1
+        set contact [list [expr {$ix0 + $clear - $edge}] [expr {$sy0 + $edge}] \
+                         [expr {$ix1 - $clear + $edge}] [expr {$sy1 - $edge}]]
+        rect [dict get $layer tapcontact] {*}$contact
+        rect viali {*}$contact
+    }
+
     set ports [mirror::ports [llength $ratio] $cascode $supply]
     set index [route::riser_ports $risers [lrange $ports 0 end-1] 1]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
@@ -289,7 +334,8 @@ proc mirror::draw {args} {
 
     set pattern [lmap row $grid {join [lmap b $row {format %c [expr {65 + $b}]}] ""}]
     puts "mirror: $model [expr {$w / 1000.0}]/[expr {$l / 1000.0}] um, ratio [join $ratio :],\
-        [expr {$cascode ? "cascode, " : ""}]rows [join $pattern { }] (A is the reference)"
+        [expr {$cascode ? "cascode, " : ""}]rows [join $pattern { }][expr {[llength $strips] ? " with tap strips between" : ""}]\
+        (A is the reference)"
     return [dict create model $model w $w l $l rows $rows pattern $pattern \
                 ports $ports ring [dict get $ring outer]]
 }

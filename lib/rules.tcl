@@ -22,6 +22,7 @@ array set ::rule {
     li.3         0.17
     li.5         0.08
     ct.1         0.17
+    ct.2         0.19
     met1.1       0.14
     met1.2       0.14
     met1.3b      0.28
@@ -56,6 +57,7 @@ array set ::rule {
     capm.3       0.14
     capm.4       0.14
     capm.5       0.14
+    lu.2        15.00
 }
 
 # Magic draws a via as its cut plus the lower metal's enclosure and places the

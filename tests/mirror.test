@@ -1,4 +1,6 @@
-source [file join $ROOT lib mirror.tcl]
+foreach file {rules draw mos mirror} {
+    source [file join $ROOT lib $file.tcl]
+}
 
 # Every branch's unit centroid must lie on the array centre, in both axes.
 proc centred {grid} {
@@ -55,7 +57,33 @@ case mirror.count_order_does_not_matter {
     centred [mirror::placement {2 4 8} 2]
 }
 
+case mirror.lone_reference {
+    if {[letters [mirror::placement {1} 1]] ne "A"} {
+        error "expected A, got [letters [mirror::placement {1} 1]]"
+    }
+    set grid [mirror::placement {2} 2]
+    centred $grid
+    if {[letters $grid] ne "A A"} {
+        error "expected A A, got [letters $grid]"
+    }
+}
+
 # BAD INPUT
+
+case mirror.empty_ratio {
+    if {![catch {mirror::draw -ratio {}} message]} {
+        error "a ratio with no branch should be refused"
+    }
+    if {![string match "ratio must give at least the reference's share*" $message]} {
+        error "unexpected message: $message"
+    }
+}
+
+case mirror.zero_ratio_part {
+    if {![catch {mirror::draw -ratio {1 0}} message] || ![string match "ratio parts must be positive integers*" $message]} {
+        error "a zero ratio part should be refused"
+    }
+}
 
 case mirror.odd_branches_without_centre {
     if {![catch {mirror::placement {2 3 5} 2} message]} {
