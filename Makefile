@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
-ARRAYS := $(filter ccpair_% mirror_%,$(CELLS))
+ARRAYS := $(filter ccpair_% mirror_% diode_%,$(CELLS))
 LIB := $(wildcard lib/*.tcl)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
