@@ -1,4 +1,4 @@
-* NMOS folding mirror, 1:4:4 with cascodes, 10/4 um fingers in one row
+* NMOS folding mirror, 1:4:4 with cascodes, 10/4 um fingers in three rows
 * One instance a finger, so that every finger draws its own mismatch
 .subckt mirror_nfold IN OUT1 OUT2 VC X1 X2 VSS
 XR1 X0 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
@@ -37,5 +37,5 @@ XBC5 OUT2 VC X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XBC6 OUT2 VC X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XBC7 OUT2 VC X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XBC8 OUT2 VC X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
-XD VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 m=2
+XD VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4 m=6
 .ends

@@ -1,4 +1,4 @@
-* PMOS tail mirror, 1:4:4, 6/6 um fingers in one row
+* PMOS tail mirror, 1:4:4, 6/6 um fingers in three rows
 * One instance a finger, so that every finger draws its own mismatch
 .subckt mirror_ptail IN OUT1 OUT2 VDD
 XR1 IN IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6
@@ -19,5 +19,5 @@ XB5 OUT2 IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6
 XB6 OUT2 IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6
 XB7 OUT2 IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6
 XB8 OUT2 IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6
-XD VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6 m=2
+XD VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=6 m=6
 .ends
