@@ -34,8 +34,8 @@ foreach {name patches} $variants {
     exec make all >@ stdout 2>@ stderr
     set code [catch {exec signoff run signoff/primitives.toml --only spec 2>@1} output]
     set pattern ""
-    regexp -line {rows (\S+) \(A is} [runlog::read_text [file join build log mirror_nfold.draw.log] "draw log"] -> pattern
-    set line [format "%-12s %-10s" $name $pattern]
+    regexp -line {rows ([A-Z ]+) (?:with tap strips between )?\(A is} [runlog::read_text [file join build log mirror_nfold.draw.log] "draw log"] -> pattern
+    set line [format "%-12s %-12s" $name $pattern]
     foreach corner {tt ss_hot ff_cold} {
         set log [file join build signoff primitives spec mirror $corner run.log]
         if {![file exists $log] || ![regexp -line {^error_pct = (\S+)} [runlog::read_text $log "run log"] -> value]} {
@@ -49,5 +49,5 @@ foreach {name patches} $variants {
 }
 
 puts "mirror_nfold sink-to-sink error_pct, extracted with rc, no mismatch"
-puts [format "%-12s %-10s %8s %8s %8s" variant units tt ss_hot ff_cold]
+puts [format "%-12s %-12s %8s %8s %8s" variant units tt ss_hot ff_cold]
 puts [join $results \n]
