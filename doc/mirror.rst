@@ -5,7 +5,8 @@ The mirror generator (``mirror::draw`` in ``lib/mirror.tcl``) draws a current
 mirror of 5 V devices with one reference branch and one or more output branches,
 in one or more rows, with dummy fingers at each row end and a guard ring. It takes
 the finger strip, gate contacts, ring and routing of the pair generator. The
-amplifier's folding sinks, cascode loads and tail sources come from it.
+amplifier's folding sinks, cascode loads and tail sources come from it, and so do
+the auxiliary pair's tail and mirror and the two cascode bias diodes.
 
 Structure
 ---------
@@ -26,11 +27,13 @@ share their drain, so each branch faces left as often as right.
   the cascode gates to VC, which gives the wide-swing form, with the mirror devices
   of every branch at the same drain voltage.
 - Units are placed so that half a turn about the array centre maps every branch
-  onto itself, which puts each branch's centroid exactly on the centre. A one-row
-  array with an odd branch places that branch in the middle unit. Places are given
-  out from the outside in, a tie going to the branch served last, so that an
-  output pair comes out as BCCB rather than BCBC and takes equal shares of outer
-  and inner places.
+  onto itself, which puts each branch's centroid exactly on the centre in both
+  axes. An array with an odd branch and an odd number of units in an odd number
+  of rows places that branch in the centre unit. Places are given out from the
+  outside in, a tie going to the branch served last, so that an output pair in
+  one row comes out as BCCB rather than BCBC and takes equal shares of outer and
+  inner places. In three rows of three units the reference takes the centre and
+  each output two corners (BCC, BAB, CCB).
 - Mirror gates are joined by a poly bar above the row and cascode gates by one
   below, each exactly poly.2 from the other gates' endcaps. Dummy gates have their
   own contacts above the row and are strapped to the outer columns.
@@ -38,12 +41,30 @@ share their drain, so each branch faces left as often as right.
   0.5 um each, because it carries every branch's current to the row ends, where
   the outer dummy columns tie it to the ring. Every other net has a metal3 riser
   at the middle of the array, which also carries its port label.
+- A finger narrower than its stack of buses has its column metal1 and gate
+  endcaps carried past the diffusion, and the gate bars move out with them, as in
+  the pair generator. diode_ncn is the only cell drawn this way.
+- When the middle of the array would lie 15 um or more from the ring's contacts
+  (LU.2 and LU.3), a tap strip is drawn between every two rows and joined to the
+  ring's sides. Of the cells below only mirror_nfold needs them.
+
+A ratio of one part (``-ratio {1}``) draws the reference alone. The fingers are
+diode-connected between dummies inside the ring, and the ports are IN and the
+supply. diode_ncn and diode_pcp set the gate voltages of the folding cascode and
+of the load's cascode from the bias currents. The folding cascode's diode was one
+0.625/4 um device, which is off the 10 nm grid. It is drawn as two 0.5/6.4 um
+fingers, the same W/L of 0.15625. The load's cascode diode is two 0.84/6 um
+fingers, 0.6 % wider than the 1.67/6 um device it replaces, because a 0.835 um
+finger is off the grid too.
 
 The centroid and dummy checks read a mirror as they read a pair. The centroid
 check groups fingers by their drain and source nets, so a cascoded branch is two
 groups, and both must lie on the centre. The fault ``mirror_unit_swapped`` lets
 the first two units of the first row trade places. LVS still matches and the
-centroid check fails on all three cells.
+centroid check fails on mirror_nfold, mirror_pload, mirror_ptail and mirror_paux.
+mirror_ntaux's first two units are both outputs, so the swap leaves it as drawn,
+and a diode's rows have a single place, which the placement returns before the
+swap.
 
 Cells
 -----
@@ -71,9 +92,9 @@ named under Figures.
      - 2 + 8 + 8 (10/4)
      - 1:4:4
      - yes
-     - 1 (BCCBABCCB)
+     - 3 (BCC, BAB, CCB), tap strips between
      - 31.25 in, 125 each out
-     - 2149
+     - 2349
    * - mirror_pload
      - pfet_g5v0d10v5
      - 4 + 4 (10/6)
@@ -87,12 +108,55 @@ named under Figures.
      - 2 + 8 + 8 (6/6)
      - 1:4:4
      - no
-     - 1 (BCCBABCCB)
+     - 3 (BCC, BAB, CCB)
      - 15 in, 60 each out
-     - 1125
+     - 1261
 
 With cascodes every finger count doubles, because each mirror finger has a
 cascode finger of the same size. The centroid check needs one finger size a cell.
+
+The cells of the nulling amplifier's auxiliary path and cascode bias take the
+total sizes of the devices they replace in azamp_null. No bench of their own
+measures them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers (W/L, um)
+     - Ratio
+     - Rows
+     - Replaces (W/L, um)
+     - Area (um2)
+   * - mirror_ntaux
+     - nfet_g5v0d10v5
+     - 2 + 8 (2.5/4)
+     - 1:4
+     - 1 (BBABB)
+     - XTR1, XTA1 to XTA4 (5/4 each)
+     - 268
+   * - mirror_paux
+     - pfet_g5v0d10v5
+     - 4 + 4 (2.5/2)
+     - 1:1
+     - 1 (ABBA)
+     - XDA1, XDA2, XOA1, XOA2 or the B side's (5/2 each)
+     - 134
+   * - diode_ncn
+     - nfet_g5v0d10v5
+     - 2 (0.5/6.4)
+     - 1
+     - 1
+     - XCN (0.625/4)
+     - 97
+   * - diode_pcp
+     - pfet_g5v0d10v5
+     - 2 (0.84/6)
+     - 1
+     - 1
+     - XCP (1.67/6)
+     - 100
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +169,14 @@ cascode finger of the same size. The centroid check needs one finger size a cell
      - IN, OUT1, VC, X1, VDD
    * - mirror_ptail
      - IN, OUT1, OUT2, VDD
+   * - mirror_ntaux
+     - IN, OUT1, VSS
+   * - mirror_paux
+     - IN, OUT1, VDD
+   * - diode_ncn
+     - IN, VSS
+   * - diode_pcp
+     - IN, VDD
 
 Benches
 -------
@@ -138,10 +210,10 @@ held output voltage.
 Figures
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` in
-``.ci/run`` on a clean clone of commit 021935f (2026-12-23), on the extracted
-netlists with wiring resistance. The sigma rows use the 30 fixed-seed samples at
-tt. The layout rows are mirror_error_layout (locked) and our own
+The figures below come from ``signoff run signoff/primitives.toml`` on commit
+fd00ce1 (2026-12-23), with mirror_nfold and mirror_ptail in three rows, on the
+extracted netlists with wiring resistance. The sigma rows use the 30 fixed-seed
+samples at tt. The layout rows are mirror_error_layout (locked) and our own
 load_error_layout and tail_error_layout, all at most 0.2 %. The sigma rows are
 mirror_error_sigma (locked, 1 %) and our own mirror_budget_sigma,
 load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
@@ -154,25 +226,25 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - ss_hot
      - ff_cold
    * - mirror: sink-to-sink error, no mismatch (%)
-     - 0.039
      - 0.030
-     - 0.048
+     - 0.023
+     - 0.037
    * - mirror: reference-to-sink error (%)
-     - 0.33
-     - 0.29
-     - 0.39
+     - 0.13
+     - 0.14
+     - 0.15
    * - mirror: sink current (uA)
-     - 125.4
-     - 125.4
-     - 125.5
+     - 125.2
+     - 125.2
+     - 125.2
    * - mirror: X, the mirror devices' drain (V)
      - 0.487
      - 0.496
      - 0.486
    * - mirror: output resistance (MOhm)
-     - 69.1
-     - 38.1
-     - 50.6
+     - 75.8
+     - 37.1
+     - 53.0
    * - load: output-to-input error, no mismatch (%)
      - 0.014
      - 0.056
@@ -186,12 +258,12 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - 16.3
      - 238.5
    * - tail: tail-to-tail error, no mismatch (%)
-     - 0.033
-     - 0.027
-     - 0.039
+     - 0.030
+     - 0.025
+     - 0.036
    * - tail: reference-to-tail error (%)
      - -0.72
-     - -0.80
+     - -0.79
      - -0.72
    * - tail: output resistance (MOhm)
      - 1.08
@@ -206,7 +278,7 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - Hand estimate (%)
      - Limit (%)
    * - mirror_error_sigma, mirror_budget_sigma
-     - 0.318
+     - 0.340
      - 0.35
      - 1 and 0.5
    * - load_budget_sigma
@@ -214,7 +286,7 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - 0.26
      - 0.5
    * - tail_budget_sigma
-     - 0.292
+     - 0.253
      - 0.27
      - 0.5
 
@@ -227,7 +299,7 @@ ss_hot with the bench's cascode gate. The amplifier's cascode bias must keep at
 least that margin.
 
 ``checks/mirror_ratio.tcl`` holds the current ratio at tt against the drawn width
-ratio of 4, within 5 %, for mirror_nfold (X1 against the reference's X, 4.013)
+ratio of 4, within 5 %, for mirror_nfold (X1 against the reference's X, 4.005)
 and mirror_ptail (OUT1 against IN, 3.971). The tails read 0.7 % low because the
 reference's source-drain voltage is its gate voltage, 1.69 V, and the tails' is
 1 V.
@@ -236,12 +308,15 @@ Layout error
 ------------
 
 Most of the folding mirror's layout error comes from the supply drop along its
-single row. Both ends of the supply bus are tied to the ring, so the drop is
+rows. Both ends of each row's supply bus are tied to the ring, so the drop is
 highest mid-row, and a branch that holds more inner places than the other sees a
 higher source voltage. ``tclsh study/mirror_layout/run.tcl`` builds the cell with
 the supply bus as narrow as the others, with the units in plain alternation, and
-with both, and reads the sink-to-sink error of the extracted cell (commit 4e11cfa,
-2026-12-23).
+with both, and reads the sink-to-sink error of the extracted cell. Plain
+alternation is the placement without its tie rule.
+
+We first ran the study on the one-row drawing (BCCBABCCB, about 165 um long) at
+commit 4e11cfa (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -272,5 +347,39 @@ with both, and reads the sink-to-sink error of the extracted cell (commit 4e11cf
      - 0.205
      - 0.325
 
-With both changes undone the cell fails the 0.2 % row at every corner. The order
-of the units matters more than the width of the bus.
+In one row, with both changes undone, the cell failed the 0.2 % row at every
+corner, and the order of the units mattered more than the width of the bus. The
+three-row drawing has rows a third as long, and the same study at commit fd00ce1
+gives the figures below (signed, as the study prints them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Units
+     - tt (%)
+     - ss_hot (%)
+     - ff_cold (%)
+   * - as drawn
+     - BCC, BAB, CCB
+     - 0.030
+     - 0.023
+     - 0.037
+   * - narrow supply bus
+     - BCC, BAB, CCB
+     - 0.050
+     - 0.039
+     - 0.062
+   * - plain alternation
+     - BBC, CAC, CBB
+     - -0.028
+     - -0.022
+     - -0.034
+   * - both
+     - BBC, CAC, CBB
+     - -0.045
+     - -0.035
+     - -0.056
+
+Every variant now stays well inside 0.2 %. The supply bus width still matters,
+and the order of the units no longer does.
