@@ -4,13 +4,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
-ARRAYS := $(filter ccpair_% mirror_% diode_%,$(CELLS))
+BLOCKS := $(filter azamp_%,$(CELLS))
+PRIMITIVES := $(filter-out $(BLOCKS),$(CELLS))
+ARRAYS := $(filter ccpair_% mirror_% diode_%,$(PRIMITIVES))
 LIB := $(wildcard lib/*.tcl)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
-FLAT := $(CELLS:%=build/flat/%.ext)
+FLAT := $(PRIMITIVES:%=build/flat/%.ext)
 
 .PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks check-sizing sizing-doc signoff clean
 .DELETE_ON_ERROR:
@@ -23,6 +25,12 @@ build/layout/%.mag: layout/%.tcl $(LIB) flow/draw.tcl
 	@mkdir -p build/log
 	CELL=$* OUT=build/layout $(MAGIC) flow/draw.tcl > build/log/$*.draw.log 2>&1 \
 		|| { cat build/log/$*.draw.log; exit 1; }
+
+# A block places built primitives, and the input stage is itself placed
+build/layout/azamp_input.mag: $(addprefix build/layout/,ccpair_pin.mag resarray_2r.mag mirror_ptail.mag \
+	ccpair_naux.mag mirror_ntaux.mag mirror_paux.mag)
+build/layout/azamp_null.mag: $(addprefix build/layout/,azamp_input.mag mirror_nfold.mag mirror_pload.mag \
+	diode_ncn.mag diode_pcp.mag)
 
 build/flat/%.ext: build/layout/%.mag flow/flatten.tcl
 	@mkdir -p build/log
@@ -51,8 +59,10 @@ check-centroid: all
 check-dummies: all
 	tclsh checks/dummies.tcl $(ARRAYS:%=build/flat/%.ext)
 
+# The ring check reads one ring a cell, so a block is judged through the
+# primitives it places, which draw every device it has
 check-rings: all
-	tclsh checks/ring.tcl $(CELLS:%=build/flat/%.mag)
+	tclsh checks/ring.tcl $(PRIMITIVES:%=build/flat/%.mag)
 
 build/extracted/%.spice: build/layout/%.mag cells/%.spice signoff/primitives.toml
 	@mkdir -p build/log

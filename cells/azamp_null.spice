@@ -2,30 +2,11 @@
 * INP is side A of the pair. The load's diode sits on side A, so OUT follows INP,
 * and AN, whose aux current enters SA, is the inverting auxiliary input.
 .subckt azamp_null INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX VDD VSS
-* INPUT STAGE
-XTAIL ITAIL SA SB VDD mirror_ptail
-XPAIR DA DB INP INN SA SB VDD ccpair_pin
-X2R SA M SB VSS resarray_2r
-
-* AUXILIARY PAIR AND ITS MIRRORS INTO SA AND SB
-XAUX ADA ADB AN AP AS VSS ccpair_naux
-XTR1 IAUX IAUX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
-XTA1 AS IAUX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
-XTA2 AS IAUX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
-XTA3 AS IAUX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
-XTA4 AS IAUX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=4
-XDA1 ADA ADA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XDA2 ADA ADA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XOA1 SA ADA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XOA2 SA ADA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XDB1 ADB ADB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XDB2 ADB ADB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XOB1 SB ADB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
-XOB2 SB ADB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=5 L=2
+XIN INP INN DA DB AP AN SA SB ITAIL IAUX VDD VSS azamp_input
 
 * FOLDING SINKS AND CASCODE LOAD
 XSINK ISINK FA OUT ICN DA DB VSS mirror_nfold
 XLOAD FA OUT ICP LX VDD mirror_pload
-XCN ICN ICN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.625 L=4
-XCP ICP ICP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.67 L=6
+XCN ICN VSS diode_ncn
+XCP ICP VDD diode_pcp
 .ends

@@ -1,0 +1,108 @@
+# FLOORPLAN
+# The folding sinks and the cascode load sit side by side under the input
+# stage. The load's bias diode stands under the load's VC riser, and the
+# sinks' bias diode sits between them.
+set gap 2500
+lassign [place::cell sink mirror_nfold 0 0] - - sink_x1 sink_y1
+set right [expr {$sink_x1 + $gap}]
+lassign [place::extent mirror_pload] - load_y0 - load_y1
+lassign [place::cell load mirror_pload $right [expr {$sink_y1 - ($load_y1 - $load_y0)}]] - load_y - load_top
+
+lassign [place::pin load VC] - vc_x1 vc_y1 vc_x2
+set diode_p_x [expr {($vc_x1 + $vc_x2) / 2 - [lindex [place::port_offset diode_pcp IN] 0]}]
+lassign [place::cell diode_p diode_pcp $diode_p_x 0] - - - diode_p_y1
+lassign [place::cell diode_n diode_ncn $right [expr {$diode_p_y1 + $gap}]] - - diode_n_x1 diode_n_y1
+if {$diode_n_y1 + $gap > $load_y} {
+    error "the bias diodes need [expr {($diode_n_y1 + $gap) / 1000.0}] um under the load, which starts at [expr {$load_y / 1000.0}] um"
+}
+if {$diode_n_x1 + 400 > $diode_p_x + [lindex [place::port_offset diode_pcp IN] 0]} {
+    error "the sinks' bias diode reaches under the load's VC riser"
+}
+place::cell input azamp_input 0 [expr {max($sink_y1, $load_top) + $gap}]
+
+# FOLDING NODES
+# DA and DB come down from the input stage on trunks and meet the sinks'
+# cascode sources at the same height
+lassign [place::pin sink X1] - - - - x1_top
+set fold_y [expr {$x1_top - 3000}]
+lassign [place::pin input DA] - da_x1 da_y1 - da_y2
+lassign [place::pin input DB] - - db_y1 db_x2 db_y2
+set da_x [expr {$da_x1 + 3700}]
+set db_x [expr {$db_x2 - 3800}]
+place::net $fold_y {{sink X1}} [list $da_x]
+place::net $fold_y {{sink X2}} [list $db_x]
+set da_top [expr {($da_y1 + $da_y2) / 2}]
+set db_top [expr {($db_y1 + $db_y2) / 2}]
+place::trunk $da_x $fold_y $da_top [list $fold_y $da_top]
+place::trunk $db_x $fold_y $db_top [list $fold_y $db_top]
+
+# FOLDED BRANCHES INTO THE LOAD
+lassign [place::pin load IN] - - in_y1 - in_y2
+set fa_y [expr {5 * (($in_y1 + $in_y2) / 10)}]
+set out_y [expr {$fa_y + 1400}]
+place::net $fa_y {{sink OUT1} {load IN}}
+set out_track [place::net $out_y {{sink OUT2} {load OUT1}}]
+
+# CASCODE BIASES
+# The load's VC riser drops straight onto its diode's riser
+lassign [place::pin diode_p IN] - - - - bridge_y1
+rect metal3 $vc_x1 $bridge_y1 $vc_x2 $vc_y1
+lassign [place::pin diode_n IN] - - y1 - y2
+set icn_y [expr {5 * (($y1 + $y2) / 10)}]
+set icn_track [place::net $icn_y {{sink VC} {diode_n IN}}]
+
+# SUPPLIES
+# VDD comes down a trunk in the gap between sinks and load, and VSS down the
+# input stage's own trunk to a track that takes the sinks' ring by its right side
+set vdd_x [expr {($sink_x1 + $right) / 2}]
+lassign [place::pin input VDD] - - y1 - y2
+set vdd_top [expr {($y1 + $y2) / 2}]
+set rings {}
+foreach instance {load diode_p} {
+    lassign [place::pin $instance VDD] - left y1 - y2
+    set y [expr {($y1 + $y2) / 2}]
+    place::net $y [list [list $instance VDD [expr {$left + 2000}]]] [list $vdd_x]
+    lappend rings $y
+}
+place::trunk $vdd_x [lindex $rings end] $vdd_top [list {*}$rings $vdd_top]
+
+lassign [place::pin input VSS] - vss_x1 vss_y1 vss_x2
+set vss_x [expr {($vss_x1 + $vss_x2) / 2}]
+lassign [place::pin diode_n VSS] - diode_n_left y1 - y2
+set vss_y [expr {($y1 + $y2) / 2}]
+place::net $vss_y [list [place::ring_side sink VSS right] [list diode_n VSS [expr {$diode_n_left + 2000}]]] [list $vss_x]
+place::trunk $vss_x $vss_y $vss_y1 [list $vss_y]
+
+# PORTS
+# The input stage's ports are labelled again on its own metal at this level
+set index 1
+foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX VDD VSS} {
+    switch -- $net {
+        OUT {
+            lassign $out_track x1 x2
+            place::label OUT metal4 $x1 [expr {$out_y - 200}] $x2 [expr {$out_y + 200}] $index
+        }
+        ISINK {
+            lassign [place::pin sink IN] - in_x1
+            set y [expr {$fold_y - 1400}]
+            lassign [place::net $y {{sink IN}} [list [expr {$in_x1 - 10000}]]] x1 x2
+            place::label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+        }
+        ICN {
+            lassign $icn_track x1 x2
+            place::label ICN metal4 $x1 [expr {$icn_y - 200}] $x2 [expr {$icn_y + 200}] $index
+        }
+        ICP {
+            place::label ICP metal3 $vc_x1 $bridge_y1 $vc_x2 $vc_y1 $index
+        }
+        VSS {
+            place::label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $vss_y1 $index
+        }
+        default {
+            lassign [place::pin input $net] layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            place::label $net $layer $x1 $y1 $x2 $y2 $index
+        }
+    }
+    incr index
+}
