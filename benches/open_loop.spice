@@ -2,10 +2,11 @@
 * The follower's output less its input is the input-referred offset.
 op
 let offset_mv = 1000*(v(out)-v(inp))
+let offset_abs_mv = abs(offset_mv)
 let centre = v(inp)
 set offset = "$&offset_mv"
 set centre = "$&centre"
-print offset_mv
+print offset_mv offset_abs_mv
 
 * GAINS AT 1 HZ
 * The dominant pole of either amplifier lies well above 1 Hz.

@@ -120,11 +120,20 @@ proc stand_in {up down} {
 case bench_control.open_loop_figures {
     set log [bench_run open_loop [stand_in 20 30] open_loop.spice]
     near $log offset_mv 0.5 1e-6
+    near $log offset_abs_mv 0.5 1e-6
     near $log gain_db 0 1e-6
     near $log aux_db -60 1e-6
     near $log range_up_mv 23 1e-6
     near $log range_down_mv -33 1e-6
     near $log range_mv 23 1e-6
+}
+
+case bench_control.open_loop_negative_offset {
+    set lines [stand_in 20 30]
+    lset lines end [string map {"v(inp) + 0.5m" "v(inp) - 0.5m"} [lindex $lines end]]
+    set log [bench_run open_loop_negative [list {*}$lines] open_loop.spice]
+    near $log offset_mv -0.5 1e-6
+    near $log offset_abs_mv 0.5 1e-6
 }
 
 case bench_control.open_loop_lesser_down {
