@@ -1,5 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# A Python with the klayout module, for the floorplan pictures
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
