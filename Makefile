@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 FLAT := $(PRIMITIVES:%=build/flat/%.ext)
 
-.PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks check-sizing sizing-doc signoff clean
+.PHONY: all test unit check-centroid check-dummies check-rings check-held-node layout-checks hand-checks check-sizing sizing-doc pictures signoff clean
 .DELETE_ON_ERROR:
 
 SIZING := sizing/azsize.tcl sizing/point.sp sizing/leakage.sp checks/runlog.tcl $(wildcard cells/*.spice)
@@ -113,6 +113,16 @@ check-sizing: build/sizing/sizing.rst
 	diff -u build/sizing/committed.rst build/sizing/built.rst \
 		|| { echo "doc/sizing.rst is not what the sizing makes now; run make sizing-doc"; status=1; }; \
 	exit $$status
+
+# The committed floorplan picture, from the layout that signoff extracts
+pictures: build/extracted/azamp_null.spice
+	$(PYTHON_EXE) doc/floorplan.py build/extracted/azamp_null.gds azamp_null doc/azamp_null.png --width 1000 \
+		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input diode_ncn=ncn diode_pcp=pcp
+
+build/extracted/azamp_null.spice: build/layout/azamp_null.mag signoff/azamp.toml
+	@mkdir -p build/log
+	signoff extract signoff/azamp.toml azamp_null > build/log/azamp_null.extract.log 2>&1 \
+		|| { cat build/log/azamp_null.extract.log; exit 1; }
 
 sizing-doc:
 	tclsh sizing/azsize.tcl -work build/sizing/runs -rst doc/sizing.rst

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1600           # picture width in pixels
+WIDTH = 1600           # default picture width in pixels
 MARGIN = 0.03          # share of the cell width left around it
 BACKGROUND = "#ffffff"
 OUTLINE = "#000000"
@@ -56,7 +56,11 @@ def arguments():
     parser.add_argument("png", metavar="PNG")
     parser.add_argument("--labels", nargs="+", default=[], metavar="INSTANCE=TEXT",
                         help="text for the block of a child cell")
+    parser.add_argument("--width", type=int, default=WIDTH, metavar="PIXELS",
+                        help=f"picture width, 200 to 4000 (default {WIDTH})")
     options = parser.parse_args()
+    if not 200 <= options.width <= 4000:
+        fail(f"--width must be 200 to 4000 pixels, not {options.width}")
 
     labels = {}
     for pair in options.labels:
@@ -209,7 +213,7 @@ def style_layers(view, layout, outline, plate, lettering):
         view.insert_layer(view.end_layers(), node)
 
 
-def render(layout, cell, extras, view_box, png, height):
+def render(layout, cell, extras, view_box, png, width, height):
     view = lay.LayoutView()
     for key, value in [
         ("background-color", BACKGROUND),
@@ -228,7 +232,7 @@ def render(layout, cell, extras, view_box, png, height):
     view.zoom_box(view_box)
 
     try:
-        view.save_image_with_options(png, WIDTH, height, 0, 2, 0, view_box, False)
+        view.save_image_with_options(png, width, height, 0, 2, 0, view_box, False)
     except RuntimeError as error:
         fail(f"cannot write {png}: {error}")
 
@@ -260,10 +264,10 @@ def main():
     margin = MARGIN * extent.width()
     view_box = db.DBox(extent.left - margin, bottom - margin,
                        extent.right + margin, extent.top + margin)
-    height = round(WIDTH * view_box.height() / view_box.width())
-    render(layout, cell, (outline, plate, lettering), view_box, options.png, height)
+    height = round(options.width * view_box.height() / view_box.width())
+    render(layout, cell, (outline, plate, lettering), view_box, options.png, options.width, height)
     print(f"{options.png}: {options.cell}, {extent.width():.2f} x {extent.height():.2f} um, "
-          f"{len(found)} blocks, {WIDTH} x {height} px")
+          f"{len(found)} blocks, {options.width} x {height} px")
 
 
 if __name__ == "__main__":

@@ -94,6 +94,26 @@ case floorplan.writes_png {
     }
 }
 
+case floorplan.given_width {
+    set png [file join [work_folder] narrow.png]
+    file delete $png
+    expect_pass [floorplan [fixture] chip $png --width 200]
+    lassign [png_size $png] width height
+    if {$width != 200} {
+        error "picture is $width px wide, 200 asked for"
+    }
+}
+
+case floorplan.width_too_small {
+    set png [file join [work_folder] tiny.png]
+    expect_fail [floorplan [fixture] chip $png --width 199] {*--width must be 200 to 4000 pixels, not 199*}
+}
+
+case floorplan.width_too_large {
+    set png [file join [work_folder] huge.png]
+    expect_fail [floorplan [fixture] chip $png --width 4001] {*--width must be 200 to 4000 pixels, not 4001*}
+}
+
 case floorplan.flat_cell_renders_with_note {
     set png [file join [work_folder] block_a.png]
     file delete $png
