@@ -7,8 +7,8 @@ set extracted build/extracted/azamp_null.spice
 set work build/study/null_extracted
 set figures {
     core_az {offset_uv signed_uv idd_ma settle_periods}
-    core_inject_main {main_plus_uv main_minus_uv main_plus_signed_uv main_minus_signed_uv}
-    core_inject_null {null_plus_uv null_minus_uv null_plus_signed_uv null_minus_signed_uv}
+    core_inject_main {main_plus_uv main_minus_uv main_plus_signed_uv main_minus_signed_uv main_check_plus main_check_minus}
+    core_inject_null {null_plus_uv null_minus_uv null_plus_signed_uv null_minus_signed_uv null_check_plus null_check_minus}
 }
 
 # EXTRACTED NULLING AMPLIFIER
@@ -129,6 +129,14 @@ proc study::main {arguments} {
                 cd $ROOT
                 puts [format "%-8s %-17s schematic run took %.0f s" $corner $bench \
                           [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+                # The deck run here must give signoff's own figure, or the
+                # extracted run below would not be comparable
+                set ours [runlog::figure [file join $again run.log] signed_uv]
+                set theirs [runlog::figure [file join $source run.log] signed_uv]
+                if {abs($ours - $theirs) > 1e-3} {
+                    runlog::fail "the schematic deck gives $ours uV here and $theirs uV under signoff"
+                }
 
                 set start [clock milliseconds]
                 spiceinit $folder

@@ -1,0 +1,72 @@
+source [file join $ROOT study null_extracted run.tcl]
+source [file join $ROOT benches inject.tcl]
+
+proc study_case {name} {
+    global CASES
+    return [file join $CASES null_extracted $name]
+}
+
+proc rejected {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "expected an error matching \"$pattern\", got \"$message\""
+    }
+    if {![regexp -- $pattern $message]} {
+        error "the error \"$message\" does not match \"$pattern\""
+    }
+}
+
+# PIECES MADE PORTS
+case null_extracted.pieces {
+    set null [study::extracted_null [study_case extracted.spice]]
+    set pieces [dict get $null pieces]
+    if {[dict keys $pieces] ne {VDD__label2xt1 INP__label0xn5 SA__label1xt2}} {
+        error "pieces [dict keys $pieces]"
+    }
+    if {[dict get $pieces SA__label1xt2] ne {1 label1xt2} || [dict get $pieces INP__label0xn5] ne {0 label0xn5}} {
+        error "piece positions $pieces"
+    }
+    if {[dict exists $pieces d__a_1_2t0]} {
+        error "an inner net was made a port"
+    }
+}
+
+# The swapped core must let the injection bench find the fingers on the pieces
+case null_extracted.swap_then_inject {
+    set null [study::extracted_null [study_case extracted.spice]]
+    set text [study::swap [study_case core.spice] $null]
+    if {[lsearch -exact [split $text \n] "XNULL INP null_sa VDD VDD__label2xt1 INP__label0xn5 null_sa__label1xt2 azamp_null"] < 0} {
+        error "instance line not rewritten:\n$text"
+    }
+    if {[string first "XP1" $text] >= 0} {
+        error "the schematic azamp_null is still there"
+    }
+    set folder [file join $::ROOT build tests null_extracted]
+    file mkdir $folder
+    set path [file join $folder swapped.spice]
+    study::write $path $text
+    set leaves [inject::flatten $path [inject::subckts $path] azamp_core]
+    file delete $path
+    set found [inject::fingers $leaves INP null_sa]
+    if {[llength $found] != 2} {
+        error "[llength $found] fingers found on INP and null_sa, 2 expected"
+    }
+}
+
+# BAD INPUT
+case null_extracted.no_ends {
+    rejected {study::extracted_null [study_case extracted_no_ends.spice]} {expected one .subckt azamp_null and its .ends}
+}
+
+case null_extracted.missing_netlist {
+    rejected {study::extracted_null [study_case absent.spice]} {absent.spice}
+}
+
+case null_extracted.two_instances {
+    set null [study::extracted_null [study_case extracted.spice]]
+    rejected {study::swap [study_case core_twice.spice] $null} {expected one instance of azamp_null, found 2}
+}
+
+case null_extracted.short_instance {
+    set null [study::extracted_null [study_case extracted.spice]]
+    rejected {study::swap [study_case core_short.spice] $null} {XNULL has 2 nets, azamp_null has 3 ports}
+}
