@@ -22,13 +22,18 @@ Cells
    * - Cell
      - Content
      - Primitives used
+   * - azamp_input
+     - input stage: primary pair, 2R, tail, auxiliary pair with its tail and its
+       mirrors into the source nodes
+     - ccpair_pin, resarray_2r, mirror_ptail, ccpair_naux, mirror_ntaux, two
+       mirror_paux
    * - azamp_null
      - folded-cascode nulling amplifier with its auxiliary input
-     - ccpair_pin, resarray_2r, ccpair_naux, mirror_ptail, mirror_nfold, mirror_pload
+     - azamp_input, mirror_nfold, mirror_pload, diode_ncn, diode_pcp
    * - azamp_main
      - the same input stage, a class-A output stage, Miller compensation with a
        nulling resistor
-     - as azamp_null, and mimarray_comp
+     - the primitives of azamp_null, and mimarray_comp
    * - azamp_switch
      - S1 (two switches), S2 (two switches) and the two reference switches
      - six holdsw
@@ -36,10 +41,11 @@ Cells
      - both amplifiers, the switches, Cn with Crn and Cm with Crm
      - two mimarray_hold
 
-Devices that no primitive draws yet are kit devices in the amplifier netlists, one
-instance a finger: the auxiliary pair's tail and its PMOS mirrors into the source
-nodes, the two cascode bias diodes, and the output stage. The hold capacitors'
-bottom plates and the guard rings go to VSS.
+The nulling amplifier is built from primitives only. The main amplifier's netlist
+still holds its input stage, its auxiliary tail, mirrors and bias diodes as kit
+devices, one instance a finger, with the same sizes as the primitives, and its
+output stage has no primitive yet. It will place azamp_input when it is laid out.
+The hold capacitors' bottom plates and the guard rings go to VSS.
 
 Polarity
 ~~~~~~~~
@@ -337,6 +343,13 @@ Nulling amplifier
      - 15.1, 11.1
      - 1.07, 1.29
 
+The auxiliary tail, the auxiliary mirrors and the cascode bias diodes of the
+nulling amplifier have since become primitives of the same total W/L: the tail two
+and eight fingers of 2.5/4, each mirror four and four fingers of 2.5/2, the sinks'
+diode two fingers of 0.5/6.4 (the same 0.156 as 0.625/4, which is off the 10 nm
+grid) and the load's diode two fingers of 0.84/6 (1.68/6, 0.6 % wider than 1.67/6).
+The table above is of the devices before that change.
+
 The folding reference's cascode of the main amplifier has only 0.03 V of margin at
 tt (0.34 V at ss_cold). It sits in the reference branch alone, so it moves both
 sinks together and adds no offset, but it is the first device to watch in the
@@ -387,10 +400,12 @@ saturation. The least margin of each stacked branch:
 Benches
 -------
 
-The configuration ``signoff/azamp.toml`` lists the four cells with no layout, so
-every row is held on the schematic (the item ROW/schematic) and the row itself
-stays open in ``signoff/pending`` until the layouts exist. All benches run at
-reltol 1e-5.
+The configuration ``signoff/azamp.toml`` gives azamp_input and azamp_null their
+layouts, so ol_null runs on the extracted nulling amplifier. The other three cells
+have no layout, so their rows are held on the schematic (the item ROW/schematic)
+and each row stays open in ``signoff/pending`` until the layouts exist. The core
+benches keep the schematic nulling amplifier, because a cell with no layout is
+simulated on its schematic hierarchy. All benches run at reltol 1e-5.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +418,8 @@ reltol 1e-5.
      - azamp_null, azamp_main
      - follower at DC through 1e9 H, AC at 1 Hz, auxiliary inputs at VREF, then
        steered 1.5 V each way; ol_main with CL 20 pF and RL 10 kOhm to VDD/2
-     - gain_db, aux_db, offset_mv, range_mv (the lesser of the two steered shifts)
+     - gain_db, aux_db, offset_mv and its magnitude offset_abs_mv, range_mv (the
+       lesser of the two steered shifts)
    * - core_az
      - azamp_core
      - gain of 10 (90 kOhm, 10 kOhm to VREF), CL and RL, input at VDD/2, clock at
@@ -465,8 +481,9 @@ netlist, on a flat one with split nets and on Magic's own extraction of
 Figures at the corners
 ----------------------
 
-From ``signoff run signoff/azamp.toml`` on commit c3f7ed9 (SIGNOFF OPEN, every row
-met on the schematic):
+From ``signoff run signoff/azamp.toml`` on commit f9c13a3 (SIGNOFF OPEN). The
+nulling amplifier's open-loop figures are of its extracted layout, every other
+figure is met on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -478,43 +495,48 @@ met on the schematic):
      - Row
    * - main gain_db / aux_db
      - 103.6 / 74.6
-     - 99.7 / 70.0
+     - 99.8 / 70.0
      - 83.7 / 55.2
      - no bound
-   * - nulling gain_db / aux_db
-     - 95.7 / 66.7
-     - 89.4 / 59.7
-     - 90.5 / 62.0
+   * - nulling gain_db / aux_db (extracted)
+     - 95.0 / 65.9
+     - 89.1 / 59.4
+     - 89.4 / 60.8
      - 80 dB (stretch)
    * - alpha_m, alpha_n (from the gains)
-     - 28.1, 28.1
-     - 30.5, 30.6
-     - 26.4, 26.4
+     - 28.1, 28.2
+     - 30.6, 30.5
+     - 26.4, 26.9
      -
    * - main range_mv
      - 24.46
      - 31.67
      - 19.76
      - 14 to 40
-   * - nulling range_mv
-     - 24.46
-     - 31.61
-     - 19.77
+   * - nulling range_mv (extracted)
+     - 24.64
+     - 31.98
+     - 19.73
      - 14 to 40
+   * - nulling offset_mv (extracted, no mismatch)
+     - 0.075
+     - 0.082
+     - 0.395
+     - 1 mV max
    * - core_az offset_uv (signed)
-     - 14.75 (-14.75)
-     - 12.84 (-12.84)
-     - 14.98 (-14.98)
+     - 14.68 (-14.68)
+     - 12.76 (-12.76)
+     - 14.76 (-14.76)
      - 150 max
    * - main pair +10 mV, -10 mV (signed, uV)
-     - -11.27, -19.07
-     - -2.05, -22.72
-     - -10.43, -27.32
+     - -10.82, -19.32
+     - -1.55, -22.84
+     - -9.17, -28.03
      - 150 max
    * - nulling pair +10 mV, -10 mV (signed, uV)
-     - -12.23, -16.12
-     - -4.83, -21.63
-     - -3.85, -17.25
+     - -11.80, -16.47
+     - -4.57, -22.04
+     - -2.11, -18.23
      - 150 max
    * - UGB phase 1, phase 2 (MHz)
      - 3.04, 3.00
@@ -524,10 +546,10 @@ met on the schematic):
    * - phase margin phase 1, phase 2 (deg)
      - 88.0, 86.8
      - 91.9, 90.8
-     - 82.4, 81.1
+     - 82.4, 81.2
      - 45 min
    * - idd_ma
-     - 0.823
+     - 0.822
      - 0.878
      - 0.802
      - no bound
@@ -537,8 +559,11 @@ met on the schematic):
      - 1
      - no bound
 
-The range at 150 C is 33.5 to 34.6 mV for both amplifiers, under 40 mV. Every
-injection self-check read 0.999 to 1.000 at the corners.
+The range at 150 C is 33.6 to 34.6 mV for the main amplifier's schematic and 33.9
+to 35.1 mV for the extracted nulling amplifier, under 40 mV. Every injection
+self-check read 0.998 to 1.000 at the corners. The core figures moved by less than
+1 uV from those of commit c3f7ed9, before the auxiliary devices and bias diodes
+became primitives.
 
 The residual of about -14 uV with no injection holds at every corner and is a
 third of the 50 uV design target. Its cause has not been separated by a run. The
@@ -553,16 +578,32 @@ Over the 30 samples of the same run at tt:
 
 - ol_main offset_mv has a mean of 0.21 mV and a sigma of 1.93 mV, so the mean
   plus 3 sigma that main_offset_3sigma judges is 6.0 mV against 8.3 mV;
-- ol_null offset_mv has a mean of 0.44 mV and a sigma of 1.95 mV, 6.3 mV against
-  the 8.3 mV of null_offset_3sigma;
-- core_az offset_uv lies between 13.6 and 16.6 uV (mean 14.7 uV, sigma 0.79 uV),
+- ol_null offset_mv, on the extracted nulling amplifier, has a mean of 0.10 mV
+  and a sigma of 1.61 mV, 4.9 mV against the 8.3 mV of null_offset_3sigma;
+- core_az offset_uv lies between 13.3 and 16.6 uV (mean 14.7 uV, sigma 0.76 uV),
   every sample negative and settled in one period.
+
+The nulling amplifier's 3 sigma was 6.3 mV on commit c3f7ed9. Thirty samples
+estimate sigma only to about 13 %, and the samples' random draws follow the
+netlist's device order, which the new primitives changed. ``signoff sim
+signoff/azamp.toml ol_null --corner tt --samples 300`` gives the better figure:
+a sigma of 1.61 mV on the schematic of commit 1ea6df0, 1.52 mV on the schematic of
+this commit (``--schematic``) and 1.70 mV on its extracted layout. The last two
+differ by 12 %, about twice the spread of either estimate. The cause has not been
+separated by a run.
 
 Faults
 ~~~~~~
 
-2R cut to a quarter (four 2R arrays in parallel) in either amplifier is caught by
-its range window and by its own pair's two injection rows, each entry on a figure:
+2R cut to a quarter in either amplifier is caught by its range window and by its
+own pair's two injection rows, each entry on a figure. In the main amplifier the
+patch puts four 2R arrays in parallel in its netlist. In the nulling amplifier
+(``tests/faults/r2_quarter_null.patch``) it changes the layout and the netlist
+alike: the input stage places a 2R array of sixteen units a side, a new primitive
+that the patch adds, so LVS still matches and only the figures can catch it. The
+fault's build remakes the layout (``make build/layout/azamp_null.mag``), and
+signoff extracts it again. The earlier netlist-only patch of the nulling amplifier
+tested nothing that this one does not, and was replaced.
 
 .. list-table::
    :header-rows: 1
@@ -570,15 +611,157 @@ its range window and by its own pair's two injection rows, each entry on a figur
    * - Entry
      - Row
      - Under the fault (worst at ff_cold)
-   * - r2_quarter_range, r2_quarter_null_range
-     - main_range_window, null_range_window
+   * - r2_quarter_range
+     - main_range_window
      - 4.94 to 7.90 mV, below 14 mV at all three corners
+   * - r2_quarter_null_range
+     - null_range_window (extracted)
+     - 5.09 to 8.16 mV, below 14 mV at all three corners
    * - r2_quarter_plus, r2_quarter_minus
      - core_main_plus_10mv, core_main_minus_10mv
-     - 2,166 to 5,102 uV
+     - 2,168 to 5,102 uV
    * - r2_quarter_null_plus, r2_quarter_null_minus
      - core_null_plus_10mv, core_null_minus_10mv
-     - 2,161 to 5,308 uV
+     - 2,135 to 5,353 uV
+
+Layout of the nulling amplifier
+-------------------------------
+
+.. image:: azamp_null.png
+   :alt: azamp_null floorplan
+
+The picture is made by ``make pictures`` (``doc/floorplan.py`` on the GDS that
+``signoff extract`` writes). The nulling amplifier is one Magic cell that places
+built primitives and wires them, and draws no device of its own. The input stage
+is a cell of its own, so that the main amplifier can place it again. Both are
+drawn by ``layout/azamp_input.tcl`` and ``layout/azamp_null.tcl`` with the
+procedures of ``lib/place.tcl``, and their netlists are ``cells/azamp_input.spice``
+and ``cells/azamp_null.spice``.
+
+Floorplan
+~~~~~~~~~
+
+In the input stage the pair and 2R sit side by side at the bottom, with the tail
+mirror over the pair. The tail's two output risers stand on the pair's SA and SB
+risers, and a metal3 bridge joins each pair, so the tail current enters the source
+nodes without a track. The SA and SB tracks leave the pair's risers at the height
+of the 2R bars, SA straight onto its bar and SB by a stub 2 um clear of the SA
+via stack. The auxiliary mirrors stand in a column at the right, the B mirror one
+riser pitch (0.7 um) to the right of the A mirror, so that both auxiliary outputs
+reach their source risers by tracks of exactly equal length, 81.755 um each (the
+draw log of azamp_input says so and stops if they differ). The auxiliary pair sits
+over its mirrors and its tail along the top.
+
+In the nulling amplifier the folding sinks and the cascode load sit side by side
+under the input stage. The load's bias diode stands under the load with its riser
+on the load's VC riser, joined by a metal3 bridge, and the sinks' bias diode sits
+beside it.
+
+Wiring
+~~~~~~
+
+Every primitive brings its signals up on metal3 risers and its supply on the metal1
+of its ring. Metal3 is used only on the risers and the bridges, because every
+primitive has risers. Tracks run on metal4 and trunks on metal5, which no
+primitive uses, so both can cross any cell. A track takes a via3 on a riser
+wherever it crosses the riser's height, and a via stack on a ring side or a 2R bar.
+The wiring was cleared by Magic's full rules and the kit's KLayout deck through
+signoff.
+
+Cells are 2.5 um apart, beyond the 2.0 um that the kit asks between two 5 V
+n-wells. Each primitive keeps its own ring, so every device stays inside a closed
+ring of its own type.
+
+Area
+~~~~
+
+From ``signoff run signoff/azamp.toml`` on commit f9c13a3 (the figure
+CELL.area_um2 of the lvs check):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Primitives' boxes (um2)
+     - Budget (um2)
+   * - azamp_input
+     - 125.3 x 51.6
+     - 6,468
+     - 4,896
+     -
+   * - azamp_null
+     - 129.8 x 91.8
+     - 11,920
+     - 9,018
+     - 10,000
+
+The nulling amplifier is 19 % over the plan's budget. Its primitives' own boxes,
+rings and wells included, already take 9,018 um2, which leaves 982 um2 for the
+2.5 um gaps and the wiring. The budget can only be met with rings shared between
+cells of one type and with the auxiliary column packed closer, which this layout
+does not do. The locked area row is on the whole amplifier (0.3 mm2), far from
+this.
+
+Layout checks
+~~~~~~~~~~~~~
+
+The centroid, dummy and ring checks run on every primitive that the two cells
+place, and pass. They cannot run on the blocks themselves: the centroid and dummy
+checks read one array a cell, grouped by drain net, and the ring check asks for
+one closed ring. A block draws only metal and vias at its own level, so every
+device it holds lies in a primitive that those checks have passed, and that is
+what stands in for a check of the block whole.
+
+Open-loop figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic by ``signoff sim signoff/azamp.toml ol_null --corner CORNER --schematic
+--samples 0`` (and ``--samples 30`` for the 3 sigma) on commit 65cc05d, whose
+layout and netlists are those of f9c13a3. Extracted by ``signoff run`` on commit
+f9c13a3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain_db, schematic / extracted
+     - 95.01 / 94.95
+     - 89.21 / 89.13
+     - 89.44 / 89.43
+   * - aux_db, schematic / extracted
+     - 65.94 / 65.94
+     - 59.46 / 59.43
+     - 60.78 / 60.84
+   * - range_mv, schematic / extracted
+     - 24.43 / 24.64
+     - 31.75 / 31.98
+     - 19.53 / 19.73
+   * - range_mv at 150 C, schematic / extracted
+     - 33.98 / 34.24
+     - 33.65 / 33.88
+     - 34.76 / 35.07
+   * - offset_mv, no mismatch, schematic / extracted
+     - 0.041 / 0.075
+     - 0.050 / 0.082
+     - 0.362 / 0.395
+   * - 3 sigma of 30 samples (mV), schematic / extracted
+     - 4.27 / 4.94
+     -
+     -
+
+Extraction raises the range by 0.7 to 1.0 % at every point. The range is set by
+2R, and the wiring and vias between the pair's sources and the 2R bars lie in
+series with it, which is the likely cause. The offset with no mismatch rises by
+32 to 34 uV at every corner. The likely cause is the wiring, whose two sides are
+not mirror images: the SA and SB tracks meet 2R at different heights, and DA and
+DB reach the sinks by tracks of different lengths. Neither cause has been
+separated by a run. The worst offset, 0.395 mV at ff_cold, leaves 0.6 mV of the
+1 mV of null_offset_layout. The gains move by less than 0.1 dB.
 
 Crossings, 150 C and power-up
 -----------------------------

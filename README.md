@@ -16,6 +16,9 @@ On a fresh machine with the tools below, from the repository root:
     make          # draws every layout into build/, the flattened views our checks read, and the sizing note
     make test     # our tests, the sizing's targets, our layout checks, then signoff run on every configuration
 
+`make pictures` renders the committed floorplan picture `doc/azamp_null.png` with
+`doc/floorplan.py` (KLayout's Python module, from `$PYTHON_EXE`, default `python3`).
+
 `bash .ci/run` installs the Debian packages that are missing, runs `make test`
 and prints the open items of `signoff/pending`.
 
@@ -64,16 +67,19 @@ metal5 (top plates) and metal3 (bottom plates).
 ## Signal path
 
 The auto-zeroed amplifier's signal path is drawn as transistor netlists and proven
-on its schematics before its layout. It has no layout yet, so `signoff run
-signoff/azamp.toml` holds every row to the schematic (the items ROW/schematic) and
-lists each row in `signoff/pending` until the layouts exist.
+on its schematics before its layout. The nulling amplifier and its input stage
+are laid out, so `signoff run signoff/azamp.toml` judges their DRC, LVS and
+extraction and holds the ol_null rows to the extracted netlist. The other cells
+have no layout yet, so their rows are held to the schematic (the items
+ROW/schematic) and listed in `signoff/pending` until the layouts exist.
 
-| cell | content |
-|---|---|
-| azamp_null | nulling amplifier, folded cascode with its auxiliary input across 2R |
-| azamp_main | main amplifier, the same input stage with a class-A output stage and Miller compensation |
-| azamp_switch | S1, S2 and the two reference switches, six `holdsw` |
-| azamp_core | both amplifiers, the switches and the four hold capacitors (two `mimarray_hold`) |
+| cell | content | layout |
+|---|---|---|
+| azamp_input | input stage: primary pair, 2R, tail, auxiliary pair with its tail and mirrors | 125.3 x 51.6 um |
+| azamp_null | nulling amplifier, folded cascode with its auxiliary input across 2R | 129.8 x 91.8 um |
+| azamp_main | main amplifier, the same input stage with a class-A output stage and Miller compensation | none yet |
+| azamp_switch | S1, S2 and the two reference switches, six `holdsw` | none yet |
+| azamp_core | both amplifiers, the switches and the four hold capacitors (two `mimarray_hold`) | none yet |
 
 The benches feed the bias currents, VREF and the switch drives from ideal sources,
 one a port, as the bias block and the clock generator will. The injection benches
@@ -98,11 +104,16 @@ whose figures are known.
 | lib/resarray.tcl | unit-resistor array, interleaved in one row |
 | lib/mimarray.tcl | MiM capacitor array, one capacitor a column, on one bottom plate |
 | lib/guardring.tcl | tap ring around a cell |
-| layout/CELL.tcl | the generator call of each cell |
+| lib/place.tcl | placement of built cells and their wiring: metal4 tracks, metal5 trunks and via stacks to the ports |
+| layout/CELL.tcl | the generator call of each primitive, or the floorplan and wiring of each block |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
 Our own checks, which `signoff` does not make, run on every built pair, mirror
-and diode (centroid, dummies), on every cell (ring) and on the hold switch (held node).
+and diode (centroid, dummies), on every primitive (ring) and on the hold switch
+(held node). A block (azamp_input, azamp_null) draws no device of its own, only
+instances of primitives and their wiring, so its devices are judged through the
+primitives it places. The checks read one array or one ring a cell and cannot
+judge a block whole.
 The centroid and dummy checks read MOS fingers, so the resistor and MiM arrays'
 order and dummies are held by tests of their generators (`tests/passive_arrays.test`):
 
