@@ -28,14 +28,16 @@ foreach tail_port {OUT1 OUT2} pair_port {SA SB} {
 }
 
 # SOURCE NODES
-# SA meets the A bar of 2R on its own centre line, and SB reaches the B bar
-# by a stub that stays 2 um clear of the SA stack
-lassign [place::pin r2 A] - a_x1 a_y1 a_x2 a_y2
-set sa_y [expr {($a_y1 + $a_y2) / 2}]
+# Each source track runs at the middle of its aux mirror's output riser, and
+# reaches its 2R bar by a stub, SA 1 um left and SB 1 um right of the middle of
+# 2R, so that both nodes see the same wiring whichever bar lies higher
+lassign [place::pin r2 A] - a_x1 - a_x2
 set r2_mid [expr {5 * (($a_x1 + $a_x2) / 10)}]
+lassign [place::pin mirror_a OUT1] - - y1 - y2
+set sa_y [expr {5 * (($y1 + $y2) / 10)}]
 set sa [place::net $sa_y [list {pair SA} {mirror_a OUT1} [list r2 A [expr {$r2_mid - 1000}]]]]
-lassign [place::pin mirror_b OUT1] - - b_y1 - b_y2
-set sb_y [expr {5 * (($b_y1 + $b_y2) / 10)}]
+lassign [place::pin mirror_b OUT1] - - y1 - y2
+set sb_y [expr {5 * (($y1 + $y2) / 10)}]
 set sb [place::net $sb_y [list {pair SB} {mirror_b OUT1} [list r2 B [expr {$r2_mid + 1000}]]]]
 
 # Both aux routes run from the mirror's riser to the pair's
@@ -47,25 +49,27 @@ if {$length_a != $length_b} {
 }
 
 # SUPPLIES
-# VDD joins the rings along the bottom ring sides, out to the right edge for
-# the level above, and up a trunk in the gap beside 2R. VSS joins the right
-# side of 2R's ring to the aux rings up a trunk at the right.
+# VDD comes up a trunk on the axis of the pair and the tail, which feeds the
+# tail's ring from both sides alike, so that the ring's drop falls on both
+# outputs alike. The track along the bottom ring sides runs out to the right
+# edge for the level above. VSS joins the right side of 2R's ring to the aux
+# rings up a trunk at the right.
 lassign [place::ring_side pair VDD bottom] - - y1 - y2
 set vdd_y [expr {($y1 + $y2) / 2}]
-set vdd_x [expr {($pair_x1 + $r2_x0) / 2}]
+lassign [place::pin pair SB] - - - sb_x2
+set vdd_x [expr {5 * (($sa_x1 + $sb_x2) / 10)}]
 lassign [place::pin pair VDD] - pair_left
 lassign [place::pin mirror_a VDD] - mirror_a_left
 lassign [place::pin mirror_b VDD] - mirror_b_left
-lassign [place::pin tail VDD] - tail_left
 set vdd_low [place::net $vdd_y [list [list pair VDD [expr {$pair_left + 4000}]] \
                                       [list mirror_a VDD [expr {$mirror_a_left + 2000}]]] [list $vdd_x $aux_x1]]
 lassign [place::pin mirror_b VDD] - - y1 - y2
 set mirror_b_ring [expr {($y1 + $y2) / 2}]
 place::net $mirror_b_ring [list [list mirror_b VDD [expr {$mirror_b_left + 2000}]]] [list $vdd_x]
-lassign [place::pin tail VDD] - - y1 - y2
-set tail_ring [expr {($y1 + $y2) / 2}]
-place::net $tail_ring [list [list tail VDD [expr {$tail_left + 4000}]]] [list $vdd_x]
-place::trunk $vdd_x $vdd_y $tail_ring [list $vdd_y $mirror_b_ring $tail_ring]
+lassign [place::pin tail IN] - - y1 - y2
+set tail_row [expr {5 * (($y1 + $y2) / 10) + 6000}]
+place::net $tail_row [list [place::ring_side tail VDD left] [place::ring_side tail VDD right]] [list $vdd_x]
+place::trunk $vdd_x $vdd_y $tail_row [list $vdd_y $mirror_b_ring $tail_row]
 
 set trunk_pitch [expr {2 * [rule met5.1]}]
 set vss_x [expr {$aux_x1 - 2000}]

@@ -52,26 +52,37 @@ set icn_y [expr {5 * (($y1 + $y2) / 10)}]
 set icn_track [place::net $icn_y {{sink VC} {diode_n IN}}]
 
 # SUPPLIES
-# VDD comes down a trunk in the gap between sinks and load, and VSS down the
-# input stage's own trunk to a track that takes the sinks' ring by its right side
-set vdd_x [expr {($sink_x1 + $right) / 2}]
-lassign [place::pin input VDD] - - y1 - y2
-set vdd_top [expr {($y1 + $y2) / 2}]
-set rings {}
-foreach instance {load diode_p} {
-    lassign [place::pin $instance VDD] - left y1 - y2
-    set y [expr {($y1 + $y2) / 2}]
-    place::net $y [list [list $instance VDD [expr {$left + 2000}]]] [list $vdd_x]
-    lappend rings $y
-}
-place::trunk $vdd_x [lindex $rings end] $vdd_top [list {*}$rings $vdd_top]
-
+# The sinks' ring is fed at its four corners, where each output branch has one
+# unit on each side, so that neither a left-right nor a top-bottom drop along
+# the ring favours one branch. VSS comes down the input stage's trunk to two
+# tracks along the ring's bottom and top. The load's ring is fed on both sides
+# alike from a via on its axis, on a trunk from the input stage's VDD track that
+# also reaches the load's bias diode.
 lassign [place::pin input VSS] - vss_x1 vss_y1 vss_x2
 set vss_x [expr {($vss_x1 + $vss_x2) / 2}]
+set left [place::ring_side sink VSS left]
+set right [place::ring_side sink VSS right]
+lassign $left - - ring_y1 - ring_y2
+set corners [list [expr {$ring_y1 + 2000}] [expr {$ring_y2 - 2000}]]
+foreach y $corners {
+    place::net $y [list $left $right] [list $vss_x]
+}
 lassign [place::pin diode_n VSS] - diode_n_left y1 - y2
 set vss_y [expr {($y1 + $y2) / 2}]
-place::net $vss_y [list [place::ring_side sink VSS right] [list diode_n VSS [expr {$diode_n_left + 2000}]]] [list $vss_x]
-place::trunk $vss_x $vss_y $vss_y1 [list $vss_y]
+place::net $vss_y [list [list diode_n VSS [expr {$diode_n_left + 2000}]]] [list $vss_x]
+place::trunk $vss_x [lindex $corners 0] $vss_y1 [list {*}$corners $vss_y]
+
+lassign [place::pin load IN] - in_x1
+lassign [place::pin load VC] - - - vc_right
+set load_axis [expr {5 * (($in_x1 + $vc_right) / 10)}]
+set load_row [expr {$out_y + 3000}]
+place::net $load_row [list [place::ring_side load VDD left] [place::ring_side load VDD right]] [list $load_axis]
+lassign [place::pin input VDD] - - y1 - y2
+set vdd_top [expr {($y1 + $y2) / 2}]
+lassign [place::pin diode_p VDD] - - y1 - y2
+set diode_p_ring [expr {($y1 + $y2) / 2}]
+place::net $diode_p_ring [list [list diode_p VDD $load_axis]]
+place::trunk $load_axis $diode_p_ring $vdd_top [list $diode_p_ring $load_row $vdd_top]
 
 # PORTS
 # The input stage's ports are labelled again on its own metal at this level

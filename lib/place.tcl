@@ -280,9 +280,12 @@ proc place::drop {shape y {x ""}} {
             if {$centre == $y} {
                 place::stack $x $y $layer metal4
             } else {
+                # The stub is as wide as the stack's pad and runs past both
+                # ends, so that a short one leaves no notch beside the vias
                 place::stack $x $centre $layer metal3
-                set half 200
-                rect metal3 [expr {$x - $half}] [expr {min($y, $centre)}] [expr {$x + $half}] [expr {max($y, $centre)}]
+                set half 250
+                rect metal3 [expr {$x - $half}] [expr {min($y, $centre) - $half}] \
+                    [expr {$x + $half}] [expr {max($y, $centre) + $half}]
                 place::via 3 $x $y
             }
         }
