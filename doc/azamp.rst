@@ -348,7 +348,15 @@ nulling amplifier have since become primitives of the same total W/L: the tail t
 and eight fingers of 2.5/4, each mirror four and four fingers of 2.5/2, the sinks'
 diode two fingers of 0.5/6.4 (the same 0.156 as 0.625/4, which is off the 10 nm
 grid) and the load's diode two fingers of 0.84/6 (1.68/6, 0.6 % wider than 1.67/6).
-The table above is of the devices before that change.
+The table above is of the devices before that change. ``core_op`` of
+``study/crossings`` run again at tt after it (on commit 2fdafce) reads the same
+currents, and the bias diodes move their cascodes: the sinks' diode now gives
+about 20 mV more Vgs and the load's about 40 mV less Vsg. The folding reference's
+cascode keeps 0.12 V (0.13 V before) and each load device 0.22 V (0.26 V). The
+main amplifier's netlist keeps the old diodes for now. Its folding reference's
+cascode, with 0.03 V at tt, would lose about 20 mV to the new sinks' diode, so
+the diodes must be sized to the old Vgs before the main amplifier takes them
+(design review C13).
 
 The folding reference's cascode of the main amplifier has only 0.03 V of margin at
 tt (0.34 V at ss_cold). It sits in the reference branch alone, so it moves both
@@ -367,7 +375,8 @@ Headroom at ss_cold
 ~~~~~~~~~~~~~~~~~~~
 
 At ss, -40 C and 4.5 V (the same bench at the crossing ss_cold) every device is in
-saturation. The least margin of each stacked branch:
+saturation. The least margin of each stacked branch, the nulling amplifier's from
+the run on commit 2fdafce with its bias diodes as primitives:
 
 .. list-table::
    :header-rows: 1
@@ -377,22 +386,22 @@ saturation. The least margin of each stacked branch:
      - Nulling (V)
    * - tail source, input pair, folding sink
      - 0.38 (tail)
-     - 0.39 (sink)
+     - 0.41 (sink)
    * - auxiliary mirror output into the source node
      - 0.55
      - 0.58
    * - auxiliary tail, auxiliary pair, mirror diode
      - 0.47 (tail)
-     - 0.47 (tail)
+     - 0.48 (tail)
    * - folding sink, cascode, load cascode, load
      - 0.23 (load)
-     - 0.21 (load)
+     - 0.19 (load)
    * - folding reference with its cascode
      - 0.34 (cascode)
-     - 0.34 (sink reference)
+     - 0.37 (sink reference)
    * - load reference with its cascode
      - 0.23 (load reference)
-     - 0.20 (load reference)
+     - 0.18 (load reference)
    * - output driver and sink
      - 1.80 (driver)
      -
@@ -481,7 +490,7 @@ netlist, on a flat one with split nets and on Magic's own extraction of
 Figures at the corners
 ----------------------
 
-From ``signoff run signoff/azamp.toml`` on commit f9c13a3 (SIGNOFF OPEN). The
+From ``signoff run signoff/azamp.toml`` on commit 2fdafce (SIGNOFF OPEN). The
 nulling amplifier's open-loop figures are of its extracted layout, every other
 figure is met on the schematic:
 
@@ -515,13 +524,13 @@ figure is met on the schematic:
      - 14 to 40
    * - nulling range_mv (extracted)
      - 24.64
-     - 31.98
-     - 19.73
+     - 31.97
+     - 19.72
      - 14 to 40
    * - nulling offset_mv (extracted, no mismatch)
-     - 0.075
-     - 0.082
-     - 0.395
+     - 0.065
+     - 0.072
+     - 0.385
      - 1 mV max
    * - core_az offset_uv (signed)
      - 14.68 (-14.68)
@@ -578,7 +587,7 @@ Over the 30 samples of the same run at tt:
 
 - ol_main offset_mv has a mean of 0.21 mV and a sigma of 1.93 mV, so the mean
   plus 3 sigma that main_offset_3sigma judges is 6.0 mV against 8.3 mV;
-- ol_null offset_mv, on the extracted nulling amplifier, has a mean of 0.10 mV
+- ol_null offset_mv, on the extracted nulling amplifier, has a mean of 0.09 mV
   and a sigma of 1.61 mV, 4.9 mV against the 8.3 mV of null_offset_3sigma;
 - core_az offset_uv lies between 13.3 and 16.6 uV (mean 14.7 uV, sigma 0.76 uV),
   every sample negative and settled in one period.
@@ -588,7 +597,8 @@ estimate sigma only to about 13 %, and the samples' random draws follow the
 netlist's device order, which the new primitives changed. ``signoff sim
 signoff/azamp.toml ol_null --corner tt --samples 300`` gives the better figure:
 a sigma of 1.61 mV on the schematic of commit 1ea6df0, 1.52 mV on the schematic of
-this commit (``--schematic``) and 1.70 mV on its extracted layout. The last two
+commit 65cc05d (``--schematic``) and 1.70 mV on its extracted layout, before the
+supply feeds of design review C12. The last two
 differ by 12 %, about twice the spread of either estimate. The cause has not been
 separated by a run.
 
@@ -616,7 +626,7 @@ tested nothing that this one does not, and was replaced.
      - 4.94 to 7.90 mV, below 14 mV at all three corners
    * - r2_quarter_null_range
      - null_range_window (extracted)
-     - 5.09 to 8.16 mV, below 14 mV at all three corners
+     - 5.09 to 8.15 mV, below 14 mV at all three corners
    * - r2_quarter_plus, r2_quarter_minus
      - core_main_plus_10mv, core_main_minus_10mv
      - 2,168 to 5,102 uV
@@ -644,13 +654,15 @@ Floorplan
 In the input stage the pair and 2R sit side by side at the bottom, with the tail
 mirror over the pair. The tail's two output risers stand on the pair's SA and SB
 risers, and a metal3 bridge joins each pair, so the tail current enters the source
-nodes without a track. The SA and SB tracks leave the pair's risers at the height
-of the 2R bars, SA straight onto its bar and SB by a stub 2 um clear of the SA
-via stack. The auxiliary mirrors stand in a column at the right, the B mirror one
-riser pitch (0.7 um) to the right of the A mirror, so that both auxiliary outputs
-reach their source risers by tracks of exactly equal length, 81.755 um each (the
-draw log of azamp_input says so and stops if they differ). The auxiliary pair sits
-over its mirrors and its tail along the top.
+nodes without a track. The auxiliary mirrors stand in a column at the right, the
+B mirror one riser pitch (0.7 um) to the right of the A mirror, so that both
+auxiliary outputs reach their source risers by tracks of exactly equal length,
+81.755 um each (the draw log of azamp_input says so and stops if they differ).
+These outputs are current sources, so the equal lengths match the two nodes'
+capacitance, not their DC levels. Each source track runs at the height of its
+mirror's output riser and reaches its 2R bar by a stub, SA 1 um left and SB 1 um
+right of the middle of 2R, whichever bar lies higher. The auxiliary pair sits over
+its mirrors and its tail along the top.
 
 In the nulling amplifier the folding sinks and the cascode load sit side by side
 under the input stage. The load's bias diode stands under the load with its riser
@@ -668,6 +680,15 @@ wherever it crosses the riser's height, and a via stack on a ring side or a 2R b
 The wiring was cleared by Magic's full rules and the kit's KLayout deck through
 signoff.
 
+Each supply reaches a ring only through via stacks, so where it enters shapes the
+drop along the ring, which the devices' sources see. The tail's ring and the
+load's ring are fed on both sides alike from a via on the cell's axis. The sinks'
+ring is fed at its four corners, where each output branch has one unit on each
+side, so that neither a left-right nor a top-bottom drop favours one branch (the
+feed was chosen by the runs in design review C12). The other rings are tied at one
+point each: the pair's and 2R's carry no DC current, and the auxiliary mirrors,
+the auxiliary tail and the bias diodes carry 25 uA at most.
+
 Cells are 2.5 um apart, beyond the 2.0 um that the kit asks between two 5 V
 n-wells. Each primitive keeps its own ring, so every device stays inside a closed
 ring of its own type.
@@ -675,7 +696,7 @@ ring of its own type.
 Area
 ~~~~
 
-From ``signoff run signoff/azamp.toml`` on commit f9c13a3 (the figure
+From ``signoff run signoff/azamp.toml`` on commit 2fdafce (the figure
 CELL.area_um2 of the lvs check):
 
 .. list-table::
@@ -719,8 +740,7 @@ Open-loop figures after extraction
 
 Schematic by ``signoff sim signoff/azamp.toml ol_null --corner CORNER --schematic
 --samples 0`` (and ``--samples 30`` for the 3 sigma) on commit 65cc05d, whose
-layout and netlists are those of f9c13a3. Extracted by ``signoff run`` on commit
-f9c13a3.
+netlists are those of 2fdafce. Extracted by ``signoff run`` on commit 2fdafce.
 
 .. list-table::
    :header-rows: 1
@@ -731,37 +751,105 @@ f9c13a3.
      - ff_cold
    * - gain_db, schematic / extracted
      - 95.01 / 94.95
-     - 89.21 / 89.13
-     - 89.44 / 89.43
+     - 89.21 / 89.14
+     - 89.44 / 89.40
    * - aux_db, schematic / extracted
      - 65.94 / 65.94
-     - 59.46 / 59.43
-     - 60.78 / 60.84
+     - 59.46 / 59.44
+     - 60.78 / 60.81
    * - range_mv, schematic / extracted
      - 24.43 / 24.64
-     - 31.75 / 31.98
-     - 19.53 / 19.73
+     - 31.75 / 31.97
+     - 19.53 / 19.72
    * - range_mv at 150 C, schematic / extracted
      - 33.98 / 34.24
      - 33.65 / 33.88
      - 34.76 / 35.07
    * - offset_mv, no mismatch, schematic / extracted
-     - 0.041 / 0.075
-     - 0.050 / 0.082
-     - 0.362 / 0.395
+     - 0.041 / 0.065
+     - 0.050 / 0.072
+     - 0.362 / 0.385
    * - 3 sigma of 30 samples (mV), schematic / extracted
-     - 4.27 / 4.94
+     - 4.27 / 4.93
      -
      -
 
 Extraction raises the range by 0.7 to 1.0 % at every point. The range is set by
-2R, and the wiring and vias between the pair's sources and the 2R bars lie in
-series with it, which is the likely cause. The offset with no mismatch rises by
-32 to 34 uV at every corner. The likely cause is the wiring, whose two sides are
-not mirror images: the SA and SB tracks meet 2R at different heights, and DA and
-DB reach the sinks by tracks of different lengths. Neither cause has been
-separated by a run. The worst offset, 0.395 mV at ff_cold, leaves 0.6 mV of the
-1 mV of null_offset_layout. The gains move by less than 0.1 dB.
+2R, and the wiring between the pair's sources and the 2R bars lies in series with
+it. The reviewer of C12 read about 20 Ohm a side, and with that wiring shorted
+its deck read the schematic's range.
+
+The offset with no mismatch rises by 22 to 23 uV at every corner. It comes from
+the supplies. With the wiring of one net at a time shorted in the extracted deck
+of ff_cold (one-off decks run by hand on commit 2fdafce, not kept), VSS is worth
++35 uV, VDD -7 uV, SA and SB -1.5 uV and DA and DB nothing. The sinks' sources
+sit 1.358 mV (branch B, DA) and 1.371 mV (branch C, DB) above the VSS port, so
+their currents differ. That difference comes from the drop along each row's bus
+to the ring at the row ends: in the pattern BCC BAB CCB branch B has all four of
+its units at row ends and branch C two of its four at row middles. The first
+layout fed the sinks' ring at one point (33 uV added), and a feed at the middles
+of both sides made it worse (67 uV), before the corner feed (design review C12).
+The worst offset, 0.385 mV at ff_cold, leaves 0.6 mV of the 1 mV of
+null_offset_layout. The gains move by less than 0.1 dB.
+
+Core benches with the extracted nulling amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of ``signoff run`` keep the core on its schematic until the whole
+amplifier is laid out, because each extracted transient added to CI now would be
+paid again then. ``tclsh study/null_extracted/run.tcl`` on commit bcb0cf4 runs the
+core benches once with the extracted nulling amplifier, by hand and outside CI.
+For each bench and corner it runs ``signoff sim`` on the schematic core, then the
+same decks with ``build/extracted/azamp_null.spice`` in place of the nulling
+amplifier's schematic. The pieces of each port's net in the extraction
+(``SA__label1xt2``) become ports of their own, joined in the core to nets of the
+same piece name (``null_sa__label1xt2``), so that the injection command finds the
+nulling pair's fingers on INP and null_sa pieces as it does on an extracted top
+cell. It moved exactly 20 fingers of each pair at every corner, and its self-checks
+read 0.9985 to 0.9999.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (uV, signed), schematic / extracted
+     - tt
+     - ss_hot
+     - ff_cold
+   * - core_az residual
+     - -14.68 / -17.88
+     - -12.76 / -14.33
+     - -14.76 / -18.81
+   * - main pair +10 mV
+     - -10.82 / -12.81
+     - -1.55 / -1.53
+     - -9.17 / -12.33
+   * - main pair -10 mV
+     - -19.32 / -23.38
+     - -22.84 / -25.68
+     - -28.03 / -32.56
+   * - nulling pair +10 mV
+     - -11.80 / -15.06
+     - -4.57 / -5.84
+     - -2.11 / -6.73
+   * - nulling pair -10 mV
+     - -16.47 / -20.20
+     - -22.04 / -24.42
+     - -18.23 / -22.50
+
+Every residual stays under 33 uV, against 150 uV, and the supply current and the
+settling (one period) do not change. The extracted nulling amplifier moves each
+residual by 0 to -4.6 uV. The cause has not been separated by a run. Two
+candidates are the nulling amplifier's added offset of about 33 uV (see above),
+which its own loop nulls only to within its loop gain, and the extraction's
+capacitance on its output, which changes the charge that S2 leaves on Cn and Cm.
+
+One extracted core_az run took 144 s at tt (225 s at ss_hot, 146 s at ff_cold)
+against 14 to 16 s for the same schematic deck, each on one thread with other
+runs on the machine's other cores. The injection benches, a self-check and two
+transients each, took 288 to 369 s extracted. The extracted nulling amplifier
+holds 10,936 resistors and 511 capacitors beside its 182 devices, so each extracted
+transient costs about ten schematic ones, which is the price that CI will pay when
+the whole amplifier's rows move to its layout.
 
 Crossings, 150 C and power-up
 -----------------------------

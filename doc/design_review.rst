@@ -9,7 +9,9 @@ row names the part of the library that will carry the test and its entry in
 ``signoff/pending``. The amplifier's signal path (``azamp_core`` with both
 amplifiers, the switches and the hold capacitors) is built at schematic level and
 held on its schematics in CI by ``signoff/azamp.toml``, see its design note
-(``doc/azamp.rst``). Its layout, bias block and clock generator are not built yet.
+(``doc/azamp.rst``). The nulling amplifier and its input stage are laid out and
+their rows hold the extracted cell. The rest of the layout, the bias block and the
+clock generator are not built yet.
 The common-centroid
 pair (``lib/ccpair.tcl``), the current mirror (``lib/mirror.tcl``), the hold
 switch (``lib/holdswitch.tcl``), the resistor and MiM arrays
@@ -30,6 +32,12 @@ The rules that C1 to C3 add to the plan were then read by one fresh reviewer, wh
 reran the C1 to C3 figures in its own one-off decks, found the rules too weak in
 places and raised C4 to C6. Its changes are entered in the rows and rules below.
 Figures marked "fresh review" come from those decks, which were not kept.
+
+The first layouts of the nulling amplifier and its input stage depart from the
+plan's area budget, and the two cascode bias diodes change shape. A third fresh
+reviewer read them against the plan, reran ``ol_null`` on the extracted cell and
+ran one-off decks of its own, not kept, and raised C11 to C15. Figures quoted
+from its decks say so.
 
 The sizing's first cut departs from the plan's current budget (the main folding
 sinks at 100 uA, the output stage at 280 uA) and resizes the auxiliary pair and
@@ -379,6 +387,75 @@ Mirror budget (C3)
 The folding mirror, the cascode load and the tail mirror are each held at 0.5 %
 sigma over 30 samples and at 0.2 % of layout error, on the error between the two
 sides of the signal path.
+
+   * - C11
+     - high
+     - Raised by the review of the first layouts. The nulling amplifier's
+       quarter-2R fault patches the input stage cell, which the main amplifier
+       will place too. Once it does, the fault cuts both amplifiers' 2R, and an
+       entry could be caught by the other amplifier's rows, so it would no longer
+       prove that each amplifier's own rows catch its own fault (C2).
+     - Before azamp_main places azamp_input, the 2R cell becomes a choice of each
+       amplifier's instance (a variant of the input stage for each), and each
+       fault patches only its own amplifier's instance.
+     - A test that each fault's patched netlist differs only under its own
+       amplifier's hierarchy, with the main amplifier's layout.
+       ``azamp:spec:main_range_*`` (azamp_main has no layout yet)
+   * - C12
+     - medium
+     - Raised by the same review. The design note blamed the wiring of SA, SB, DA
+       and DB for the 33 uV that extraction added to the offset. With the wiring
+       of one net at a time shorted in the extracted deck at ff_cold, the
+       reviewer found VSS worth +47 uV, VDD -10 uV, SA and SB -1.5 uV and DA and
+       DB nothing: the sinks' ring was fed at one point on its right side. The
+       auxiliary routes, current sources, carry no DC error, so their equal
+       lengths guard nothing at DC.
+     - The sinks' ring is fed at its four corners, where each output branch has
+       one unit on each side, and the load's and the tail's rings on both sides
+       from their axes. A feed at the middles of the sides made it worse
+       (+67 uV at tt), because the branch with the middle row's ends then sits
+       nearest the feeds. The offset that extraction adds fell to 22 to 23 uV.
+       With the corner feed the sinks' sources still differ by 13 uV between the
+       branches at ff_cold, from the drop along each row's bus in the pattern
+       BCC BAB CCB, and VSS is worth +35 uV. The main amplifier's output sink, whose
+       current follows the load, gets a VSS return of its own when laid out.
+     - ``null_offset_layout`` (1 mV) in CI on the extracted cell. The output
+       sink's return: ``azamp:spec:main_range_*`` (azamp_main has no layout yet)
+   * - C13
+     - medium
+     - Raised by the same review. The bias diodes keep their W/L but not their
+       Vgs: in the reviewer's device deck the sinks' diode (two 0.5/6.4 against
+       0.625/4) gives 20 to 52 mV more and the load's (two 0.84/6 against 1.67/6)
+       22 to 58 mV less. The main amplifier's folding reference cascode has only
+       0.03 V at tt.
+     - The nulling amplifier keeps its margins (``core_op`` on commit 2fdafce:
+       0.12 V for its folding reference's cascode at tt, 0.18 V for its load
+       reference at ss_cold). The diodes are sized to the old Vgs, or a margin
+       check is added, before the main amplifier takes them.
+     - ``core_op`` of ``study/crossings``, by hand. ``azamp:spec:main_range_*``
+       (azamp_main has no layout yet)
+   * - C14
+     - low
+     - Raised by the same review. Our centroid, dummy and ring checks read one
+       array or one ring a cell and cannot judge a block. Today the blocks paint
+       only metal and vias, 5 and 7 instances, so every device sits in a checked
+       primitive, but nothing holds that.
+     - The closing note and the design note say so. A check that a block's own
+       paint holds no diffusion, poly or well, and a printed figure of the sink
+       sources' difference, are not written.
+     - Not built. The locked pending list takes no new row of ours, so this
+       row and the closing notes carry it.
+   * - C15
+     - low
+     - Raised by the same review. azamp_null is 11,920 um2 against the plan's
+       10,000 um2, and the main amplifier will likely land near 13,000 to
+       14,000 um2 against 12,000 um2 (the reviewer's estimate). The blocks already
+       include their wiring, 32 % over their primitives' boxes, so the plan's 50 %
+       routing share counts it twice.
+     - The area budget is restated from the measured blocks when the whole
+       amplifier is laid out. The total stays near 0.19 mm2, far from the 0.3 mm2
+       row.
+     - ``azamp:spec:area`` in ``signoff/pending``
 
 Rules for parts not built yet
 -----------------------------

@@ -21,23 +21,22 @@ rrm xdut.ref_m vref 1e12
 .control
 op
 * One line a device: current, gm, |Vds|, |Vdsat| and the margin between them
-foreach amp xmain xnull
-  foreach dev xpair.xa1 xtail.xa1 xtail.xr1 xda1 xoa1 xload.xa1 xload.xac1 xload.xr1 xload.xrc1 xcp
-    let id = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
-    let gm = @m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
-    let vds = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
-    let vdsat = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let margin = vds - vdsat
-    echo device {$amp}.{$dev} id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
-  end
-  foreach dev xaux.xa1 xta1 xtr1 xsink.xa1 xsink.xac1 xsink.xr1 xsink.xrc1 xcn
-    let id = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
-    let gm = @m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
-    let vds = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
-    let vdsat = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let margin = vds - vdsat
-    echo device {$amp}.{$dev} id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
-  end
+* The main amplifier still holds its devices, the nulling amplifier its primitives
+foreach dev xmain.xpair.xa1 xmain.xtail.xa1 xmain.xtail.xr1 xmain.xda1 xmain.xoa1 xmain.xload.xa1 xmain.xload.xac1 xmain.xload.xr1 xmain.xload.xrc1 xmain.xcp xnull.xin.xpair.xa1 xnull.xin.xtail.xa1 xnull.xin.xtail.xr1 xnull.xin.xma.xr1 xnull.xin.xma.xa1 xnull.xload.xa1 xnull.xload.xac1 xnull.xload.xr1 xnull.xload.xrc1 xnull.xcp.xr1
+  let id = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+  let gm = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
+  let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let margin = vds - vdsat
+  echo device $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
+end
+foreach dev xmain.xaux.xa1 xmain.xta1 xmain.xtr1 xmain.xsink.xa1 xmain.xsink.xac1 xmain.xsink.xr1 xmain.xsink.xrc1 xmain.xcn xnull.xin.xaux.xa1 xnull.xin.xtaux.xa1 xnull.xin.xtaux.xr1 xnull.xsink.xa1 xnull.xsink.xac1 xnull.xsink.xr1 xnull.xsink.xrc1 xnull.xcn.xr1
+  let id = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+  let gm = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
+  let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
+  let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  let margin = vds - vdsat
+  echo device $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
 foreach dev xdr1
   let id = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
