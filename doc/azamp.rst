@@ -797,7 +797,7 @@ Core benches with the extracted nulling amplifier
 
 The rows of ``signoff run`` keep the core on its schematic until the whole
 amplifier is laid out, because each extracted transient added to CI now would be
-paid again then. ``tclsh study/null_extracted/run.tcl`` on commit bcb0cf4 runs the
+paid again then. ``tclsh study/null_extracted/run.tcl`` on commit daddf59 runs the
 core benches once with the extracted nulling amplifier, by hand and outside CI.
 For each bench and corner it runs ``signoff sim`` on the schematic core, then the
 same decks with ``build/extracted/azamp_null.spice`` in place of the nulling
@@ -806,7 +806,8 @@ amplifier's schematic. The pieces of each port's net in the extraction
 same piece name (``null_sa__label1xt2``), so that the injection command finds the
 nulling pair's fingers on INP and null_sa pieces as it does on an extracted top
 cell. It moved exactly 20 fingers of each pair at every corner, and its self-checks
-read 0.9985 to 0.9999.
+read 0.9986 to 1.0000. Before each extracted run the study reruns the schematic
+deck itself and stops unless it gives signoff's figure within 0.001 uV.
 
 .. list-table::
    :header-rows: 1
@@ -816,40 +817,40 @@ read 0.9985 to 0.9999.
      - ss_hot
      - ff_cold
    * - core_az residual
-     - -14.68 / -17.88
-     - -12.76 / -14.33
-     - -14.76 / -18.81
+     - -14.68 / -17.97
+     - -12.76 / -14.41
+     - -14.76 / -18.91
    * - main pair +10 mV
-     - -10.82 / -12.81
-     - -1.55 / -1.53
-     - -9.17 / -12.33
+     - -10.82 / -12.89
+     - -1.55 / -1.60
+     - -9.17 / -12.42
    * - main pair -10 mV
-     - -19.32 / -23.38
-     - -22.84 / -25.68
-     - -28.03 / -32.56
+     - -19.32 / -23.49
+     - -22.84 / -25.78
+     - -28.03 / -32.73
    * - nulling pair +10 mV
-     - -11.80 / -15.06
-     - -4.57 / -5.84
-     - -2.11 / -6.73
+     - -11.80 / -15.16
+     - -4.57 / -5.92
+     - -2.11 / -6.79
    * - nulling pair -10 mV
-     - -16.47 / -20.20
-     - -22.04 / -24.42
-     - -18.23 / -22.50
+     - -16.47 / -20.30
+     - -22.04 / -24.49
+     - -18.23 / -22.62
 
 Every residual stays under 33 uV, against 150 uV, and the supply current and the
 settling (one period) do not change. The extracted nulling amplifier moves each
-residual by 0 to -4.6 uV. The cause has not been separated by a run. Two
+residual by 0 to -4.7 uV. The cause has not been separated by a run. Two
 candidates are the nulling amplifier's added offset of about 33 uV (see above),
 which its own loop nulls only to within its loop gain, and the extraction's
 capacitance on its output, which changes the charge that S2 leaves on Cn and Cm.
 
-One extracted core_az run took 144 s at tt (225 s at ss_hot, 146 s at ff_cold)
-against 14 to 16 s for the same schematic deck, each on one thread with other
+One extracted core_az run took 99 s at tt (101 s at ss_hot, 98 s at ff_cold)
+against 12 to 13 s for the same schematic deck, each on one thread with other
 runs on the machine's other cores. The injection benches, a self-check and two
-transients each, took 288 to 369 s extracted. The extracted nulling amplifier
-holds 10,936 resistors and 511 capacitors beside its 182 devices, so each extracted
-transient costs about ten schematic ones, which is the price that CI will pay when
-the whole amplifier's rows move to its layout.
+transients each, took 201 to 268 s extracted. The extracted nulling amplifier
+holds 9,876 resistors and 511 capacitors beside its 182 devices, so each extracted
+transient costs about eight schematic ones, which is the price that CI will pay
+when the whole amplifier's rows move to its layout.
 
 Crossings, 150 C and power-up
 -----------------------------
@@ -980,10 +981,17 @@ CI cost
 - the two injection benches at three corners, two transients each, 12 runs;
 - the four injection fault entries, which run their row at three corners, 24 runs.
 
+The nulling amplifier's extracted netlist adds no transient: ol_null is an
+operating point and two AC points, run at three corners, at 150 C and over 30
+samples.
+
 One core_az run at tt takes 12 s on one thread (``signoff sim`` on commit c3f7ed9),
-and one injection bench at one corner 24 s, so the transients take about 14 min of
-thread time. azamp_core holds 299 five-volt devices, 455 MiM units and 21 poly
-resistors. The whole ``signoff run signoff/azamp.toml`` on commit c3f7ed9 took
-3 min 4 s on 8 cores and 17.5 min of CPU. In ``bash .ci/run`` on a clean clone of
-commit c508bcb on two cores it took 7.5 min (spec 298 s, faults 151 s) of the
-13 min 41 s of the whole CI run.
+and one injection bench at one corner 24 s, the longest bench, so the transients
+take about 14 min of thread time. azamp_core holds 299 five-volt devices, 455 MiM
+units and 21 poly resistors. In ``bash .ci/run`` on a clean clone of commit
+daddf59 on two cores, ``signoff run signoff/azamp.toml`` took 12 min (spec 505 s,
+faults 210 s) of the 18 min 25 s of the whole CI run. With the extracted nulling
+amplifier a core_az run takes about eight times as long (see the study above), so
+when the whole amplifier's rows move to its layout the 69 transients will need
+about 1.9 h of thread time, near the 60 min of CI on two cores, unless
+the benches are cut down then.
