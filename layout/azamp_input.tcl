@@ -13,7 +13,7 @@ lassign [place::cell mirror_a mirror_paux $column 0] - - - mirror_a_y1
 lassign [place::cell mirror_b mirror_paux [expr {$column + 700}] [expr {$mirror_a_y1 + $gap}]] - - - mirror_b_y1
 lassign [place::cell aux ccpair_naux $column [expr {$mirror_b_y1 + $gap}]] - - aux_x1 aux_y1
 
-lassign [place::pin pair SA] - sa_x1 - sa_x2 sa_top
+lassign [place::pin pair SA] - sa_x1 - sa_x2
 set tail_x [expr {($sa_x1 + $sa_x2) / 2 - [lindex [place::port_offset mirror_ptail OUT1] 0]}]
 place::cell tail mirror_ptail $tail_x [expr {$pair_y1 + $gap}]
 
@@ -75,8 +75,7 @@ set trunk_pitch [expr {2 * [rule met5.1]}]
 set vss_x [expr {$aux_x1 - 2000}]
 set adb_x [expr {$vss_x - $trunk_pitch}]
 set ada_x [expr {$adb_x - $trunk_pitch}]
-lassign [place::pin aux VSS] - aux_left
-lassign [place::pin aux VSS] - - y1 - y2
+lassign [place::pin aux VSS] - aux_left y1 - y2
 set vss_y [expr {($y1 + $y2) / 2}]
 place::net $vss_y [list [place::ring_side r2 VSS right] [list aux VSS [expr {$aux_left + 2000}]]] [list $vss_x]
 lassign [place::pin aux_tail VSS] - - y1 - y2
@@ -85,7 +84,7 @@ place::net $aux_tail_ring [list [list aux_tail VSS $vss_x]]
 place::trunk $vss_x $vss_y $aux_tail_ring [list $vss_y $aux_tail_ring]
 
 # AUX PAIR TO ITS MIRRORS AND TAIL
-lassign [place::pin aux DA] - - aux_r1 - aux_r2
+lassign [place::pin aux DA] - - aux_r1
 set aux_row [expr {$aux_r1 + 600}]
 set ada_low [expr {$sa_y + 1000}]
 place::net $ada_low {{mirror_a IN}} [list $ada_x]
@@ -112,7 +111,7 @@ set index 1
 proc port_track {net y pin x_end} {
     upvar index index
     lassign [place::net $y [list $pin] [list $x_end]] x1 x2
-    place::label $net metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+    port_label $net metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
     incr index
 }
 lassign [place::pin pair GA] - ga_x1
@@ -124,14 +123,14 @@ port_track DA [expr {$pair_row + 1500}] {pair DA} [expr {$ga_x1 - 16000}]
 port_track DB [expr {$pair_row + 1500}] {pair DB} [expr {$gb_x1 + 16000}]
 port_track AP [expr {$as_low + 1200}] {aux GB} $aux_x1
 port_track AN [expr {$as_low + 1200}] {aux GA} [expr {$as_x + 2000}]
-place::label SA metal4 {*}[list [lindex $sa 0] [expr {$sa_y - 200}] [lindex $sa 1] [expr {$sa_y + 200}]] $index
+port_label SA metal4 [lindex $sa 0] [expr {$sa_y - 200}] [lindex $sa 1] [expr {$sa_y + 200}] $index
 incr index
-place::label SB metal4 {*}[list [lindex $sb 0] [expr {$sb_y - 200}] [lindex $sb 1] [expr {$sb_y + 200}]] $index
+port_label SB metal4 [lindex $sb 0] [expr {$sb_y - 200}] [lindex $sb 1] [expr {$sb_y + 200}] $index
 incr index
 lassign [place::pin tail IN] - in_x1 y1 - y2
 port_track ITAIL [expr {($y1 + $y2) / 2}] {tail IN} [expr {$in_x1 - 10000}]
 lassign [place::pin aux_tail IN] - in_x1 y1 - y2
 port_track IAUX [expr {5 * (($y1 + $y2) / 10) + 700}] {aux_tail IN} [expr {$in_x1 - 10000}]
-place::label VDD metal4 [lindex $vdd_low 0] [expr {$vdd_y - 200}] [lindex $vdd_low 1] [expr {$vdd_y + 200}] $index
+port_label VDD metal4 [lindex $vdd_low 0] [expr {$vdd_y - 200}] [lindex $vdd_low 1] [expr {$vdd_y + 200}] $index
 incr index
-place::label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $aux_tail_ring $index
+port_label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $aux_tail_ring $index

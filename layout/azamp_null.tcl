@@ -1,7 +1,7 @@
 # FLOORPLAN
 # The folding sinks and the cascode load sit side by side under the input
 # stage. The load's bias diode stands under the load's VC riser, and the
-# sinks' bias diode sits between them.
+# sinks' bias diode over it, still under the load.
 set gap 2500
 lassign [place::cell sink mirror_nfold 0 0] - - sink_x1 sink_y1
 set right [expr {$sink_x1 + $gap}]
@@ -60,12 +60,12 @@ set icn_track [place::net $icn_y {{sink VC} {diode_n IN}}]
 # also reaches the load's bias diode.
 lassign [place::pin input VSS] - vss_x1 vss_y1 vss_x2
 set vss_x [expr {($vss_x1 + $vss_x2) / 2}]
-set left [place::ring_side sink VSS left]
-set right [place::ring_side sink VSS right]
-lassign $left - - ring_y1 - ring_y2
+set ring_left [place::ring_side sink VSS left]
+set ring_right [place::ring_side sink VSS right]
+lassign $ring_left - - ring_y1 - ring_y2
 set corners [list [expr {$ring_y1 + 2000}] [expr {$ring_y2 - 2000}]]
 foreach y $corners {
-    place::net $y [list $left $right] [list $vss_x]
+    place::net $y [list $ring_left $ring_right] [list $vss_x]
 }
 lassign [place::pin diode_n VSS] - diode_n_left y1 - y2
 set vss_y [expr {($y1 + $y2) / 2}]
@@ -91,28 +91,28 @@ foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX VDD VSS} {
     switch -- $net {
         OUT {
             lassign $out_track x1 x2
-            place::label OUT metal4 $x1 [expr {$out_y - 200}] $x2 [expr {$out_y + 200}] $index
+            port_label OUT metal4 $x1 [expr {$out_y - 200}] $x2 [expr {$out_y + 200}] $index
         }
         ISINK {
             lassign [place::pin sink IN] - in_x1
             set y [expr {$fold_y - 1400}]
             lassign [place::net $y {{sink IN}} [list [expr {$in_x1 - 10000}]]] x1 x2
-            place::label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+            port_label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
         }
         ICN {
             lassign $icn_track x1 x2
-            place::label ICN metal4 $x1 [expr {$icn_y - 200}] $x2 [expr {$icn_y + 200}] $index
+            port_label ICN metal4 $x1 [expr {$icn_y - 200}] $x2 [expr {$icn_y + 200}] $index
         }
         ICP {
-            place::label ICP metal3 $vc_x1 $bridge_y1 $vc_x2 $vc_y1 $index
+            port_label ICP metal3 $vc_x1 $bridge_y1 $vc_x2 $vc_y1 $index
         }
         VSS {
-            place::label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $vss_y1 $index
+            port_label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $vss_y1 $index
         }
         default {
             lassign [place::pin input $net] layer x1 y1 x2 y2
             rect $layer $x1 $y1 $x2 $y2
-            place::label $net $layer $x1 $y1 $x2 $y2 $index
+            port_label $net $layer $x1 $y1 $x2 $y2 $index
         }
     }
     incr index

@@ -1,6 +1,6 @@
 namespace eval place {
     variable library build/layout
-    variable instances {}  ;# instance to {cell x y flip bbox ports}
+    variable instances {}  ;# instance to {cell bbox ports}
     variable metals {metal1 metal2 metal3 metal4 metal5}
     variable riser_layers {metal3 via2 via3}
 }
@@ -76,27 +76,19 @@ proc place::read_ports {cell} {
 }
 
 # PLACEMENT
-# The cell's bounding box goes with its lower-left corner to (x, y) in nm.
-# Flip "h" mirrors it left to right and "v" top to bottom.
-proc place::cell {instance cell x y {flip ""}} {
+# The cell's bounding box goes with its lower-left corner to (x, y) in nm
+proc place::cell {instance cell x y} {
     variable library
     variable instances
     if {[dict exists $instances $instance]} {
         error "instance $instance is placed twice"
-    }
-    if {$flip ni {"" h v}} {
-        error "flip must be h, v or nothing, not '$flip'"
     }
     if {$x % 5 || $y % 5} {
         error "$instance at ($x $y) nm is off the 5 nm grid"
     }
     set ports [place::read_ports $cell]
     box values 0 0 0 0
-    if {$flip eq ""} {
-        getcell [file join $library $cell] child 0 0 parent 0 0
-    } else {
-        getcell [file join $library $cell] $flip child 0 0 parent 0 0
-    }
+    getcell [file join $library $cell] child 0 0 parent 0 0
     identify $instance
     lassign [lmap v [box values] {expr {$v * 5}}] bx0 by0 bx1 by1
     move to [um $x] [um $y]
@@ -109,10 +101,6 @@ proc place::cell {instance cell x y {flip ""}} {
     dict for {net shapes} $ports {
         foreach shape $shapes {
             lassign $shape layer x1 y1 x2 y2
-            switch -- $flip {
-                h {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
-                v {lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2}
-            }
             dict lappend moved $net [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
                                          [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         }
@@ -121,7 +109,7 @@ proc place::cell {instance cell x y {flip ""}} {
     return $bbox
 }
 
-# Bounding box of a built cell about its own origin, unflipped
+# Bounding box of a built cell about its own origin
 proc place::extent {cell} {
     variable library
     variable extents
@@ -134,7 +122,7 @@ proc place::extent {cell} {
     return $extents($cell)
 }
 
-# Centre of a port's shape from the cell's lower-left corner, unflipped
+# Centre of a port's shape from the cell's lower-left corner
 proc place::port_offset {cell net} {
     set ports [place::read_ports $cell]
     if {![dict exists $ports $net]} {
@@ -153,8 +141,7 @@ proc place::bbox {instance} {
     return [dict get $instances $instance bbox]
 }
 
-# The one shape of a port, or the one on the given side of the cell's middle
-# where a port has two (a ring label and a riser never share a name)
+# The one labelled shape of a port
 proc place::pin {instance net} {
     variable instances
     if {![dict exists $instances $instance]} {
@@ -314,14 +301,6 @@ proc place::net {y pins {extra {}}} {
     return [list $x1 $x2]
 }
 
-proc via3_size {} {
-    return [expr {[rule via3.1] + 2 * [rule via3.4]}]
-}
-
-proc via4_size {} {
-    return [expr {[rule via4.1] + 2 * [rule via4.4]}]
-}
-
 # One side of a primitive's guard ring, from its labelled bottom side and the
 # cell's bounding box, which an n-well ring's well overhangs evenly
 proc place::ring_side {instance net side} {
@@ -337,9 +316,4 @@ proc place::ring_side {instance net side} {
         right  {return [list $layer [expr {$x2 - $width}] $y1 $x2 $top]}
         default {error "no ring side '$side'"}
     }
-}
-
-# Port label over a stretch of metal drawn at this level
-proc place::label {net layer x1 y1 x2 y2 index} {
-    port_label $net $layer $x1 $y1 $x2 $y2 $index
 }

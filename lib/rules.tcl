@@ -70,6 +70,14 @@ proc via2_size {} {
     return [expr {[rule via2.1a] + 2 * [rule via2.4]}]
 }
 
+proc via3_size {} {
+    return [expr {[rule via3.1] + 2 * [rule via3.4]}]
+}
+
+proc via4_size {} {
+    return [expr {[rule via4.1] + 2 * [rule via4.4]}]
+}
+
 proc rule {name} {
     if {![info exists ::rule($name)]} {
         error "no rule value named $name"

@@ -70,3 +70,22 @@ case null_extracted.short_instance {
     set null [study::extracted_null [study_case extracted.spice]]
     rejected {study::swap [study_case core_short.spice] $null} {XNULL has 2 nets, azamp_null has 3 ports}
 }
+
+# RERUN AGAINST SIGNOFF
+case null_extracted.same_inside {
+    study::same_figure [study_case figure_a.log] [study_case figure_inside.log] signed_uv 1e-3
+    study::same_figure [study_case figure_inside.log] [study_case figure_a.log] signed_uv 1e-3
+}
+
+case null_extracted.same_outside {
+    rejected {study::same_figure [study_case figure_a.log] [study_case figure_outside.log] signed_uv 1e-3} {more than 1e-3 apart}
+    rejected {study::same_figure [study_case figure_outside.log] [study_case figure_a.log] signed_uv 1e-3} {more than 1e-3 apart}
+}
+
+case null_extracted.same_missing_figure {
+    rejected {study::same_figure [study_case figure_a.log] [study_case figure_missing.log] signed_uv 1e-3} {expected one line}
+}
+
+case null_extracted.same_garbled_figure {
+    rejected {study::same_figure [study_case figure_a.log] [study_case figure_garbled.log] signed_uv 1e-3} {signed_uv}
+}

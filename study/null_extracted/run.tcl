@@ -92,6 +92,15 @@ proc study::run {command} {
     return $output
 }
 
+# A figure of two run logs that must agree within a tolerance
+proc study::same_figure {ours theirs name tolerance} {
+    set a [runlog::figure $ours $name]
+    set b [runlog::figure $theirs $name]
+    if {abs($a - $b) > $tolerance} {
+        runlog::fail "$name is $a in $ours and $b in $theirs, more than $tolerance apart"
+    }
+}
+
 proc study::spiceinit {folder} {
     write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
 }
@@ -116,7 +125,6 @@ proc study::main {arguments} {
             file delete -force $folder
             file mkdir $folder
             write [file join $folder cells.spice] [swap [file join $source cells.spice] $null]
-            set start [clock milliseconds]
             if {$bench eq "core_az"} {
                 # the schematic deck again in this process, for a fair time
                 set again [file join $folder schematic]
@@ -132,11 +140,7 @@ proc study::main {arguments} {
 
                 # The deck run here must give signoff's own figure, or the
                 # extracted run below would not be comparable
-                set ours [runlog::figure [file join $again run.log] signed_uv]
-                set theirs [runlog::figure [file join $source run.log] signed_uv]
-                if {abs($ours - $theirs) > 1e-3} {
-                    runlog::fail "the schematic deck gives $ours uV here and $theirs uV under signoff"
-                }
+                same_figure [file join $again run.log] [file join $source run.log] signed_uv 1e-3
 
                 set start [clock milliseconds]
                 spiceinit $folder
@@ -153,6 +157,7 @@ proc study::main {arguments} {
                 set ::env(SIGNOFF_NETLIST) [file normalize [file join $folder cells.spice]]
                 set ::env(SIGNOFF_HEADER) [file normalize [file join $source header.spice]]
                 set ::env(SIGNOFF_DIR) [file normalize $folder]
+                set start [clock milliseconds]
                 catch {exec tclsh benches/inject.tcl -pair $pair -fingers 20 > $log 2>@1} message
             }
             set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
