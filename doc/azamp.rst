@@ -667,7 +667,7 @@ its mirrors and its tail along the top.
 In the nulling amplifier the folding sinks and the cascode load sit side by side
 under the input stage. The load's bias diode stands under the load with its riser
 on the load's VC riser, joined by a metal3 bridge, and the sinks' bias diode sits
-beside it.
+over it, still under the load.
 
 Wiring
 ~~~~~~

@@ -71,7 +71,8 @@ on its schematics before its layout. The nulling amplifier and its input stage
 are laid out, so `signoff run signoff/azamp.toml` judges their DRC, LVS and
 extraction and holds the ol_null rows to the extracted netlist. The other cells
 have no layout yet, so their rows are held to the schematic (the items
-ROW/schematic) and listed in `signoff/pending` until the layouts exist.
+ROW/schematic) and listed in `signoff/pending` until the layouts exist. The sizes
+below are from `signoff run signoff/azamp.toml` on commit 2fdafce.
 
 | cell | content | layout |
 |---|---|---|
