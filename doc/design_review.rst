@@ -368,26 +368,6 @@ say so, and the others come from the sizing note.
      - The injection difference is scaled from the deck's swing to 1.25 alpha
        times 10 mV with the larger alpha of the point.
      - ``sizing/azsize.tcl``, ``tests/sizing.test`` (the injection cases)
-
-Rules for built parts
----------------------
-
-Hold switch drive (C1)
-~~~~~~~~~~~~~~~~~~~~~~
-
-The hold switch bench prints the lowest voltage that a 20 pF held node reaches
-within 10 uV in the shortest phase at 20 kHz, at -40 C and 4.5 V, and the own row
-hold_pass_ss_cold holds it below VREF less 1.25 alpha_m times 10 mV (1.875 V).
-Because the limit is set by the threshold, a narrower switch does not escape this
-row.
-
-Mirror budget (C3)
-~~~~~~~~~~~~~~~~~~
-
-The folding mirror, the cascode load and the tail mirror are each held at 0.5 %
-sigma over 30 samples and at 0.2 % of layout error, on the error between the two
-sides of the signal path.
-
    * - C11
      - high
      - Raised by the review of the first layouts. The nulling amplifier's
@@ -456,6 +436,25 @@ sides of the signal path.
        amplifier is laid out. The total stays near 0.19 mm2, far from the 0.3 mm2
        row.
      - ``azamp:spec:area`` in ``signoff/pending``
+
+Rules for built parts
+---------------------
+
+Hold switch drive (C1)
+~~~~~~~~~~~~~~~~~~~~~~
+
+The hold switch bench prints the lowest voltage that a 20 pF held node reaches
+within 10 uV in the shortest phase at 20 kHz, at -40 C and 4.5 V, and the own row
+hold_pass_ss_cold holds it below VREF less 1.25 alpha_m times 10 mV (1.875 V).
+Because the limit is set by the threshold, a narrower switch does not escape this
+row.
+
+Mirror budget (C3)
+~~~~~~~~~~~~~~~~~~
+
+The folding mirror, the cascode load and the tail mirror are each held at 0.5 %
+sigma over 30 samples and at 0.2 % of layout error, on the error between the two
+sides of the signal path.
 
 Rules for parts not built yet
 -----------------------------
