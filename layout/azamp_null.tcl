@@ -1,7 +1,9 @@
 # FLOORPLAN
 # The folding sinks and the cascode load sit side by side under the input
 # stage. The load's bias diode stands under the load's VC riser, and the
-# sinks' bias diode over it, still under the load.
+# sinks' bias diode over it, still under the load, at the load's left edge or
+# as far left of it as it must be to stay clear of the VC riser, but never
+# nearer the sinks than 1 um.
 set gap 2500
 lassign [place::cell sink mirror_nfold 0 0] - - sink_x1 sink_y1
 set right [expr {$sink_x1 + $gap}]
@@ -11,7 +13,13 @@ lassign [place::cell load mirror_pload $right [expr {$sink_y1 - ($load_y1 - $loa
 lassign [place::pin load VC] - vc_x1 vc_y1 vc_x2
 set diode_p_x [expr {($vc_x1 + $vc_x2) / 2 - [lindex [place::port_offset diode_pcp IN] 0]}]
 lassign [place::cell diode_p diode_pcp $diode_p_x 0] - - - diode_p_y1
-lassign [place::cell diode_n diode_ncn $right [expr {$diode_p_y1 + $gap}]] - - diode_n_x1 diode_n_y1
+lassign [place::extent diode_ncn] diode_n_x0 - diode_n_x1
+set diode_n_x [expr {min($right, ($vc_x1 + $vc_x2) / 2 - 400 - ($diode_n_x1 - $diode_n_x0))}]
+if {$diode_n_x < $sink_x1 + 1000} {
+    error "the sinks' bias diode, [expr {($diode_n_x1 - $diode_n_x0) / 1000.0}] um wide, needs\
+        [expr {($sink_x1 + 1000 - $diode_n_x) / 1000.0}] um more between the sinks and the load's VC riser"
+}
+lassign [place::cell diode_n diode_ncn $diode_n_x [expr {$diode_p_y1 + $gap}]] - - diode_n_x1 diode_n_y1
 if {$diode_n_y1 + $gap > $load_y} {
     error "the bias diodes need [expr {($diode_n_y1 + $gap) / 1000.0}] um under the load, which starts at [expr {$load_y / 1000.0}] um"
 }

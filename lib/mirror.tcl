@@ -10,17 +10,20 @@ proc mirror::defaults {} {
         -rows 1
         -dummies 1
         -cascode 0
+        -gate 0
     }
 }
 
 # Branch 0 is the reference, diode-connected through its cascode when there
 # is one. Branch k drives OUTk, and with cascodes its mirror device's drain is
 # the port Xk. The reference's Xk is internal. A ratio of one part draws the
-# reference alone, a diode for a bias line.
-proc mirror::nets {count cascode} {
+# reference alone, a diode for a bias line. With gate set, the mirror gates are
+# the port G of their own, and branch 0 is a plain device whose drain is D,
+# not tied to the gates: a ratio of one part is then a device array.
+proc mirror::nets {count cascode {gate 0}} {
     set branches {}
     for {set k 0} {$k < $count} {incr k} {
-        set drain [expr {$k == 0 ? "IN" : "OUT$k"}]
+        set drain [expr {$k == 0 ? ($gate ? "D" : "IN") : "OUT$k"}]
         if {$cascode} {
             lappend branches [dict create bottom X$k top $drain]
         } else {
@@ -30,8 +33,8 @@ proc mirror::nets {count cascode} {
     return $branches
 }
 
-proc mirror::ports {count cascode supply} {
-    set ports IN
+proc mirror::ports {count cascode supply {gate 0}} {
+    set ports [expr {$gate ? {G D} : "IN"}]
     for {set k 1} {$k < $count} {incr k} {
         lappend ports OUT$k
     }
@@ -141,10 +144,15 @@ proc mirror::draw {args} {
     set rows [dict get $options -rows]
     set dummies [dict get $options -dummies]
     set cascode [dict get $options -cascode]
+    set gate_port [dict get $options -gate]
     positive_integers $options {fingers rows dummies}
     if {$cascode ni {0 1}} {
         error "cascode must be 0 or 1, not '$cascode'"
     }
+    if {$gate_port ni {0 1}} {
+        error "gate must be 0 (the reference is a diode) or 1 (the gates are the port G), not '$gate_port'"
+    }
+    set gate_net [expr {$gate_port ? "G" : "IN"}]
     if {[llength $ratio] < 1} {
         error "ratio must give at least the reference's share, not '$ratio'"
     }
@@ -159,7 +167,7 @@ proc mirror::draw {args} {
         lappend units [expr {$fingers * $part / 2}]
     }
     set grid [mirror::placement $units $rows]
-    set branches [mirror::nets [llength $ratio] $cascode]
+    set branches [mirror::nets [llength $ratio] $cascode $gate_port]
     set supply [expr {$device eq "pfet" ? "VDD" : "VSS"}]
 
     set bar [mos::gate_bar_height]
@@ -219,21 +227,21 @@ proc mirror::draw {args} {
                 lset column_nets [expr {$index + 1}] [dict get $branch bottom]
                 lset column_nets [expr {$index + 2}] [dict get $branch top]
                 lset column_nets [expr {$index + 3}] [dict get $branch bottom]
-                lset gate_nets $index IN
+                lset gate_nets $index $gate_net
                 lset gate_nets [expr {$index + 1}] VC
                 lset gate_nets [expr {$index + 2}] VC
-                lset gate_nets [expr {$index + 3}] IN
+                lset gate_nets [expr {$index + 3}] $gate_net
             } else {
                 lset column_nets [expr {$index + 1}] [dict get $branch bottom]
-                lset gate_nets $index IN
-                lset gate_nets [expr {$index + 1}] IN
+                lset gate_nets $index $gate_net
+                lset gate_nets [expr {$index + 1}] $gate_net
             }
             incr index $unit_gates
         }
 
         # Gate bars: mirror gates above the row, cascode gates below
         set straps {}
-        foreach net {IN VC} side {above below} {
+        foreach net [list $gate_net VC] side {above below} {
             set xs {}
             foreach gate $gates gnet $gate_nets {
                 if {$gnet ne $net} continue
@@ -292,9 +300,13 @@ proc mirror::draw {args} {
     }
 
     # Risers for every net but the supply, which reaches the ring through the
-    # dummy columns at both ends of every row
+    # dummy columns at both ends of every row. A gate port of its own has no
+    # bus, and its riser, the first, takes the gate straps alone.
     set mid [expr {5 * (([lindex $::extent 0] + [lindex $::extent 2]) / 10)}]
     set riser_nets [lrange $bus_nets 1 end]
+    if {$gate_port} {
+        set riser_nets [linsert $riser_nets 0 G]
+    }
     if {$cascode} {
         lappend riser_nets VC
     }
@@ -327,7 +339,7 @@ proc mirror::draw {args} {
         rect viali {*}$contact
     }
 
-    set ports [mirror::ports [llength $ratio] $cascode $supply]
+    set ports [mirror::ports [llength $ratio] $cascode $supply $gate_port]
     set index [route::riser_ports $risers [lrange $ports 0 end-1] 1]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     port_label $supply metal1 $ox0 $oy0 $ox1 $iy0 $index
@@ -335,7 +347,7 @@ proc mirror::draw {args} {
     set pattern [lmap row $grid {join [lmap b $row {format %c [expr {65 + $b}]}] ""}]
     puts "mirror: $model [expr {$w / 1000.0}]/[expr {$l / 1000.0}] um, ratio [join $ratio :],\
         [expr {$cascode ? "cascode, " : ""}]rows [join $pattern { }][expr {[llength $strips] ? " with tap strips between" : ""}]\
-        (A is the reference)"
+        (A is [expr {$gate_port ? "branch 0, gates on G" : "the reference"}])"
     return [dict create model $model w $w l $l rows $rows pattern $pattern \
                 ports $ports ring [dict get $ring outer]]
 }

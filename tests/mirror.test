@@ -116,3 +116,79 @@ case mirror.rows_not_filled {
         error "10 units in 4 rows should be refused"
     }
 }
+
+# PLAIN DEVICE ARRAY (-gate 1)
+# mirror::draw runs here on stand-ins for Magic's box, paint, label and port,
+# which record what a cell would get: painted layers by net, and port labels.
+foreach file {route guardring} {
+    source [file join $ROOT lib $file.tcl]
+}
+
+proc magic_stand_ins {} {
+    set ::drawn {labels {} paint {}}
+    set ::box {}
+    proc ::box {what args} {set ::box $args}
+    proc ::paint {layer} {dict lappend ::drawn paint [list $layer {*}$::box]}
+    proc ::label {name args} {dict lappend ::drawn labels [list $name [lindex $args end] {*}$::box]}
+    proc ::port {what index} {}
+    set ::extent {}
+}
+
+proc label_names {layer} {
+    set names {}
+    foreach entry [dict get $::drawn labels] {
+        if {[lindex $entry 1] eq $layer} {
+            lappend names [lindex $entry 0]
+        }
+    }
+    return $names
+}
+
+case mirror.gate_port_array {
+    magic_stand_ins
+    set cell [mirror::draw -device pfet -w 10 -l 1 -ratio {1} -fingers 2 -gate 1]
+    if {[dict get $cell ports] ne {G D VDD}} {
+        error "expected ports G D VDD, got [dict get $cell ports]"
+    }
+    if {[label_names metal3] ne {G D} || [label_names metal1] ne {VDD}} {
+        error "expected G and D on metal3 risers and VDD on metal1, got [dict get $::drawn labels]"
+    }
+    # the G riser is the first, left of D's
+    lassign [lsearch -inline -index 0 [dict get $::drawn labels] G] - - gx0
+    lassign [lsearch -inline -index 0 [dict get $::drawn labels] D] - - dx0
+    if {$gx0 >= $dx0} {
+        error "the G riser should stand left of the D riser, got G at $gx0 and D at $dx0"
+    }
+}
+
+case mirror.gate_port_nets {
+    # branch 0's drain is D, apart from the gates, and the outputs keep their names
+    if {[mirror::nets 2 0 1] ne [list [dict create bottom D] [dict create bottom OUT1]]} {
+        error "unexpected nets [mirror::nets 2 0 1]"
+    }
+    if {[mirror::ports 2 1 VSS 1] ne {G D OUT1 VC X1 VSS}} {
+        error "unexpected ports [mirror::ports 2 1 VSS 1]"
+    }
+    if {[mirror::ports 2 0 VSS] ne {IN OUT1 VSS}} {
+        error "without gate the ports should stay IN OUT1 VSS, got [mirror::ports 2 0 VSS]"
+    }
+}
+
+case mirror.diode_unchanged_by_gate_option {
+    magic_stand_ins
+    set cell [mirror::draw -device nfet -w 0.62 -l 7.9 -ratio {1} -fingers 2]
+    if {[dict get $cell ports] ne {IN VSS} || [label_names metal3] ne {IN}} {
+        error "a diode should keep ports IN VSS, got [dict get $cell ports] and [dict get $::drawn labels]"
+    }
+}
+
+case mirror.gate_bad_value {
+    foreach value {2 yes {}} {
+        if {![catch {mirror::draw -device pfet -w 10 -l 1 -ratio {1} -gate $value} message]} {
+            error "-gate $value should be refused"
+        }
+        if {![string match "gate must be 0 (the reference is a diode) or 1 (the gates are the port G), not '$value'" $message]} {
+            error "unexpected message for -gate $value: $message"
+        }
+    }
+}
