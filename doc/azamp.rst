@@ -356,7 +356,9 @@ cascode keeps 0.12 V (0.13 V before) and each load device 0.22 V (0.26 V). The
 main amplifier's netlist keeps the old diodes for now. Its folding reference's
 cascode, with 0.03 V at tt, would lose about 20 mV to the new sinks' diode, so
 the diodes must be sized to the old Vgs before the main amplifier takes them
-(design review C13).
+(design review C13). They since are: diode_ncn is two 0.62/7.9 um fingers and
+diode_pcp two 1.58/11.16 um fingers, within 3.0 and 2.2 mV of the old devices at
+tt, ss_hot, ff_cold and 150 C (``study/diodes``, table in ``doc/mirror.rst``).
 
 The folding reference's cascode of the main amplifier has only 0.03 V of margin at
 tt (0.34 V at ss_cold). It sits in the reference branch alone, so it moves both

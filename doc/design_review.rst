@@ -431,7 +431,9 @@ sides of the signal path.
      - The nulling amplifier keeps its margins (``core_op`` on commit 2fdafce:
        0.12 V for its folding reference's cascode at tt, 0.18 V for its load
        reference at ss_cold). The diodes are sized to the old Vgs, or a margin
-       check is added, before the main amplifier takes them.
+       check is added, before the main amplifier takes them. Sized: two
+       0.62/7.9 (ncn) and two 1.58/11.16 (pcp) are within 3.0 and 2.2 mV of the
+       old devices at every corner and current (``study/diodes``).
      - ``core_op`` of ``study/crossings``, by hand. ``azamp:spec:main_range_*``
        (azamp_main has no layout yet)
    * - C14

@@ -6,7 +6,8 @@ mirror of 5 V devices with one reference branch and one or more output branches,
 in one or more rows, with dummy fingers at each row end and a guard ring. It takes
 the finger strip, gate contacts, ring and routing of the pair generator. The
 amplifier's folding sinks, cascode loads and tail sources come from it, and so do
-the auxiliary pair's tail and mirror and the two cascode bias diodes.
+the auxiliary pair's tail and mirror, the two cascode bias diodes and the main
+amplifier's class-A output stage (mirror_nout and mirror_pdrv).
 
 Structure
 ---------
@@ -51,11 +52,112 @@ share their drain, so each branch faces left as often as right.
 A ratio of one part (``-ratio {1}``) draws the reference alone. The fingers are
 diode-connected between dummies inside the ring, and the ports are IN and the
 supply. diode_ncn and diode_pcp set the gate voltages of the folding cascode and
-of the load's cascode from the bias currents. The folding cascode's diode was one
-0.625/4 um device, which is off the 10 nm grid. It is drawn as two 0.5/6.4 um
-fingers, the same W/L of 0.15625. The load's cascode diode is two 0.84/6 um
-fingers, 0.6 % wider than the 1.67/6 um device it replaces, because a 0.835 um
-finger is off the grid too.
+of the load's cascode from the bias currents (see Bias diodes below).
+
+``-gate 1`` draws branch 0 as a plain device rather than a diode: its drain is
+the port D, and the gates (the mirror gates with cascodes) are joined by their
+bar as before but taken to a port G of their own, on a riser left of the
+others. The ports are G, D, then OUT1 and on as without it. With a ratio of one
+part this is a plain device array, which mirror_pdrv, the main amplifier's output
+driver, uses. Any value but 0 or 1 is refused. With ``-gate 0``, the default, every
+cell draws as before the option existed.
+
+Bias diodes
+-----------
+
+The folding cascode's diode was one 0.625/4 um device (XCN) and the load
+cascode's one 1.67/6 um device (XCP), both off the 10 nm grid. They were first
+drawn as two 0.5/6.4 um and two 0.84/6 um fingers, the same W/L, but the kit's
+models do not scale with W/L alone: the finger width moves the threshold, and a
+0.84 um pfet finger falls in another model bin than 1.67 um. The first diode_ncn gave
+up to 52 mV more Vgs than XCN and the first diode_pcp up to 58 mV less Vsg than
+XCP (design review C13), and the main amplifier's folding reference cascode has
+only 0.03 V of margin at tt. ``tclsh study/diodes/run.tcl`` reads Vgs of the old
+devices and of finger shapes in ``study/diodes/diodes.spice`` on the kit's
+models: nfet_g5v0d10v5 at 9.375 uA (the nulling amplifier's bias) and 12.5 uA
+(the main amplifier's), pfet_g5v0d10v5 at 10 uA, at tt (27 C, 5 V), ss_hot
+(ss, 125 C, 4.5 V), ff_cold (ff, -40 C, 5.5 V) and tt_150c (tt, 150 C, 5 V). The
+shapes kept there were chosen from a sweep of finger width in 10 nm steps with
+the length in 10 nm steps about the one that matches at tt; fingers keep the
+old device's width (0.62 and 1.58 um against 0.625 and 1.67) and roughly twice its
+length, in pairs that share a drain. Four fingers match worse (8.9 and 18.4 mV).
+
+The table is from ``tclsh study/diodes/run.tcl`` on commit 6fde1fa (ngspice-45),
+Vgs of the old device in V and of the others less the old device's in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode, current
+     - Shape (W/L, um)
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt_150c
+   * - ncn, 9.375 uA
+     - old: 1 x 0.625/4
+     - 1.9784 V
+     - 2.2538 V
+     - 1.7854 V
+     - 2.1961 V
+   * - 
+     - first: 2 x 0.5/6.4
+     - +20.5
+     - +45.2
+     - +6.1
+     - +23.2
+   * - 
+     - chosen: 2 x 0.62/7.9
+     - +0.3
+     - +0.1
+     - +0.5
+     - +2.4
+   * - ncn, 12.5 uA
+     - old: 1 x 0.625/4
+     - 2.1716 V
+     - 2.5110 V
+     - 1.9371 V
+     - 2.4546 V
+   * - 
+     - first: 2 x 0.5/6.4
+     - +21.9
+     - +52.0
+     - +5.0
+     - +26.4
+   * - 
+     - chosen: 2 x 0.62/7.9
+     - -3.0
+     - -2.8
+     - -3.0
+     - -0.5
+   * - pcp, 10 uA
+     - old: 1 x 1.67/6
+     - 2.6140 V
+     - 2.8359 V
+     - 2.4174 V
+     - 2.8053 V
+   * - 
+     - first: 2 x 0.84/6
+     - -40.7
+     - -5.8
+     - -58.5
+     - -37.5
+   * - 
+     - chosen: 2 x 1.58/11.16
+     - +1.9
+     - +2.0
+     - +0.1
+     - -2.2
+
+The chosen shapes stay within 3.0 mV (ncn) and 2.2 mV (pcp) of the old devices
+at every point. The ncn diode's remaining error has the two currents on either
+side of zero (its Vgs rises a little more slowly with current than XCN's), so a
+longer finger would help one current and hurt the other. The neighbours in the
+deck, 0.61/7.77 and 0.63/8.05 (3.3 and 3.6 mV), and for pcp 1.56/11.02 and
+1.60/11.30 (2.3 and 2.6 mV), do about as well. The diodes are wider than before
+(34.6 and 48.3 um against 28.6 and 27.7 um), and in azamp_null the sinks' diode
+now stands 0.94 um left of the load's edge, 1.56 um from the sinks' ring, so that
+it stays clear of the load's VC riser (``layout/azamp_null.tcl``).
 
 The centroid and dummy checks read a mirror as they read a pair. The centroid
 check groups fingers by their drain and source nets, so a cascoded branch is two
@@ -74,7 +176,9 @@ set by (gm/Id) sqrt(2) A_VT / sqrt(W L n), with A_VT of 8.2 mV um for
 nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5, and each cell is drawn to about
 0.3 % sigma against the own rows' 0.5 %. The PMOS cells use long gates, because a
 lower gm/Id buys matching without more area. Areas are those of the sign-off run
-named under Figures.
+named under Figures, but for diode_ncn, diode_pcp, mirror_nout and mirror_pdrv,
+whose areas are from ``signoff run signoff/primitives.toml --only drc,lvs,pex``
+on commit 6fde1fa.
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +219,10 @@ named under Figures.
 With cascodes every finger count doubles, because each mirror finger has a
 cascode finger of the same size. The centroid check needs one finger size a cell.
 
-The cells of the nulling amplifier's auxiliary path and cascode bias take the
-total sizes of the devices they replace in azamp_null. No bench of their own
-measures them.
+The cells of the nulling amplifier's auxiliary path take the total sizes of the
+devices they replace in azamp_null, and the cascode bias diodes the old devices'
+Vgs (see Bias diodes). mirror_nout and mirror_pdrv are the main amplifier's
+output sink and driver, for its layout. No bench of their own measures them.
 
 .. list-table::
    :header-rows: 1
@@ -145,18 +250,32 @@ measures them.
      - 134
    * - diode_ncn
      - nfet_g5v0d10v5
-     - 2 (0.5/6.4)
+     - 2 (0.62/7.9)
      - 1
      - 1
-     - XCN (0.625/4)
-     - 97
+     - XCN (0.625/4), by Vgs
+     - 117
    * - diode_pcp
      - pfet_g5v0d10v5
-     - 2 (0.84/6)
+     - 2 (1.58/11.16)
      - 1
      - 1
-     - XCP (1.67/6)
-     - 100
+     - XCP (1.67/6), by Vsg
+     - 211
+   * - mirror_nout
+     - nfet_g5v0d10v5
+     - 2 + 16 (5/2)
+     - 1:8
+     - 3 (BBB, BAB, BBB)
+     - XOR1, XOS1 to XOS8 of azamp_main (10/2 each)
+     - 426
+   * - mirror_pdrv
+     - pfet_g5v0d10v5
+     - 2 (10/1), gates on G (``-gate 1``)
+     - 1
+     - 1
+     - XDR1, XDR2 of azamp_main (10/1 each)
+     - 98
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +296,10 @@ measures them.
      - IN, VSS
    * - diode_pcp
      - IN, VDD
+   * - mirror_nout
+     - IN, OUT1, VSS
+   * - mirror_pdrv
+     - G, D, VDD
 
 Benches
 -------

@@ -45,7 +45,8 @@ Cells
 The unit is 2.85/33.8 um, about 4 kOhm at tt. The 2R value is the architecture's
 starting value, and the bias resistor is two units in series until the sizing
 script sets the bias core. Areas are those of the sign-off run named under
-Figures.
+Figures, but resarray_rz's, which is from ``signoff run signoff/primitives.toml
+--only drc,lvs,pex`` on commit 6fde1fa.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +69,12 @@ Figures.
      - DAAD
      - A, B, VSS
      - 663
+   * - resarray_rz
+     - A-B, 4 kOhm, the main amplifier's Miller nulling resistor (XRZ)
+     - 1
+     - DAD
+     - A, B, VSS
+     - 522
 
 The unit's value follows from the kit's model. At tt the head is
 345.83 Ohm / (W_eff + 0.1558 um) = 115 Ohm and the body

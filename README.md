@@ -49,11 +49,14 @@ and are never edited here.
 | mirror_ptail | PMOS tail mirror, 1:4:4, 6/6 um fingers | 3, reference in the centre |
 | mirror_ntaux | NMOS tail of the auxiliary pair, 1:4, 2.5/4 um fingers | 1 |
 | mirror_paux | PMOS mirror of the auxiliary pair, 1:1, 2.5/2 um fingers | 1 |
-| diode_ncn | NMOS bias diode of the folding cascode, two 0.5/6.4 um fingers | 1 |
-| diode_pcp | PMOS bias diode of the load cascode, two 0.84/6 um fingers | 1 |
+| mirror_nout | NMOS output sink of the main amplifier, 1:8, 5/2 um fingers, two a 10/2 um unit | 3, reference in the centre |
+| mirror_pdrv | PMOS output driver of the main amplifier, two 10/1 um fingers, gate on its own port G | 1 |
+| diode_ncn | NMOS bias diode of the folding cascode, two 0.62/7.9 um fingers, the old 0.625/4 um device's Vgs | 1 |
+| diode_pcp | PMOS bias diode of the load cascode, two 1.58/11.16 um fingers, the old 1.67/6 um device's Vsg | 1 |
 | holdsw | PMOS hold switch, two 2/0.5 um fingers around one minimum held diffusion | 1 |
 | resarray_2r | 2R, two 1 kOhm halves A-M and B-M, each four 2.85/33.8 um res_high_po units in parallel, a dummy at each end | 1 |
 | resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
+| resarray_rz | Miller nulling resistor of the main amplifier, one such unit, a dummy at each end | 1 |
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
 | mimarray_comp | compensation capacitor, 15.94 pF of 51 such units, in a ring of dummy units | 3 |
 
