@@ -34,6 +34,8 @@ build/layout/azamp_input.mag: $(addprefix build/layout/,ccpair_pin.mag resarray_
 	ccpair_naux.mag mirror_ntaux.mag mirror_paux.mag)
 build/layout/azamp_null.mag: $(addprefix build/layout/,azamp_input.mag mirror_nfold.mag mirror_pload.mag \
 	diode_ncn.mag diode_pcp.mag)
+build/layout/azamp_main.mag: $(addprefix build/layout/,azamp_input.mag mirror_nfold.mag mirror_pload.mag \
+	diode_ncn.mag diode_pcp.mag mirror_pdrv.mag mirror_nout.mag resarray_rz.mag mimarray_comp.mag)
 
 build/flat/%.ext: build/layout/%.mag flow/flatten.tcl
 	@mkdir -p build/log

@@ -21,8 +21,7 @@ rrm xdut.ref_m vref 1e12
 .control
 op
 * One line a device: current, gm, |Vds|, |Vdsat| and the margin between them
-* The main amplifier still holds its devices, the nulling amplifier its primitives
-foreach dev xmain.xpair.xa1 xmain.xtail.xa1 xmain.xtail.xr1 xmain.xda1 xmain.xoa1 xmain.xload.xa1 xmain.xload.xac1 xmain.xload.xr1 xmain.xload.xrc1 xmain.xcp xnull.xin.xpair.xa1 xnull.xin.xtail.xa1 xnull.xin.xtail.xr1 xnull.xin.xma.xr1 xnull.xin.xma.xa1 xnull.xload.xa1 xnull.xload.xac1 xnull.xload.xr1 xnull.xload.xrc1 xnull.xcp.xr1
+foreach dev xmain.xin.xpair.xa1 xmain.xin.xtail.xa1 xmain.xin.xtail.xr1 xmain.xin.xma.xr1 xmain.xin.xma.xa1 xmain.xload.xa1 xmain.xload.xac1 xmain.xload.xr1 xmain.xload.xrc1 xmain.xcp.xr1 xnull.xin.xpair.xa1 xnull.xin.xtail.xa1 xnull.xin.xtail.xr1 xnull.xin.xma.xr1 xnull.xin.xma.xa1 xnull.xload.xa1 xnull.xload.xac1 xnull.xload.xr1 xnull.xload.xrc1 xnull.xcp.xr1
   let id = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
   let gm = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
@@ -30,7 +29,7 @@ foreach dev xmain.xpair.xa1 xmain.xtail.xa1 xmain.xtail.xr1 xmain.xda1 xmain.xoa
   let margin = vds - vdsat
   echo device $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
-foreach dev xmain.xaux.xa1 xmain.xta1 xmain.xtr1 xmain.xsink.xa1 xmain.xsink.xac1 xmain.xsink.xr1 xmain.xsink.xrc1 xmain.xcn xnull.xin.xaux.xa1 xnull.xin.xtaux.xa1 xnull.xin.xtaux.xr1 xnull.xsink.xa1 xnull.xsink.xac1 xnull.xsink.xr1 xnull.xsink.xrc1 xnull.xcn.xr1
+foreach dev xmain.xin.xaux.xa1 xmain.xin.xtaux.xa1 xmain.xin.xtaux.xr1 xmain.xsink.xa1 xmain.xsink.xac1 xmain.xsink.xr1 xmain.xsink.xrc1 xmain.xcn.xr1 xnull.xin.xaux.xa1 xnull.xin.xtaux.xa1 xnull.xin.xtaux.xr1 xnull.xsink.xa1 xnull.xsink.xac1 xnull.xsink.xr1 xnull.xsink.xrc1 xnull.xcn.xr1
   let id = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
   let gm = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
@@ -38,7 +37,7 @@ foreach dev xmain.xaux.xa1 xmain.xta1 xmain.xtr1 xmain.xsink.xa1 xmain.xsink.xac
   let margin = vds - vdsat
   echo device $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
-foreach dev xdr1
+foreach dev xdrv.xr1
   let id = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
   let gm = @m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
@@ -46,7 +45,7 @@ foreach dev xdr1
   let margin = vds - vdsat
   echo device xmain.$dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
-foreach dev xos1 xor1
+foreach dev xos.xa1 xos.xr1
   let id = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
   let gm = @m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
