@@ -24,13 +24,5 @@ rrm xdut.ref_m vref 1e12
 .control
 op
 print v(xdut.hold_n) v(xdut.ref_n) v(xdut.hold_m) v(xdut.ref_m) v(out)
-ac dec 40 10 100meg
-let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let loop_phase = 180*cph(loop)/pi
-meas ac ugb_hz when loop_db=0
-meas ac phase_deg find loop_phase at=ugb_hz
-let ugb_mhz = ugb_hz/1e6
-let pm_deg = 180 + phase_deg
-print ugb_mhz pm_deg
+.include loop_gain.spice
 .endc
