@@ -148,3 +148,134 @@ case bench_control.open_loop_no_aux_source {
         error "a run with no auxiliary source was not voided"
     }
 }
+
+# SLEW RATE
+# Stand-ins of tests/cases/slew step INP by 1 V from 2 V, and OUT follows with
+# straight ramps of known V/us.
+proc stand_in_file {folder name} {
+    global CASES
+    set channel [open [file join $CASES $folder $name.cir] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+proc slew_run {name} {
+    return [bench_run slew_$name [stand_in_file slew $name] slew.spice]
+}
+
+proc expect_voided {log name} {
+    if {![catch {runlog::figure $log $name} message] || ![string match "*voided*" $message]} {
+        error "$log: $name was read, but the run should have been voided"
+    }
+}
+
+case bench_control.slew_rise_slower {
+    set log [slew_run rise_slower]
+    near $log rise_vus 4 1e-3
+    near $log fall_vus 6 1e-3
+    near $log slew_vus 4 1e-3
+}
+
+case bench_control.slew_fall_slower {
+    set log [slew_run fall_slower]
+    near $log rise_vus 6 1e-3
+    near $log fall_vus 4 1e-3
+    near $log slew_vus 4 1e-3
+}
+
+case bench_control.slew_rise_just_past {
+    near [slew_run rise_just_past] slew_vus 4.95 1e-3
+}
+
+case bench_control.slew_rise_just_inside {
+    near [slew_run rise_just_inside] slew_vus 5.05 1e-3
+}
+
+case bench_control.slew_fall_just_past {
+    near [slew_run fall_just_past] slew_vus 4.95 1e-3
+}
+
+case bench_control.slew_fall_just_inside {
+    near [slew_run fall_just_inside] slew_vus 5.05 1e-3
+}
+
+# Ringing after the rise crosses 80 % falling before the real falling edge
+case bench_control.slew_ringing {
+    set log [slew_run ringing]
+    near $log rise_vus 5 1e-3
+    near $log fall_vus 4 1e-3
+}
+
+case bench_control.slew_flat_output {
+    expect_voided [slew_run flat_output] slew_vus
+}
+
+case bench_control.slew_no_output {
+    expect_voided [slew_run no_output] slew_vus
+}
+
+case bench_control.slew_flat_input {
+    expect_voided [slew_run flat_input] slew_vus
+}
+
+case bench_control.slew_short_rise {
+    expect_voided [slew_run short_rise] slew_vus
+}
+
+# LOOP GAIN
+# Stand-ins of tests/cases/loop_gain are two-pole loops, whose unity-gain
+# frequency and phase margin are solved here.
+proc two_pole {gain pole1 pole2} {
+    set low 1.0
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt((1 + pow($f / $pole1, 2)) * (1 + pow($f / $pole2, 2)))}]
+        if {$magnitude > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set margin [expr {180 - (atan($low / $pole1) + atan($low / $pole2)) * 180 / acos(-1)}]
+    return [list [expr {$low / 1e6}] $margin]
+}
+
+proc loop_run {name} {
+    return [bench_run loop_$name [stand_in_file loop_gain $name] loop_gain.spice]
+}
+
+proc expect_loop {log gain pole1 pole2} {
+    lassign [two_pole $gain $pole1 $pole2] unity margin
+    near $log ugb_mhz $unity [expr {2e-3 * $unity}]
+    near $log pm_deg $margin 0.1
+}
+
+case bench_control.loop_typical {
+    expect_loop [loop_run typical] 1000 3.5e3 6e6
+}
+
+case bench_control.loop_just_past {
+    set log [loop_run just_past]
+    expect_loop $log 1000 2.8e3 1.95e6
+    if {[runlog::figure $log ugb_mhz] >= 2 || [runlog::figure $log pm_deg] >= 45} {
+        error "the stand-in just past 2 MHz and 45 deg read as met"
+    }
+}
+
+case bench_control.loop_just_inside {
+    set log [loop_run just_inside]
+    expect_loop $log 1000 2.82e3 2.04e6
+    if {[runlog::figure $log ugb_mhz] < 2 || [runlog::figure $log pm_deg] < 45} {
+        error "the stand-in just inside 2 MHz and 45 deg read as missed"
+    }
+}
+
+case bench_control.loop_below_unity {
+    expect_voided [loop_run below_unity] ugb_mhz
+}
+
+case bench_control.loop_no_probe {
+    expect_voided [loop_run no_probe] ugb_mhz
+}
