@@ -446,6 +446,15 @@ simulated on its schematic hierarchy. All benches run at reltol 1e-5.
      - follower into CL and RL, clock held in phase 1 or 2, loop gain by a voltage
        probe at INN
      - ugb_mhz, pm_deg
+   * - main_loop
+     - azamp_main
+     - follower into CL and RL, AP and AN tied to VREF through 1 TOhm, loop gain
+       by the same probe
+     - ugb_mhz, pm_deg
+   * - main_slew
+     - azamp_main
+     - follower into CL and RL, INP stepped by 1 V about VREF and back
+     - rise_vus, fall_vus, slew_vus (the lesser edge)
 
 Every bias current of the benches is an ideal source scaled by a replica of the
 sizing deck's weak-inversion core (node s, 1 at tt), so that the currents follow
@@ -852,6 +861,300 @@ holds 9,876 resistors and 511 capacitors beside its 182 devices, so each extract
 transient costs about eight schematic ones, which is the price that CI will pay
 when the whole amplifier's rows move to its layout.
 
+Main amplifier's loop and slew
+------------------------------
+
+The main amplifier has two benches of its own, which run it alone as a follower
+into CL and RL with the bias currents of ``ol_main``. ``main_loop`` reads the loop
+gain through the probe of the core loops, with AP and AN tied to VREF through
+1 TOhm at gmin 1e-18 (design review N1). Its control part,
+``benches/loop_gain.spice``, is the one that the core loops now include, and
+their figures did not move. ``main_slew`` steps INP by 1 V about VREF, as the
+sizing deck's follower does (1 ns edges at 0.2 us and 1.6 us, 3 us in all).
+``benches/slew.spice`` reads each edge of OUT from 20 % to 80 % of the input's own
+step, searching each from the input's crossing of half the step, so that ringing
+after the rise is not read as the fall. ``tests/bench_control.test`` holds both
+control parts on stand-in loops and ramps.
+
+The figures below are from ``signoff sim signoff/azamp.toml BENCH --corner CORNER
+--schematic --samples 0``, run by ``tclsh study/slew/run.tcl`` on commit 6c07de8
+with two cores. Each run is one ngspice process on one thread, and its wall time
+is that of the whole ``signoff sim`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Row
+   * - ugb_mhz
+     - 3.04
+     - 2.39
+     - 4.01
+     - main_ugb, 2 min
+   * - pm_deg
+     - 88.0
+     - 91.9
+     - 82.4
+     - main_pm, 45 min
+   * - rise_vus, fall_vus
+     - 4.52, 4.53
+     - 3.85, 3.96
+     - 5.51, 5.35
+     -
+   * - slew_vus
+     - 4.52
+     - 3.85
+     - 5.35
+     - main_slew, 5 min (stretch)
+   * - wall time of main_loop, main_slew (s)
+     - 1.3, 1.6
+     - 1.3, 1.5
+     - 1.2, 1.8
+     -
+
+The loop figures agree with ``core_loop1`` to 0.1 %. The slew rates agree with
+the sizing note's follower (4.50 and 3.80 V/us at tt and ss_hot), and the stretch
+row is missed at tt and ss_hot.
+
+Unity-gain frequency by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+As in the sizing note's estimate (design review C7), the hand value is
+gm_eff / (2 pi C_C) times A2 / (1 + A2), with gm_eff, C_C and A2 from the sizing
+note's run on commit f4b42ac. The sizing's own estimate adds the Miller zero of
+the nulling resistor and the output pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm_eff (uS)
+     - C_C (pF)
+     - A2
+     - Hand (MHz)
+     - With zero and pole (MHz)
+     - main_loop (MHz)
+     - Hand over main_loop
+   * - tt
+     - 350.1
+     - 15.94
+     - 5.30
+     - 2.94
+     - 3.01
+     - 3.04
+     - 0.97
+   * - ss_hot
+     - 300.7
+     - 18.04
+     - 4.25
+     - 2.15
+     - 2.27
+     - 2.39
+     - 0.90
+   * - ff_cold
+     - 414.3
+     - 13.97
+     - 6.44
+     - 4.09
+     - 4.01
+     - 4.01
+     - 1.02
+
+The plain hand value reads 10 % low at ss_hot. With the zero and the pole the
+estimate comes within 5 % at every corner.
+
+What limits the slew
+~~~~~~~~~~~~~~~~~~~~
+
+``tclsh study/slew/run.tcl`` reruns each deck of ``main_slew`` and ``main_loop``
+that ``signoff sim`` left, in a folder of its own, with a 0 V source in series
+with C_C, each folding cascode, each side of the pair, the output sink, the
+driver and CL. It stops unless the rerun gives signoff's figures. It prints the
+mean of each current over each edge's 20 % to 80 % window and the least current
+of each cascode and of the driver there. The run on commit 6c07de8 read, in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - V/us
+     - Into C_C
+     - Cascode A (least)
+     - Cascode B (least)
+     - Pair A, B
+     - Output sink
+     - Driver (least)
+     - Into CL
+   * - tt, rise
+     - 4.52
+     - -85.6
+     - 86.8 (70.9)
+     - 0.1 (-0.2)
+     - 13.6, 103.2
+     - 283.6
+     - 463.3 (447.4)
+     - 90.2
+   * - tt, fall
+     - 4.53
+     - 89.8
+     - 0.0 (-1.6)
+     - 79.5 (72.0)
+     - 101.6, 20.4
+     - 281.6
+     - 98.4 (81.9)
+     - -90.9
+   * - ss_hot, rise
+     - 3.85
+     - -85.1
+     - 87.3 (65.5)
+     - 0.0 (-2.6)
+     - 18.9, 106.7
+     - 302.2
+     - 469.0 (451.0)
+     - 76.4
+   * - ss_hot, fall
+     - 3.96
+     - 90.1
+     - -0.1 (-4.3)
+     - 80.9 (66.1)
+     - 106.6, 26.0
+     - 300.5
+     - 127.9 (113.9)
+     - -79.1
+   * - ff_cold, rise
+     - 5.51
+     - -89.1
+     - 89.8 (76.2)
+     - 0.1 (-0.3)
+     - 9.2, 104.2
+     - 276.7
+     - 479.3 (467.5)
+     - 110.0
+   * - ff_cold, fall
+     - 5.35
+     - 92.4
+     - 0.0 (-1.1)
+     - 81.0 (72.8)
+     - 101.1, 16.7
+     - 274.3
+     - 72.6 (54.3)
+     - -107.3
+
+The first stage limits both edges at all three corners. On each edge the side of
+the pair that takes the tail starves its cascode, so the side that should be off
+decides what reaches C_C. The pair's tail (120 uA at tt) is larger than one
+folding sink (100 uA), and the part of it that the starved side cannot take is
+pushed into the other side, which keeps 9 to 26 uA. What is left of that side's
+sink, 85 to 92 uA, flows into C_C. The output stage has room on both edges. On the
+fall the driver still carries at least 54 uA, so the output sink's 274 to 302 uA
+is never all taken by CL. On the rise the driver carries 463 to 479 uA while O1
+moves by less than 60 mV over the window, so the driver follows the first stage
+and sets no limit of its own.
+
+Attempts
+~~~~~~~~
+
+Two changes were tried, one at a time, in the study's copies of the decks and the
+cells. The committed benches and cells are unchanged.
+
+- ``sink_tail``: the folding sinks raised to the tail's current, ISINK 30 uA in
+  place of 25 uA, with the cascode bias diodes at the sizing's ratios (ICN
+  15 uA, ICP 15 uA).
+- ``comp_38``: C_C of 38 units in place of 51. The count comes from the base run,
+  with the ss_hot rate scaled as 1/C_C (3.85 times 51/38 is 5.17 V/us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, corner
+     - Rise, fall (V/us)
+     - UGB (MHz)
+     - PM (deg)
+     - Loop gain at 10 Hz (dB)
+     - Added supply (uA)
+   * - base, tt
+     - 4.52, 4.53
+     - 3.04
+     - 88.0
+     - 102.6
+     -
+   * - base, ss_hot
+     - 3.85, 3.96
+     - 2.39
+     - 91.9
+     - 99.0
+     -
+   * - base, ff_cold
+     - 5.51, 5.35
+     - 4.01
+     - 82.4
+     - 83.7
+     -
+   * - sink_tail, tt
+     - 6.02, 5.52
+     - 3.04
+     - 89.0
+     - 99.4
+     - 52.5
+   * - sink_tail, ss_hot
+     - 5.18, 4.67
+     - 2.37
+     - 91.5
+     - 75.9
+     - 56.3
+   * - sink_tail, ff_cold
+     - 7.12, 6.26
+     - 4.02
+     - 83.7
+     - 82.3
+     - 51.1
+   * - comp_38, tt
+     - 6.16, 5.94
+     - 3.74
+     - 78.5
+     - 103.0
+     - 0
+   * - comp_38, ss_hot
+     - 5.20, 5.21
+     - 2.96
+     - 82.4
+     - 99.3
+     - 0
+   * - comp_38, ff_cold
+     - 7.58, 6.78
+     - 4.89
+     - 72.5
+     - 83.7
+     - 0
+
+Raising the sinks lifts the current into C_C to 109 to 118 uA, but the fall at
+ss_hot reaches only 4.67 V/us. Each load then carries 60 uA, and the loop gain at
+10 Hz falls by 23 dB at ss_hot. That points to the load's cascode leaving
+saturation, as the sizing note found with 65 uA a load, but its margin was not
+read. It also adds 51 to 56 uA at the corners and 75 uA
+at ff_hot_low, which would take the sizing's 1.248 mA there to about 1.32 mA,
+over the 1.3 mA target.
+
+Cutting C_C to 38 units leaves every current as it was and raises each edge by
+about 51/38. The lesser edge is 5.20 V/us at ss_hot, 5.94 at tt and 6.78 at
+ff_cold, the loop keeps 2.96 MHz and 72.5 deg or more, and the supply current
+does not change. It meets the three corners, with 4 % to spare at ss_hot.
+
+The same study at three crossings (``-config study/crossings/crossings.toml
+-corners "ss_cold ss_hot_rlow ff_hot_low"``, same commit) shows where neither
+attempt holds. At ss_cold the bias currents are lowest (about 70 uA a sink), and
+the lesser edge is 2.80 V/us, 3.74 with the raised sinks and 3.82 with 38 units.
+At ss_hot_rlow 38 units leave 63.6 deg of phase margin (73.7 deg with 51). The
+locked slew row is held at the three corners only.
+
+Not run with either change: the core benches (``core_loop1``, ``core_loop2``,
+``core_az`` and the injections), the sizing script, whose choice of C_C (the most
+whole units that give 3 MHz at tt) and whose window of (21) would both move, the
+other crossings, and any layout. A third change was not tried.
+
 Crossings, 150 C and power-up
 -----------------------------
 
@@ -975,11 +1278,13 @@ injections whose held swing is small.
 CI cost
 -------
 
-``signoff run signoff/azamp.toml`` makes 69 transients, each of six periods:
+``signoff run signoff/azamp.toml`` makes 69 transients of six periods each:
 
 - core_az at three corners and 30 samples, 33 runs;
 - the two injection benches at three corners, two transients each, 12 runs;
 - the four injection fault entries, which run their row at three corners, 24 runs.
+
+``main_slew`` adds one transient of 3 us at each corner, about 1.5 s each.
 
 The nulling amplifier's extracted netlist adds no transient: ol_null is an
 operating point and two AC points, run at three corners, at 150 C and over 30

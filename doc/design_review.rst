@@ -337,7 +337,9 @@ say so, and the others come from the sizing note.
      - ``sizing/azsize.tcl``: unity-gain frequency at least 3 MHz at tt, 2.2 MHz
        at ss_hot and 2 MHz at every corner and crossing by AC (2.34 MHz at sf_hot
        at least), and the estimate within 0.8 to 1.25 of the AC reading.
-       ``azamp:*`` (loop_phi1, loop_phi2)
+       ``azamp:*`` (loop_phi1, loop_phi2). ``azamp:spec:main_ugb`` and
+       ``main_pm`` hold the main amplifier alone as a follower on its schematic
+       (``main_loop``, 2.39 MHz at ss_hot).
    * - C8
      - medium
      - Raised by the same review. The main folding sinks (100 uA) carry less than
@@ -348,7 +350,10 @@ say so, and the others come from the sizing note.
        lesser edge from 20 % to 80 %. More slew needs more sink current than the
        load's headroom allows at 1.3 mA, so the row stays short and listed.
      - ``sizing/azsize.tcl`` prints the stretch row at the corners (4.50 V/us at
-       tt, 3.80 V/us at ss_hot). ``azamp:spec:slew`` in ``signoff/pending``
+       tt, 3.80 V/us at ss_hot). ``azamp:spec:slew`` in ``signoff/pending``.
+       The stretch row ``main_slew`` prints the main amplifier's own follower
+       (3.85 V/us at ss_hot), and ``study/slew`` shows the first stage as the
+       limit of both edges at every corner.
    * - C9
      - low
      - Raised by the same review. The load's cascode margin was read with OUT at

@@ -88,9 +88,11 @@ one a port, as the bias block and the clock generator will. The injection benche
 flattens the netlist it is given, moves exactly the pair's 20 INP-side fingers to an
 injected gate and checks the move with the clock held before its transients. The
 design note is `doc/azamp.rst`. `tests/inject.test` holds the injection command,
-and `tests/bench_control.test` runs the control scripts of the clocked and open-loop
-benches (`benches/az_periods.spice`, `benches/open_loop.spice`) on stand-in circuits
-whose figures are known.
+and `tests/bench_control.test` runs the control scripts of the clocked, open-loop,
+loop-gain and slew benches (`benches/az_periods.spice`, `benches/open_loop.spice`,
+`benches/loop_gain.spice`, `benches/slew.spice`) on stand-in circuits whose figures
+are known. The main amplifier's own loop and slew are the benches `main_loop` and
+`main_slew`.
 
 ## Layout
 
@@ -170,5 +172,6 @@ from a fresh run, named by the commit checked out.
 | study/pair_ports | layout offset with the pair's ports at the riser ends, `tclsh study/pair_ports/run.tcl` |
 | study/crossings | the signal path at the crossing corners, at 150 C, from power-up, and its operating points, `tclsh study/crossings/run.tcl` |
 | study/mirror_layout | layout error of the folding mirror with a narrow supply bus or plain alternation, `tclsh study/mirror_layout/run.tcl` |
+| study/slew | what limits each edge of the main amplifier's slew, and changes tried on it, `tclsh study/slew/run.tcl` |
 
 Studies are run by hand, outside CI, and write only under `build/study/`.
