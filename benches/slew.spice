@@ -3,7 +3,8 @@ tran 10n 3u
 
 * STEP LEVELS
 * The input's first value and its greatest give the step, and each edge of OUT
-* is read from 20 % to 80 % of it. A step of less than 1 mV has no edges.
+* is read from 20 % to 80 % of it. A step under 1 mV voids the run on purpose,
+* by naming a vector that does not exist.
 meas tran in_low find v(inp) at=0
 meas tran in_high max v(inp)
 let step_v = in_high - in_low
