@@ -643,10 +643,13 @@ Layout of the nulling amplifier
 The picture is made by ``make pictures`` (``doc/floorplan.py`` on the GDS that
 ``signoff extract`` writes). The nulling amplifier is one Magic cell that places
 built primitives and wires them, and draws no device of its own. The input stage
-is a cell of its own, so that the main amplifier can place it again. Both are
-drawn by ``layout/azamp_input.tcl`` and ``layout/azamp_null.tcl`` with the
-procedures of ``lib/place.tcl``, and their netlists are ``cells/azamp_input.spice``
-and ``cells/azamp_null.spice``.
+is a cell of its own, so that the main amplifier can place it again. Its floorplan
+and wiring are the procedure ``input::draw`` in ``lib/input.tcl``, which takes the
+2R cell as an option, so that a fault can give one amplifier an input stage of its
+own with another 2R. ``layout/azamp_input.tcl`` calls it with resarray_2r, and
+``layout/azamp_null.tcl`` places the cell it builds. Both use the procedures of
+``lib/place.tcl``, and their netlists are ``cells/azamp_input.spice`` and
+``cells/azamp_null.spice``.
 
 Floorplan
 ~~~~~~~~~

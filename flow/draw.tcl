@@ -13,7 +13,7 @@ if {![file exists $source]} {
     exit 1
 }
 
-foreach file {rules draw mos route guardring ccpair mirror holdswitch resarray mimarray place} {
+foreach file {rules draw mos route guardring ccpair mirror holdswitch resarray mimarray place input} {
     source [file join lib $file.tcl]
 }
 

@@ -106,6 +106,7 @@ whose figures are known.
 | lib/mimarray.tcl | MiM capacitor array, one capacitor a column, on one bottom plate |
 | lib/guardring.tcl | tap ring around a cell |
 | lib/place.tcl | placement of built cells and their wiring: metal4 tracks, metal5 trunks and via stacks to the ports |
+| lib/input.tcl | the input stage's floorplan and wiring, with its 2R cell as an option |
 | layout/CELL.tcl | the generator call of each primitive, or the floorplan and wiring of each block |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
