@@ -609,11 +609,23 @@ Faults
 own pair's two injection rows, each entry on a figure. In the main amplifier the
 patch puts four 2R arrays in parallel in its netlist. In the nulling amplifier
 (``tests/faults/r2_quarter_null.patch``) it changes the layout and the netlist
-alike: the input stage places a 2R array of sixteen units a side, a new primitive
-that the patch adds, so LVS still matches and only the figures can catch it. The
-fault's build remakes the layout (``make build/layout/azamp_null.mag``), and
-signoff extracts it again. The earlier netlist-only patch of the nulling amplifier
-tested nothing that this one does not, and was replaced.
+alike. The patch adds a 2R array of sixteen units a side and an input stage of the
+nulling amplifier's own, azamp_input_quarter, drawn by ``input::draw`` with that
+array, and the nulling amplifier places it in place of azamp_input. LVS still
+matches, so only the figures can catch it. The fault's build remakes the layout
+(``make build/layout/azamp_null.mag``), and signoff extracts it again. The earlier
+netlist-only patch of the nulling amplifier tested nothing that this one does not,
+and was replaced.
+
+azamp_input itself is left as it is, because the main amplifier will place it too,
+and a patch of it would then cut both amplifiers' 2R (design review C11).
+``tests/fault_scope.test`` runs ``checks/fault_scope.tcl`` on each amplifier's
+fault patch. The check applies the patch to a copy of the project, flattens
+azamp_core from the configuration's schematic list before and after, and fails
+unless every device that was added, removed or changed lies under the
+amplifier's instance (XNULL or XMAIN). A patch that changes no device fails too.
+Its cases include a cut of azamp_input's 2R on a copy in which the main amplifier
+places azamp_input, which both amplifiers' instances see.
 
 .. list-table::
    :header-rows: 1

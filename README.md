@@ -92,6 +92,14 @@ and `tests/bench_control.test` runs the control scripts of the clocked and open-
 benches (`benches/az_periods.spice`, `benches/open_loop.spice`) on stand-in circuits
 whose figures are known.
 
+Each amplifier's planted 2R fault must change that amplifier alone, so that its
+own rows are the ones that catch it. `tests/fault_scope.test` lists each fault
+patch with its amplifier and runs `checks/fault_scope.tcl` on them:
+
+| check | reads | passes when |
+|---|---|---|
+| checks/fault_scope.tcl | each patch, applied to a copy of the project, and azamp_core flattened from `signoff/azamp.toml`'s schematic list before and after | at least one device differs, and every added, removed or changed device lies under the named amplifier's instance in azamp_core |
+
 ## Layout
 
 | file | content |
