@@ -620,11 +620,23 @@ Faults
 own pair's two injection rows, each entry on a figure. In the main amplifier the
 patch puts four 2R arrays in parallel in its netlist. In the nulling amplifier
 (``tests/faults/r2_quarter_null.patch``) it changes the layout and the netlist
-alike: the input stage places a 2R array of sixteen units a side, a new primitive
-that the patch adds, so LVS still matches and only the figures can catch it. The
-fault's build remakes the layout (``make build/layout/azamp_null.mag``), and
-signoff extracts it again. The earlier netlist-only patch of the nulling amplifier
-tested nothing that this one does not, and was replaced.
+alike. The patch adds a 2R array of sixteen units a side and an input stage of the
+nulling amplifier's own, azamp_input_quarter, drawn by ``input::draw`` with that
+array, and the nulling amplifier places it in place of azamp_input. LVS still
+matches, so only the figures can catch it. The fault's build remakes the layout
+(``make build/layout/azamp_null.mag``), and signoff extracts it again. The earlier
+netlist-only patch of the nulling amplifier tested nothing that this one does not,
+and was replaced.
+
+azamp_input itself is left as it is, because the main amplifier will place it too,
+and a patch of it would then cut both amplifiers' 2R (design review C11).
+``tests/fault_scope.test`` runs ``checks/fault_scope.tcl`` on each amplifier's
+fault patch. The check applies the patch to a copy of the project, flattens
+azamp_core from the configuration's schematic list before and after, and fails
+unless every device that was added, removed or changed lies under the
+amplifier's instance (XNULL or XMAIN). A patch that changes no device fails too.
+Its cases include a cut of azamp_input's 2R on a copy in which the main amplifier
+places azamp_input, which both amplifiers' instances see.
 
 .. list-table::
    :header-rows: 1
@@ -654,10 +666,13 @@ Layout of the nulling amplifier
 The picture is made by ``make pictures`` (``doc/floorplan.py`` on the GDS that
 ``signoff extract`` writes). The nulling amplifier is one Magic cell that places
 built primitives and wires them, and draws no device of its own. The input stage
-is a cell of its own, so that the main amplifier can place it again. Both are
-drawn by ``layout/azamp_input.tcl`` and ``layout/azamp_null.tcl`` with the
-procedures of ``lib/place.tcl``, and their netlists are ``cells/azamp_input.spice``
-and ``cells/azamp_null.spice``.
+is a cell of its own, so that the main amplifier can place it again. Its floorplan
+and wiring are the procedure ``input::draw`` in ``lib/input.tcl``, which takes the
+2R cell as an option, so that a fault can give one amplifier an input stage of its
+own with another 2R. ``layout/azamp_input.tcl`` calls it with resarray_2r, and
+``layout/azamp_null.tcl`` places the cell it builds. Both use the procedures of
+``lib/place.tcl``, and their netlists are ``cells/azamp_input.spice`` and
+``cells/azamp_null.spice``.
 
 Floorplan
 ~~~~~~~~~

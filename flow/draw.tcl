@@ -13,7 +13,7 @@ if {![file exists $source]} {
     exit 1
 }
 
-foreach file {rules draw mos route guardring ccpair mirror holdswitch resarray mimarray place amplifier} {
+foreach file {rules draw mos route guardring ccpair mirror holdswitch resarray mimarray place input amplifier} {
     source [file join lib $file.tcl]
 }
 

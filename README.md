@@ -97,6 +97,14 @@ loop-gain and slew benches (`benches/az_periods.spice`, `benches/open_loop.spice
 are known. The main amplifier's own loop and slew are the benches `main_loop` and
 `main_slew`.
 
+Each amplifier's planted 2R fault must change that amplifier alone, so that its
+own rows are the ones that catch it. `tests/fault_scope.test` lists each fault
+patch with its amplifier and runs `checks/fault_scope.tcl` on them:
+
+| check | reads | passes when |
+|---|---|---|
+| checks/fault_scope.tcl | each patch, applied to a copy of the project, and azamp_core flattened from `signoff/azamp.toml`'s schematic list before and after | at least one device differs, and every added, removed or changed device lies under the named amplifier's instance in azamp_core |
+
 ## Layout
 
 | file | content |
@@ -111,6 +119,7 @@ are known. The main amplifier's own loop and slew are the benches `main_loop` an
 | lib/mimarray.tcl | MiM capacitor array, one capacitor a column, on one bottom plate |
 | lib/guardring.tcl | tap ring around a cell |
 | lib/place.tcl | placement of built cells and their wiring: metal4 tracks, metal5 trunks and via stacks to the ports |
+| lib/input.tcl | the input stage's floorplan and wiring, with its 2R cell as an option |
 | layout/CELL.tcl | the generator call of each primitive, or the floorplan and wiring of each block |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
