@@ -9,8 +9,8 @@ set fold [amplifier::fold azamp_input B]
 dict with fold {}
 set gap 2500
 lassign [place::bbox load] - - load_x1
-lassign [place::bbox input] - - - core_top
-set column [expr {$load_x1 + $gap}]
+lassign [place::bbox input] - - input_x1 core_top
+set column [expr {max($load_x1, $input_x1) + $gap}]
 
 lassign [place::pin load OUT1] - - o1_y1 - o1_y2
 set o1_y 32400

@@ -34,14 +34,27 @@ case fault_scope.null_fault_named_against_main {
         {24 of 24 outside XMAIN: XNULL/XIN/X2R/XA5 \(added\)}
 }
 
-case fault_scope.changed_device_inside {
-    set result [scope [case_patch ncn_finger_long.patch] azamp_null]
+case fault_scope.added_device_inside {
+    set result [scope [case_patch null_second_diode.patch] azamp_null]
     expect_pass $result
-    expect_match $result {0 added, 0 removed, 1 changed, all under XNULL}
+    expect_match $result {3 added, 0 removed, 0 changed, all under XNULL}
 }
 
-case fault_scope.changed_device_outside {
-    expect_fail [scope [case_patch ncn_finger_long.patch] azamp_main] {1 of 1 outside XMAIN: XNULL/XCN/XR2 \(changed\)}
+case fault_scope.added_device_outside {
+    expect_fail [scope [case_patch null_second_diode.patch] azamp_main] {3 of 3 outside XMAIN: XNULL/XCN2/}
+}
+
+case fault_scope.main_fault_named_against_null {
+    expect_fail [scope tests/faults/r2_quarter.patch azamp_null] {24 of 24 outside XNULL: XMAIN/XIN/X2R/}
+}
+
+# A primitive that both amplifiers place changes under each
+case fault_scope.shared_primitive_null {
+    expect_fail [scope [case_patch ncn_finger_long.patch] azamp_null] {0 added, 0 removed, 2 changed.* 1 of 2 outside XNULL: XMAIN/XCN/XR2 \(changed\)}
+}
+
+case fault_scope.shared_primitive_main {
+    expect_fail [scope [case_patch ncn_finger_long.patch] azamp_main] {1 of 2 outside XMAIN: XNULL/XCN/XR2 \(changed\)}
 }
 
 # XNULL2 begins with the nulling amplifier's instance name but is another instance
@@ -55,20 +68,19 @@ case fault_scope.one_failure_among_passes {
 }
 
 # SHARED INPUT STAGE
-# With the main amplifier placing azamp_input, a cut of azamp_input reaches
-# both amplifiers, while the nulling amplifier's own fault still does not
-set shared [list -base [case_patch main_places_input.patch]]
+# Both amplifiers place azamp_input, so a cut of azamp_input reaches both, while
+# each amplifier's own fault still does not
 
 case fault_scope.shared_input_cut_null {
-    expect_fail [scope {*}$shared [case_patch input_r2_quarter.patch] azamp_null] {60 added.* 30 of 60 outside XNULL: XMAIN/XIN/X2R2/}
+    expect_fail [scope [case_patch input_r2_quarter.patch] azamp_null] {60 added.* 30 of 60 outside XNULL: XMAIN/XIN/X2R2/}
 }
 
 case fault_scope.shared_input_cut_main {
-    expect_fail [scope {*}$shared [case_patch input_r2_quarter.patch] azamp_main] {60 added.* 30 of 60 outside XMAIN: XNULL/XIN/X2R2/}
+    expect_fail [scope [case_patch input_r2_quarter.patch] azamp_main] {60 added.* 30 of 60 outside XMAIN: XNULL/XIN/X2R2/}
 }
 
 case fault_scope.shared_input_null_fault {
-    set result [scope {*}$shared tests/faults/r2_quarter_null.patch azamp_null]
+    set result [scope tests/faults/r2_quarter_null.patch azamp_null]
     expect_pass $result
     expect_match $result {24 added, 0 removed, 0 changed, all under XNULL}
 }
