@@ -117,14 +117,17 @@ check-sizing: build/sizing/sizing.rst
 	exit $$status
 
 # The committed floorplan picture, from the layout that signoff extracts
-pictures: build/extracted/azamp_null.spice
+pictures: build/extracted/azamp_null.spice build/extracted/azamp_main.spice
 	$(PYTHON_EXE) doc/floorplan.py build/extracted/azamp_null.gds azamp_null doc/azamp_null.png --width 1000 \
 		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input diode_ncn=ncn diode_pcp=pcp
+	$(PYTHON_EXE) doc/floorplan.py build/extracted/azamp_main.gds azamp_main doc/azamp_main.png --width 1200 \
+		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input diode_ncn=ncn diode_pcp=pcp \
+		mirror_pdrv=driver mirror_nout=sink resarray_rz=Rz mimarray_comp=C_C
 
-build/extracted/azamp_null.spice: build/layout/azamp_null.mag signoff/azamp.toml
+build/extracted/azamp_null.spice build/extracted/azamp_main.spice: build/extracted/%.spice: build/layout/%.mag signoff/azamp.toml
 	@mkdir -p build/log
-	signoff extract signoff/azamp.toml azamp_null > build/log/azamp_null.extract.log 2>&1 \
-		|| { cat build/log/azamp_null.extract.log; exit 1; }
+	signoff extract signoff/azamp.toml $* > build/log/$*.extract.log 2>&1 \
+		|| { cat build/log/$*.extract.log; exit 1; }
 
 sizing-doc:
 	tclsh sizing/azsize.tcl -work build/sizing/runs -rst doc/sizing.rst

@@ -617,26 +617,28 @@ Faults
 ~~~~~~
 
 2R cut to a quarter in either amplifier is caught by its range window and by its
-own pair's two injection rows, each entry on a figure. In the main amplifier the
-patch puts four 2R arrays in parallel in its netlist. In the nulling amplifier
-(``tests/faults/r2_quarter_null.patch``) it changes the layout and the netlist
-alike. The patch adds a 2R array of sixteen units a side and an input stage of the
-nulling amplifier's own, azamp_input_quarter, drawn by ``input::draw`` with that
-array, and the nulling amplifier places it in place of azamp_input. LVS still
-matches, so only the figures can catch it. The fault's build remakes the layout
-(``make build/layout/azamp_null.mag``), and signoff extracts it again. The earlier
-netlist-only patch of the nulling amplifier tested nothing that this one does not,
-and was replaced.
+own pair's two injection rows, each entry on a figure. Each amplifier's patch
+(``tests/faults/r2_quarter.patch`` for the main amplifier, whose entries carry the
+locked key, and ``tests/faults/r2_quarter_null.patch``) changes the layout and the
+netlist alike. It adds a 2R array of sixteen units a side and an input stage of
+the amplifier's own, azamp_input_quarter, drawn by ``input::draw`` with that array,
+and that amplifier alone places it in place of azamp_input. LVS still matches, so
+only the figures can catch it. The fault's build remakes the amplifier's layout
+(``make build/layout/azamp_main.mag`` or ``azamp_null.mag``), and signoff extracts
+it again. The main amplifier's layout leaves its output column right of the wider
+input stage, so that the faulted cell is clean in DRC and LVS too (checked by
+``signoff run --only drc,lvs,pex`` on a patched copy of commit ae48a7b). The
+earlier netlist-only patches tested nothing that these do not, and were replaced.
 
-azamp_input itself is left as it is, because the main amplifier will place it too,
-and a patch of it would then cut both amplifiers' 2R (design review C11).
+azamp_input itself is left as it is, because both amplifiers place it, and a
+patch of it would cut both amplifiers' 2R (design review C11).
 ``tests/fault_scope.test`` runs ``checks/fault_scope.tcl`` on each amplifier's
 fault patch. The check applies the patch to a copy of the project, flattens
 azamp_core from the configuration's schematic list before and after, and fails
 unless every device that was added, removed or changed lies under the
 amplifier's instance (XNULL or XMAIN). A patch that changes no device fails too.
-Its cases include a cut of azamp_input's 2R on a copy in which the main amplifier
-places azamp_input, which both amplifiers' instances see.
+Its cases include a cut of azamp_input's 2R and a change of one finger of
+diode_ncn, which both amplifiers place, and which both amplifiers' instances see.
 
 .. list-table::
    :header-rows: 1
