@@ -282,6 +282,14 @@ proc azsize::miller_share {gain} {
     return [expr {$gain / (1 + $gain)}]
 }
 
+# Slew rate SLEW read with COMPENSATION, for the same current into OTHER
+proc azsize::slew_with {slew compensation other} {
+    set slew [positive "slew rate" $slew]
+    set compensation [positive C_C $compensation]
+    set other [positive "other C_C" $other]
+    return [finite "slew rate" [expr {$slew * $compensation / $other}]]
+}
+
 proc azsize::compensation {gm_effective unity} {
     set gm_effective [positive gm_eff $gm_effective]
     set unity [positive "unity-gain frequency" $unity]
@@ -420,8 +428,11 @@ namespace eval azsize {
     dict set design offset_max 10e-3        ;# inherent offset of each amplifier, V_os max of (9)
     dict set design load_c 20e-12
     dict set design load_r 10e3
-    dict set design comp_units 51            ;# MiM units of C_C
+    dict set design comp_units 36            ;# MiM units of C_C
+    dict set design comp_rows 3              ;# rows of mimarray_comp
+    dict set design comp_wiring 1.06         ;# extracted C_C over its units, 11.90 over 11.25 pF at tt
     dict set design unity_target 3e6
+    dict set design slew_target 5            ;# V/us, the stretch row at the corners
     dict set design clocks {1e3 10e3 20e3}
     dict set design switch_copies 1000
 
@@ -868,6 +879,7 @@ proc azsize::counts {root} {
 
 proc azsize::evaluate {root kit work from} {
     variable points
+    variable corners
     variable lengths
     variable alpha_window
     variable alpha_aim
@@ -920,24 +932,33 @@ proc azsize::evaluate {root kit work from} {
     dict set results lengths $choices
     dict set results length_choice $best
 
-    # Compensation for the unity-gain target at tt: the most whole units of the
-    # compensation array whose estimate still reaches it. The Miller loop keeps
-    # A2/(1 + A2) of gm_eff/C_C.
+    # Compensation: the most whole rows of the compensation array whose estimate
+    # still reaches the unity-gain target at tt and whose follower still slews at
+    # the target at the three corners. The Miller loop keeps A2/(1 + A2) of
+    # gm_eff/C_C. The first stage's current into C_C sets both edges, so the
+    # rate read with the drawn units is scaled as 1/C_C, and the extracted
+    # array's wiring is counted against it, because the deck has none.
     set unit [expr {[dict get $tt comp_pf] * 1e-12 / [dict get $counts comp]}]
     set drive [expr {[dict get $tt main gm_effective] * [miller_share [dict get $tt second_gain]]}]
+    set drawn [setting comp_units]
     dict set results compensation_needed [compensation $drive [setting unity_target]]
     set fit 0
-    for {set units 1} {$units <= 4 * [dict get $counts comp]} {incr units} {
+    for {set units [setting comp_rows]} {$units <= 4 * [dict get $counts comp]} {incr units [setting comp_rows]} {
         set comp [expr {$units * $unit}]
         set unity [crossover [unity_gain_frequency $drive $comp] $comp [dict get $tt nulling] \
             [dict get $tt gm_out] [dict get $tt pole]]
-        if {$unity >= [setting unity_target]} {
+        set slews {}
+        foreach corner $corners {
+            lappend slews $corner [slew_with [dict get $results points $corner slew] \
+                [expr {$drawn * $unit}] [expr {$comp * [setting comp_wiring]}]]
+        }
+        if {$unity >= [setting unity_target] && [lindex [worst min $slews] 1] >= [setting slew_target]} {
             set fit $units
         }
     }
     dict set results compensation_fit $fit
-    set units [setting comp_units]
-    dict set results compensation_units $units
+    dict set results compensation_units $drawn
+    set units $drawn
 
     # A nulling resistor that would put the zero on the output pole at tt, beside
     # the one 2R unit drawn
@@ -1008,7 +1029,7 @@ proc azsize::targets {results} {
     lappend rows [list "unity-gain frequency" tt [expr {[dict get $tt loop_unity] * 1e-6}] 3 "" MHz]
     lappend rows [list "unity-gain frequency" ss_hot [expr {[dict get $results points ss_hot loop_unity] * 1e-6}] 2.2 "" MHz]
     lappend rows [list "phase margin" tt [dict get $tt loop_margin] 60 "" deg]
-    lappend rows [list "C_C units for 3 MHz" tt [dict get $results compensation_fit] \
+    lappend rows [list "C_C units for 3 MHz and 5 V/us" tt [dict get $results compensation_fit] \
         [setting comp_units] [setting comp_units] ""]
     foreach point [dict keys $points] {
         set values [dict get $results points $point]
@@ -1030,7 +1051,7 @@ proc azsize::targets {results} {
             lappend rows [list "$stage saturation margin" $point [dict get $values $stage margin] 0 "" V]
         }
         if {$point in $corners} {
-            lappend rows [list "slew rate" $point [dict get $values slew] 5 "" V/us stretch]
+            lappend rows [list "slew rate" $point [dict get $values slew] [setting slew_target] "" V/us stretch]
         }
     }
     set choice [dict get $results length_choice]
@@ -1192,8 +1213,8 @@ proc azsize::print_report {results judged} {
         puts "droop at $celsius C ($current pA on 20 pF), 1, 10 and 20 kHz: [join $cells {, }] uV"
     }
     puts "auxiliary lengths at tt (L um, alpha_m): [dict get $results lengths]"
-    puts [format "compensation for %.3g MHz at tt: %.4g pF without the zero, %d units fit with it, %d drawn; zero on the output pole with %.4g kOhm, one 2R unit drawn" \
-        [expr {[setting unity_target] * 1e-6}] [expr {[dict get $results compensation_needed] * 1e12}] \
+    puts [format "compensation for %.3g MHz at tt and %g V/us at the corners: %.4g pF without the zero, %d units fit with it and the slew, %d drawn; zero on the output pole with %.4g kOhm, one 2R unit drawn" \
+        [expr {[setting unity_target] * 1e-6}] [setting slew_target] [expr {[dict get $results compensation_needed] * 1e12}] \
         [dict get $results compensation_fit] [dict get $results compensation_units] [expr {[dict get $results nulling] * 1e-3}]]
     set tt [dict get $results points tt]
     puts [format "offset of (9) at A_on = 1e4, tt: %.2f uV at the optimum, %.2f uV at the drawn alphas" \
@@ -1335,6 +1356,22 @@ proc azsize::notes {results} {
         lappend slews $point [dict get $results points $point slew]
     }
     lassign [worst min $slews] slew_point slew_least
+    set short {}
+    set corner_slews {}
+    foreach point {tt ss_hot ff_cold} {
+        set slew [dict get $results points $point slew]
+        lappend corner_slews $point $slew
+        if {$slew < [setting slew_target]} {
+            lappend short $point
+        }
+    }
+    lassign [worst min $corner_slews] corner_point corner_least
+    if {[llength $short]} {
+        set stretch "is short of the [setting slew_target] V/us stretch row at [join $short { and }]"
+    } else {
+        set stretch "meets the [setting slew_target] V/us stretch row at the three corners,\
+            [format %.2f $corner_least] V/us at $corner_point the least"
+    }
 
     set lines {"Notes" "-----" ""}
     lappend lines \
@@ -1354,13 +1391,15 @@ proc azsize::notes {results} {
         "  judged, and the output swing benches must read it." \
         "- The unity-gain frequency takes A2/(1 + A2) of gm_eff/C_C, A2 being the output stage's" \
         "  gain into 10 kOhm ([format %.2f [dict get $tt second_gain]] at tt), and is read again by AC on the main amplifier" \
-        "  with its driver, C_C, nulling resistor, CL and RL. C_C for 3 MHz at tt is $units units" \
-        "  of the compensation array, and ``mimarray_comp`` is drawn with $built units. One 2R" \
-        "  unit is the nulling resistor." \
-        "- The slew rate, read from 20 % to 80 % of a 1 V step of the follower, is short of the" \
-        "  5 V/us stretch row at tt and ss_hot, and the least over the corners and crossings is" \
-        "  [format %.2f $slew_least] V/us at $slew_point. The first stage can deliver no more than its [format %g [expr {[setting main_sink] * 1e6}]] uA sinks, and" \
-        "  the step ends in small-signal settling." \
+        "  with its driver, C_C, nulling resistor, CL and RL. C_C is $units units of the compensation" \
+        "  array, the most whole rows of [setting comp_rows] that keep [format %g [expr {[setting unity_target] * 1e-6}]] MHz at tt and [setting slew_target] V/us at the three" \
+        "  corners, and ``mimarray_comp`` is drawn with $built units. One 2R unit is the nulling resistor." \
+        "- The slew rate is read from 20 % to 80 % of a 1 V step of the follower. It" \
+        "  $stretch." \
+        "  The least over the corners and crossings is [format %.2f $slew_least] V/us at $slew_point. The first stage's current into" \
+        "  C_C sets both edges, and it can deliver no more than its [format %g [expr {[setting main_sink] * 1e6}]] uA sinks. Other counts of C_C" \
+        "  are judged by the rate read with the drawn count, scaled as 1/C_C, with C_C taken [format %g [setting comp_wiring]] times" \
+        "  its units for the wiring that the MiM array's extraction adds." \
         "- The main first stage's r_o at ff_cold is [format %.3g [expr {[dict get $cold main output] * 1e-6}]] MOhm by AC, against" \
         "  [format %.3g [expr {[dict get $cold main output_devices] * 1e-6}]] MOhm from the devices' gds. The NMOS cascode holds about 3 V there and" \
         "  the kit's impact-ionisation current to the substrate sets r_o, so (17) takes r_o by AC." \

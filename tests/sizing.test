@@ -59,11 +59,35 @@ proc judged_value {result name point} {
 case sizing_recorded_pass {
     set result [sizing $sizing_runs]
     expect_pass $result
-    expect_match $result {(?n)^azsize: PASS \(221 targets met at 10 points, stretch rows short: slew rate at tt, slew rate at ss_hot\)$}
-    expect_match $result {(?n)^MISS slew rate +tt +4\.4966 +at least 5 V/us, stretch row$}
+    expect_match $result {(?n)^azsize: PASS \(223 targets met at 10 points\)$}
+    expect_match $result {(?n)^MET  slew rate +ss_hot +5\.4274 +at least 5 V/us, stretch row$}
     expect_match $result {(?n)^MET  alpha_m +tt +27\.994 +25 to 30$}
     expect_match $result {(?n)^MET  auxiliary length for alpha_m at tt +tt +4 +exactly 4 um$}
-    expect_match $result {(?n)^MET  C_C units for 3 MHz +tt +51 +exactly 51$}
+    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +36 +exactly 36$}
+}
+
+# COMPENSATION
+# Units go in whole rows of three, and the slew read with the 36 drawn is scaled
+# as 1/C_C with 1.06 for the extracted wiring. At ss_hot 36 units need 5 x 1.06 =
+# 5.3 V/us, and 39 units need 5.3 x 39 / 36 = 5.7417 V/us at every corner.
+case sizing_compensation_slew_just_short {
+    set folder [sizing_edited comp_short {{ss_hot out.txt "rise_vus = 5.427404e+00" "rise_vus = 5.299900e+00"}}]
+    set result [sizing $folder]
+    expect_fail $result {(?n)^azsize: MISS \(1 of 223 targets: C_C units for 3 MHz and 5 V/us at tt\)$}
+    expect_match $result {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +33 +exactly 36$}
+}
+
+case sizing_compensation_slew_just_enough {
+    set folder [sizing_edited comp_enough {{ss_hot out.txt "rise_vus = 5.427404e+00" "rise_vus = 5.300100e+00"}}]
+    set result [sizing $folder]
+    expect_pass $result
+    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +36 +exactly 36$}
+}
+
+case sizing_compensation_next_row {
+    set folder [sizing_edited comp_next {{ss_hot out.txt "rise_vus = 5.427404e+00" "rise_vus = 5.750000e+00"}
+        {ss_hot out.txt "fall_vus = 5.432617e+00" "fall_vus = 5.750000e+00"}}]
+    expect_match [sizing $folder] {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +39 +exactly 36$}
 }
 
 # (19) from the recorded tt figures, worked apart from the script: gm11 is four
@@ -148,14 +172,14 @@ case sizing_injection_low_step {
     expect_match [sizing $folder] {(?n)^Injection difference +uV +50\.5 }
 }
 
-# The slew rate is the lesser of the two edges: 4.4966 V/us rising and 4.5345
-# falling at tt. With the falling edge at 4.40 it is taken instead.
+# The slew rate is the lesser of the two edges: 6.4821 V/us rising and 6.1992
+# falling at tt. With the rising edge at 6.00 it is taken instead.
 case sizing_slew_lesser_edge {
-    set rising [judged_value [sizing $sizing_runs] "slew rate" tt]
-    set folder [sizing_edited slew_fall {{tt out.txt "fall_vus = 4.534530e+00" "fall_vus = 4.400000e+00"}}]
-    set falling [judged_value [sizing $folder] "slew rate" tt]
-    if {$rising != 4.4966 || $falling != 4.4} {
-        error "slew rate $rising with the recorded edges, $falling with the falling edge at 4.40"
+    set falling [judged_value [sizing $sizing_runs] "slew rate" tt]
+    set folder [sizing_edited slew_rise {{tt out.txt "rise_vus = 6.482086e+00" "rise_vus = 6.000000e+00"}}]
+    set rising [judged_value [sizing $folder] "slew rate" tt]
+    if {$falling != 6.19918 || $rising != 6} {
+        error "slew rate $falling with the recorded edges, $rising with the rising edge at 6.00"
     }
 }
 
@@ -258,7 +282,7 @@ proc refused_input {script pattern} {
 
 case sizing_finger_counts {
     set counts [azsize::counts $ROOT]
-    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 51} {
+    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 36} {
         if {[dict get $counts $role] != $count} {
             error "$role has [dict get $counts $role] fingers, expected $count"
         }

@@ -167,6 +167,11 @@ case sizing_equations.compensation_value {
     near [azsize::compensation 0.354e-3 3e6] 18.78028e-12 1e-6
 }
 
+# 3.8 V/us with 15.94 pF, into 11.25 pF x 1.06 = 11.925 pF: 3.8 x 15.94 / 11.925 = 5.079413 V/us
+case sizing_equations.slew_with_value {
+    near [azsize::slew_with 3.8 15.94e-12 11.925e-12] 5.079413 1e-6
+}
+
 # A pole at the unity-gain frequency takes 45 deg, one three times above it
 # atan(1/3) = 18.435 deg
 case sizing_equations.pole_phase_value {
@@ -291,6 +296,7 @@ set limits {
     gain_window {1.4e7 2.8e7 80 100e-9 10e-12} {0 1 2 3 4} {}
     unity_gain_frequency {0.354e-3 20e-12} {0 1} {}
     compensation {0.354e-3 3e6} {0 1} {}
+    slew_with {3.8 15.94e-12 11.925e-12} {0 1 2} {}
     phase_margin {1e6 3e6} {0 1} {}
     pole_phase {1e6 3e6} {0 1} {}
     zero_phase {3e6 18e-12 3500 0.6e-3} {0 1 3} {2}
@@ -471,6 +477,7 @@ set equations {
     droop leakage_fit leakage spread gain_window unity_gain_frequency
     compensation phase_margin pole_phase zero_phase decibels core_current
     total_current worst inside finite second_stage_gain miller_share crossover
+    slew_with
 }
 
 case sizing_equations.argument_count {
