@@ -33,7 +33,7 @@ single bottom plate, so capm.2b and capm.11 never apply inside a cell.
 Because the dummies sit on the bottom plate, their plate area adds to its
 parasitic. The hold pair's bottom plate goes to VSS in the amplifier. The
 compensation capacitor's bottom plate goes to OUT, the low-impedance side, so
-that the 0.28 pF lands on the output stage rather than on the first stage.
+that the 0.21 pF lands on the output stage rather than on the first stage.
 
 Cells
 -----
@@ -42,10 +42,12 @@ The unit is 12.35 x 12.35 um, 312.5 fF at tt in the kit's model. A unit of
 17.53 um (625 fF) was tried first. With the same dummy ring it gave 34,777 um2
 for the hold pair and 19,672 um2 for the compensation capacitor (area figures of
 ``signoff run --only drc,lvs,pex`` on the working tree before df56d6b). The
-smaller unit thins the dummy ring relative to the active area. The 51 units of
-the compensation capacitor fill either three rows of 17 columns or 17 rows of
-three. The second shape took 17,425 um2 (``signoff run --only drc,lvs`` on the
-working tree before ea84bae), so the cell is drawn with three rows.
+smaller unit thins the dummy ring relative to the active area. The
+compensation capacitor was first drawn with 51 units in three rows of 17
+columns, because 17 rows of three took more area (17,425 um2, ``signoff run
+--only drc,lvs`` on the working tree before ea84bae). It is now 36 units in
+three rows of 12 columns, so that the main amplifier's follower slews 5 V/us at
+every corner (design review C8).
 
 .. list-table::
    :header-rows: 1
@@ -65,19 +67,18 @@ working tree before ea84bae), so the cell is drawn with three rows.
      - CN, CRN, B, VSS
      - 32,347
    * - mimarray_comp
-     - T, 15.94 pF
-     - 51
-     - 3, 17 columns
-     - 95 (19 x 5)
+     - T, 11.25 pF
+     - 36
+     - 3, 12 columns
+     - 70 (14 x 5)
      - T, B, VSS
-     - 17,409
+     - 12,879
 
 Against the architecture's area budget, four hold capacitors take two
 mimarray_hold cells, 64,694 um2 of the 68,000 um2 budgeted. The compensation
-capacitor takes 17,409 um2 of the 18,000 um2 budgeted for it with the VREF
-decoupling, which leaves 591 um2 for the decoupling. The decoupling capacitor
-is not drawn yet. It will need its own share of the 50 % routing allowance or a
-smaller value.
+capacitor takes 12,879 um2 of the 18,000 um2 budgeted for it with the VREF
+decoupling, which leaves 5,121 um2 for the decoupling. The decoupling capacitor
+is not drawn yet.
 
 The kit's model gives each unit ca (w + dw)(l + dw) with ca = 2 fF/um2 and
 dw = 0.15 um at tt. That is ca w l of area, ca dw / 2 a unit of perimeter and
@@ -128,9 +129,12 @@ by ``tests/passive_arrays.test`` on the generator's own procedures.
 Figures
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on commit
-ea84bae, on the extracted netlists with wiring capacitance. Areas in the table
-under Cells come from the same run. The sigma is over the 30 fixed-seed samples at
+The figures below come from ``signoff run signoff/primitives.toml`` on the tree
+of commit a76bc9e (SIGNOFF PASS), on the extracted netlists with wiring
+capacitance, and the ss_hot and ff_cold columns from ``signoff sim
+signoff/primitives.toml mimarray --corner CORNER`` on the same tree. Areas in
+the table under Cells come from the same run. The hold pair's figures did not
+move from the run on commit ea84bae. The sigma is over the 30 fixed-seed samples at
 tt. The corners move the kit's ca and dw (cap high at ss_hot, low at ff_cold).
 
 .. list-table::
@@ -157,13 +161,13 @@ tt. The corners move the kit's ca and dw (cap high at ss_hot, low at ff_cold).
      - 0.472
      - 0.472
    * - compensation capacitor (pF)
-     - 16.853
-     - 18.957
-     - 14.885
+     - 11.897
+     - 13.382
+     - 10.507
    * - compensation bottom-plate parasitic (pF)
-     - 0.277
-     - 0.277
-     - 0.277
+     - 0.208
+     - 0.208
+     - 0.208
    * - hold-to-reference error sigma, 30 samples (%)
      - 0.0059
      -

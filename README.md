@@ -58,7 +58,7 @@ and are never edited here.
 | resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
 | resarray_rz | Miller nulling resistor of the main amplifier, one such unit, a dummy at each end | 1 |
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
-| mimarray_comp | compensation capacitor, 15.94 pF of 51 such units, in a ring of dummy units | 3 |
+| mimarray_comp | compensation capacitor, 11.25 pF of 36 such units, in a ring of dummy units | 3 |
 
 Every pair, mirror and diode has a dummy finger at each row end (gate, source and
 drain on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
