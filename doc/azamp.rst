@@ -1157,6 +1157,111 @@ Not run with either change: the core benches (``core_loop1``, ``core_loop2``,
 whole units that give 3 MHz at tt) and whose window of (21) would both move, the
 other crossings, and any layout. A third change was not tried.
 
+C_C of 36 units
+~~~~~~~~~~~~~~~
+
+C_C is now 36 units, three rows of 12, in place of 51. Thirty-eight units would
+have left 4 % at ss_hot before extraction, and 38 does not fill three rows. The
+tables above keep the 51-unit figures of commit 6c07de8. The figures below are
+from ``signoff sim signoff/azamp.toml BENCH --corner CORNER --schematic --samples
+0`` on commit b058cbd (51 units) and on the tree of commit a76bc9e (36 units),
+one thread a run on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 51 / 36
+     - ss_hot, 51 / 36
+     - ff_cold, 51 / 36
+   * - main_loop ugb_mhz
+     - 3.04 / 3.87
+     - 2.39 / 3.07
+     - 4.01 / 5.06
+   * - main_loop pm_deg
+     - 88.0 / 76.7
+     - 91.9 / 80.6
+     - 82.4 / 70.7
+   * - main_slew rise_vus, fall_vus
+     - 4.53, 4.53 / 6.54, 6.19
+     - 3.85, 3.95 / 5.51, 5.45
+     - 5.52, 5.32 / 8.04, 7.00
+   * - core_loop1 ugb_mhz, pm_deg
+     - 3.04, 88.0 / 3.87, 76.7
+     - 2.40, 91.9 / 3.07, 80.6
+     - 4.01, 82.4 / 5.06, 70.7
+   * - core_loop2 ugb_mhz, pm_deg
+     - 2.99, 86.8 / 3.82, 76.0
+     - 2.36, 90.8 / 3.03, 79.9
+     - 3.95, 81.2 / 4.99, 69.9
+   * - core_az offset_uv
+     - 14.75 / 14.75
+     - 12.85 / 12.84
+     - 14.90 / 14.90
+   * - core_az signed_uv
+     - -14.75 / -14.75
+     - -12.85 / -12.84
+     - -14.90 / -14.90
+   * - core_az settle_periods
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - core_az idd_ma
+     - 0.822 / 0.822
+     - 0.877 / 0.877
+     - 0.802 / 0.802
+
+The lesser edge is 6.19 V/us at tt, 5.45 at ss_hot and 7.00 at ff_cold, so
+``main_slew`` is met at the three corners on the schematic. The loop keeps 3.07 MHz
+and 70.7 deg or more, the clocked path's offset and supply current do not move,
+and each core loop still settles in one period. On the extracted azamp_main
+(``signoff sim signoff/azamp.toml BENCH --corner CORNER --samples 0``, same tree,
+with the floorplan not yet adjusted to the narrower array) the lesser edge is
+6.04, 5.31 and 6.70 V/us and the loop 3.64, 2.89 and 4.71 MHz with 75.5, 79.4 and
+69.5 deg at tt, ss_hot and ff_cold.
+
+At the crossings, ``signoff sim study/crossings/crossings.toml BENCH --corner
+CORNER --samples 0`` on the extracted azamp_main, on the same two trees, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - UGB (MHz), 51 / 36
+     - PM (deg), 51 / 36
+     - Lesser edge (V/us), 51 / 36
+   * - ss_cold
+     - 2.89 / 3.63
+     - 94.9 / 83.1
+     - 2.78 / 4.05
+   * - ff_hot_low
+     - 3.01 / 3.83
+     - 74.5 / 62.4
+     - 6.18 / 7.97
+   * - ss_hot_rlow
+     - 3.00 / 3.81
+     - 73.1 / 61.0
+     - 6.14 / 7.93
+   * - ff_cold_rhigh
+     - 2.81 / 3.56
+     - 98.0 / 86.5
+     - 3.08 / 4.43
+   * - sf_hot
+     - 2.18 / 2.81
+     - 92.0 / 80.8
+     - 3.91 / 5.41
+   * - fs_cold
+     - 3.74 / 4.72
+     - 81.4 / 69.3
+     - 5.19 / 6.70
+
+The least phase margin is 61.0 deg at ss_hot_rlow, against the 45 deg of main_pm.
+The slew stays short at ss_cold (4.05 V/us) and at ff_cold_rhigh (4.43 V/us),
+where the stretch row is not held. ``tclsh study/slew/run.tcl`` no longer runs at
+this tree with either count, because its ammeters look for the flat netlist of
+azamp_main that commit ff9a867 replaced with instances of the primitives, so the
+edge currents with 36 units were not read.
+
 Crossings, 150 C and power-up
 -----------------------------
 

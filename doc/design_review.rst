@@ -332,14 +332,19 @@ say so, and the others come from the sizing note.
      - The estimate keeps A2/(1 + A2) of gm_eff/C_C and the magnitude of the
        Miller zero and the output pole. The device deck runs the main amplifier
        with its driver, C_C, nulling resistor, CL and RL and reads its open-loop
-       gain by AC at every point, now at all six crossings. C_C is 51 units of the
-       MiM array, one 2R unit is the nulling resistor.
+       gain by AC at every point, now at all six crossings. C_C is 36 units of the
+       MiM array, the most whole rows that keep 3 MHz at tt and the follower's
+       5 V/us at the corners (C8), and one 2R unit is the nulling resistor.
      - ``sizing/azsize.tcl``: unity-gain frequency at least 3 MHz at tt, 2.2 MHz
        at ss_hot and 2 MHz at every corner and crossing by AC (2.34 MHz at sf_hot
-       at least), and the estimate within 0.8 to 1.25 of the AC reading.
+       at least), and the estimate within 0.8 to 1.25 of the AC reading. With
+       36 units the sizing note (commit b9709f1) reads 3.92 MHz at tt,
+       3.11 MHz at ss_hot and 3.02 MHz at sf_hot the least, estimates within
+       0.87 to 0.98 of AC, and 60.0 deg at ss_150c_rlow the least margin.
        ``azamp:*`` (loop_phi1, loop_phi2). ``azamp:spec:main_ugb`` and
-       ``main_pm`` hold the main amplifier alone as a follower on its schematic
-       (``main_loop``, 2.39 MHz at ss_hot).
+       ``main_pm`` hold the main amplifier alone as a follower (``main_loop``
+       on the schematic, tree of commit a76bc9e: 3.07 MHz and 80.6 deg at
+       ss_hot, 70.7 deg at ff_cold).
    * - C8
      - medium
      - Raised by the same review. The main folding sinks (100 uA) carry less than
@@ -347,13 +352,18 @@ say so, and the others come from the sizing note.
        sizing did not estimate slew at all. A follower's 1 V step slews at about
        4.8 V/us at tt in the reviewer's deck, against the 5 V/us stretch row.
      - The sizing deck steps the main amplifier as a follower and prints the
-       lesser edge from 20 % to 80 %. More slew needs more sink current than the
-       load's headroom allows at 1.3 mA, so the row stays short and listed.
-     - ``sizing/azsize.tcl`` prints the stretch row at the corners (4.50 V/us at
-       tt, 3.80 V/us at ss_hot). ``azamp:spec:slew`` in ``signoff/pending``.
-       The stretch row ``main_slew`` prints the main amplifier's own follower
-       (3.85 V/us at ss_hot), and ``study/slew`` shows the first stage as the
-       limit of both edges at every corner.
+       lesser edge from 20 % to 80 %. More sink current does not fit the load's
+       headroom at 1.3 mA, and ``study/slew`` found the first stage's current
+       into C_C the limit of both edges, so C_C is cut from 51 to 36 units at
+       no added supply current. The sizing's choice of C_C holds the slew with
+       the extracted array's wiring counted.
+     - ``sizing/azsize.tcl`` prints the stretch row at the corners (6.20 V/us at
+       tt, 5.43 V/us at ss_hot, 7.00 V/us at ff_cold, commit b9709f1).
+       ``azamp:spec:slew`` in ``signoff/pending``. The stretch row
+       ``main_slew`` prints the main amplifier's own follower, 5.45 V/us at
+       ss_hot on the schematic and 5.31 V/us on the extracted cell (tree of
+       commit a76bc9e). At the crossings ss_cold (4.05 V/us) and ff_cold_rhigh
+       (4.43 V/us) stay short, where the row is not held.
    * - C9
      - low
      - Raised by the same review. The load's cascode margin was read with OUT at
