@@ -108,7 +108,7 @@ switches conduct.
 Devices
 -------
 
-Currents, transconductances and saturation margins (|Vds| less |Vdsat|) are read at
+Currents, transconductances and saturation margins (the magnitude of Vds less that of Vdsat) are read at
 tt with the clock held in phase 2 and the amplifier as a follower, by the bench
 ``core_op`` of ``tclsh study/crossings/run.tcl`` on the tree of commit c3f7ed9.
 Currents and gm are those of all the fingers of the line together, and the margin
@@ -879,6 +879,170 @@ transients each, took 201 to 268 s extracted. The extracted nulling amplifier
 holds 9,876 resistors and 511 capacitors beside its 182 devices, so each extracted
 transient costs about eight schematic ones, which is the price that CI will pay
 when the whole amplifier's rows move to its layout.
+
+Layout of the main amplifier
+----------------------------
+
+.. image:: azamp_main.png
+   :alt: azamp_main floorplan
+
+The main amplifier places the same input stage cell as the nulling amplifier, and
+its folding sinks, cascode load and bias diodes are drawn by the same procedure,
+``amplifier::fold`` in ``lib/amplifier.tcl``. The only difference is the side of
+the load's diode: in the nulling amplifier it takes side A (FA), in the main
+amplifier side B (FB), and the load's output is then O1 on side A. The output
+stage and the compensation are new primitives: the driver ``mirror_pdrv`` (two
+10/1 um fingers, gate on a port of its own), the output sink ``mirror_nout`` (1:8
+in units of two 5/2 um fingers, three rows), the nulling resistor ``resarray_rz``
+(one 2R unit between dummies) and C_C, ``mimarray_comp`` of 36 units. The cell is
+drawn by ``layout/azamp_main.tcl`` and its netlist is ``cells/azamp_main.spice``.
+
+Floorplan
+~~~~~~~~~
+
+The nulling resistor stands upright in a column right of the load, over the
+driver. C_C fills the right of the cell with its top edge level with the input
+stage's, so that the top plate's bus lies at the height of the resistor's far
+bar, and the output sink sits under C_C beside the driver. Each of the three
+nodes of the compensation loop then takes one short route:
+
+- O1 leaves the load's OUT1 riser on one metal4 track at 32.4 um, which meets the
+  resistor's near bar on its centre line and the driver's gate riser, carried up
+  by a metal3 extension.
+- OUT joins the driver's drain, the output sink's drain and C_C's bottom-plate
+  riser, carried down to it, on one track between the driver and the sink.
+- Z rises from the resistor's far bar to metal5 and runs over C_C's left dummy
+  column onto the top plate's bus. Metal4 covers every unit of the array, so Z
+  cannot reach the bus below metal5.
+
+C_C's bottom plate is on OUT, the low-impedance side, so its 0.21 pF to VSS
+(``mim_comp_bottom``) loads the output, not O1.
+
+Supplies
+~~~~~~~~
+
+The output stage's current follows the load, up to 480 uA on a rising edge, so it
+shares no wire with the first stage (design review C12). The driver's ring is fed
+by a metal5 trunk of its own that joins the input stage's VDD track at its end,
+and the VDD port is labelled on the piece between them. The output sink's ring
+returns on its own track to the VSS trunk at the height where the VSS port is
+labelled. C_C's ring and the resistor's ring carry no current and join the trunk
+lower down. C_C's bottom plate leaves no room for a via stack on its ring, so a
+metal1 bridge joins its ring to the resistor's ring. The folded cascode's own
+feeds are those of the nulling amplifier.
+
+Area
+~~~~
+
+From ``signoff run signoff/azamp.toml`` on commit 17d5a3e (the lvs figure
+CELL.area_um2) and ``signoff run signoff/primitives.toml`` for C_C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Budget (um2)
+   * - azamp_main
+     - 333.5 x 91.8
+     - 30,709
+     - 12,000, and C_C in the 18,000 of the compensation and VREF decoupling
+   * - of which C_C (mimarray_comp, 36 units)
+     - 186.9 x 68.2
+     - 12,879
+     - within the 18,000, leaving 5,100 for the VREF decoupling
+
+Without C_C the main amplifier takes 17,830 um2 of its box, against 12,000 um2.
+The folded cascode is the nulling amplifier's (11,920 um2, itself 19 % over its
+budget), and the output column and the strip under C_C add the rest, of which
+about 3,400 um2 under C_C right of the output sink is empty. The plan's budget
+assumed the rings of one type shared between cells, which this layout does not
+do. The whole amplifier's area row (0.3 mm2) is far from this, and the budget is
+to be restated when the whole amplifier is laid out (design review C15).
+
+Layout checks
+~~~~~~~~~~~~~
+
+As in the nulling amplifier, the centroid, dummy and ring checks run on every
+primitive placed, including the three new ones, and pass. The block itself
+draws only metal and vias.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic by ``signoff sim signoff/azamp.toml BENCH --corner CORNER --schematic
+--samples 0`` (``--samples 30`` for the 3 sigma) on commit 17d5a3e. Extracted by
+``signoff run signoff/azamp.toml`` on commit 17d5a3e, except the ol_main figures
+at the corners with no mismatch and at 150 C, which are from ``signoff sim
+signoff/azamp.toml ol_main --corner CORNER`` on the extracted cell of commit
+ff9a867, whose netlists and main layout below C_C are those of 17d5a3e (ol_main
+is a DC and low-frequency bench, and C_C is the only change between them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain_db, schematic / extracted
+     - 103.51 / 103.59
+     - 99.73 / 99.60
+     - 83.59 / 83.59
+   * - aux_db, schematic / extracted
+     - 74.44 / 74.58
+     - 70.01 / 69.92
+     - 54.92 / 55.00
+   * - range_mv, schematic / extracted
+     - 24.43 / 24.63
+     - 31.81 / 32.03
+     - 19.50 / 19.69
+   * - range_mv at 150 C, schematic / extracted
+     - 33.98 / 34.23
+     - 33.70 / 33.92
+     - 34.74 / 35.05
+   * - offset_mv, no mismatch, schematic / extracted
+     - -0.011 / 0.012
+     - -0.036 / -0.016
+     - -0.085 / -0.064
+   * - 3 sigma of 30 samples (mV), schematic / extracted
+     - 4.78 / 4.70
+     -
+     -
+   * - main_loop ugb_mhz, schematic / extracted
+     - 3.87 / 3.64
+     - 3.07 / 2.89
+     - 5.06 / 4.71
+   * - main_loop pm_deg, schematic / extracted
+     - 76.7 / 75.5
+     - 80.6 / 79.4
+     - 70.7 / 69.5
+   * - main_slew rise_vus, schematic / extracted
+     - 6.54 / 6.72
+     - 5.51 / 5.68
+     - 8.04 / 7.86
+   * - main_slew fall_vus, schematic / extracted
+     - 6.19 / 6.04
+     - 5.45 / 5.31
+     - 7.00 / 6.70
+
+Every own row holds on the extracted cell: main_range_window (19.69 mV least),
+main_range_150c (35.05 mV most), main_offset_3sigma (4.70 mV), main_offset_layout
+(0.064 mV most), main_ugb (2.89 MHz least), main_pm (69.5 deg least) and the
+stretch row main_slew (5.31 V/us least, at ss_hot on the falling edge).
+Extraction raises the range by 0.8 to 1.0 %, as in the nulling amplifier, and
+moves the offset by 20 to 23 uV. It lowers the unity-gain frequency by 6 to 7 %
+and the phase margin by about 1.2 deg. The array's wiring adds about 6 % to C_C
+(11.90 pF extracted against 11.25 pF of units at tt, in the MiM array's note), and
+Z, O1 and OUT add their own wiring. The falling edge at ss_hot keeps 6 % above
+5 V/us.
+
+With the resized bias diodes the main amplifier's folding reference cascode keeps
+the margin that the sizing gave it, 0.029 V at tt and 0.344 V at ss_cold
+(``signoff sim study/crossings/crossings.toml core_op --corner tt`` and
+``--corner ss_cold`` on commit ae48a7b, schematic). That margin is thin at tt but
+is the schematic's own, and the gains above show no loss from it.
 
 Main amplifier's loop and slew
 ------------------------------

@@ -70,18 +70,19 @@ metal5 (top plates) and metal3 (bottom plates).
 ## Signal path
 
 The auto-zeroed amplifier's signal path is drawn as transistor netlists and proven
-on its schematics before its layout. The nulling amplifier and its input stage
+on its schematics before its layout. Both amplifiers and their input stage
 are laid out, so `signoff run signoff/azamp.toml` judges their DRC, LVS and
-extraction and holds the ol_null rows to the extracted netlist. The other cells
-have no layout yet, so their rows are held to the schematic (the items
-ROW/schematic) and listed in `signoff/pending` until the layouts exist. The sizes
-below are from `signoff run signoff/azamp.toml` on commit 2fdafce.
+extraction and holds the ol_null, ol_main, main_loop and main_slew rows to the
+extracted netlists. The switches and the core have no layout yet, so their rows
+are held to the schematic (the items ROW/schematic) and listed in
+`signoff/pending` until the layouts exist. The sizes below are from
+`signoff run signoff/azamp.toml` on commit 17d5a3e.
 
 | cell | content | layout |
 |---|---|---|
 | azamp_input | input stage: primary pair, 2R, tail, auxiliary pair with its tail and mirrors | 125.3 x 51.6 um |
 | azamp_null | nulling amplifier, folded cascode with its auxiliary input across 2R | 129.8 x 91.8 um |
-| azamp_main | main amplifier, the same input stage with a class-A output stage and Miller compensation | none yet |
+| azamp_main | main amplifier, the same input stage and folded cascode with a class-A output stage and Miller compensation | 333.5 x 91.8 um |
 | azamp_switch | S1, S2 and the two reference switches, six `holdsw` | none yet |
 | azamp_core | both amplifiers, the switches and the four hold capacitors (two `mimarray_hold`) | none yet |
 
@@ -120,12 +121,13 @@ patch with its amplifier and runs `checks/fault_scope.tcl` on them:
 | lib/guardring.tcl | tap ring around a cell |
 | lib/place.tcl | placement of built cells and their wiring: metal4 tracks, metal5 trunks and via stacks to the ports |
 | lib/input.tcl | the input stage's floorplan and wiring, with its 2R cell as an option |
+| lib/amplifier.tcl | the folded cascode that both amplifiers share: input stage, sinks, load and bias diodes, with the load's diode on either side |
 | layout/CELL.tcl | the generator call of each primitive, or the floorplan and wiring of each block |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
 Our own checks, which `signoff` does not make, run on every built pair, mirror
 and diode (centroid, dummies), on every primitive (ring) and on the hold switch
-(held node). A block (azamp_input, azamp_null) draws no device of its own, only
+(held node). A block (azamp_input, azamp_null, azamp_main) draws no device of its own, only
 instances of primitives and their wiring, so its devices are judged through the
 primitives it places. The checks read one array or one ring a cell and cannot
 judge a block whole.
