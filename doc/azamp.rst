@@ -973,11 +973,7 @@ Figures after extraction
 
 Schematic by ``signoff sim signoff/azamp.toml BENCH --corner CORNER --schematic
 --samples 0`` (``--samples 30`` for the 3 sigma) on commit 17d5a3e. Extracted by
-``signoff run signoff/azamp.toml`` on commit 17d5a3e, except the ol_main figures
-at the corners with no mismatch and at 150 C, which are from ``signoff sim
-signoff/azamp.toml ol_main --corner CORNER`` on the extracted cell of commit
-ff9a867, whose netlists and main layout below C_C are those of 17d5a3e (ol_main
-is a DC and low-frequency bench, and C_C is the only change between them).
+``signoff run signoff/azamp.toml`` on commit 17d5a3e, read from its run logs.
 
 .. list-table::
    :header-rows: 1
