@@ -1568,16 +1568,19 @@ CI cost
 - the two injection benches at three corners, two transients each, 12 runs;
 - the four injection fault entries, which run their row at three corners, 24 runs.
 
-``main_slew`` adds one transient of 3 us at each corner, about 1.5 s each.
+``main_slew`` adds one transient of 3 us at each corner on the extracted main
+amplifier, 23 s of ngspice on one thread at tt (its ``run.sp`` from ``signoff sim
+signoff/azamp.toml main_slew --corner tt`` on commit 17d5a3e, rerun by hand with
+the signoff ``.spiceinit`` lines), against about 1.5 s on the schematic.
 
-The nulling amplifier's extracted netlist adds no transient: ol_null is an
-operating point and two AC points, run at three corners, at 150 C and over 30
-samples.
+The amplifiers' other extracted benches add no transient: ol_null and ol_main are
+an operating point and two AC points, run at three corners, at 150 C and over 30
+samples, and main_loop is one AC sweep at each corner.
 
 One core_az run at tt takes 12 s on one thread (``signoff sim`` on commit c3f7ed9),
 and one injection bench at one corner 24 s, the longest bench, so the transients
-take about 14 min of thread time. azamp_core holds 299 five-volt devices, 455 MiM
-units and 21 poly resistors. In ``bash .ci/run`` on a clean clone of commit
+take about 14 min of thread time. azamp_core now holds 350 five-volt device instances, 430
+MiM units and 23 poly resistors (counted from ``cells/`` on commit 17d5a3e). In ``bash .ci/run`` on a clean clone of commit
 daddf59 on two cores, ``signoff run signoff/azamp.toml`` took 12 min (spec 505 s,
 faults 210 s) of the 18 min 25 s of the whole CI run. With the extracted nulling
 amplifier a core_az run takes about eight times as long (see the study above), so
