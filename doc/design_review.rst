@@ -390,12 +390,14 @@ say so, and the others come from the sizing note.
        will place too. Once it does, the fault cuts both amplifiers' 2R, and an
        entry could be caught by the other amplifier's rows, so it would no longer
        prove that each amplifier's own rows catch its own fault (C2).
-     - Before azamp_main places azamp_input, the 2R cell becomes a choice of each
-       amplifier's instance (a variant of the input stage for each), and each
-       fault patches only its own amplifier's instance.
-     - A test that each fault's patched netlist differs only under its own
-       amplifier's hierarchy, with the main amplifier's layout.
-       ``azamp:spec:main_range_*`` (azamp_main has no layout yet)
+     - The input stage is drawn by ``input::draw`` with its 2R cell as an option.
+       Each amplifier's fault patch adds an input stage with a quarter 2R
+       (azamp_input_quarter) and switches only its own amplifier's instance to
+       it, in layout and netlist alike. azamp_input stays untouched.
+     - ``tests/fault_scope.test`` in CI: each patch's netlist differs only under
+       its own amplifier (``checks/fault_scope.tcl``), with cases of a shared
+       cell that must fail. The six fault entries are caught in
+       ``signoff run``.
    * - C12
      - medium
      - Raised by the same review. The design note blamed the wiring of SA, SB, DA
@@ -412,10 +414,11 @@ say so, and the others come from the sizing note.
        nearest the feeds. The offset that extraction adds fell to 22 to 23 uV.
        With the corner feed the sinks' sources still differ by 13 uV between the
        branches at ff_cold, from the drop along each row's bus in the pattern
-       BCC BAB CCB, and VSS is worth +35 uV. The main amplifier's output sink, whose
-       current follows the load, gets a VSS return of its own when laid out.
-     - ``null_offset_layout`` (1 mV) in CI on the extracted cell. The output
-       sink's return: ``azamp:spec:main_range_*`` (azamp_main has no layout yet)
+       BCC BAB CCB, and VSS is worth +35 uV. In the main amplifier the output
+       sink and the driver, whose currents follow the load, each return on a
+       track of their own to the point where the supply port is labelled.
+     - ``null_offset_layout`` and ``main_offset_layout`` (1 mV) in CI on the
+       extracted cells (0.385 mV and 0.064 mV at worst, ff_cold).
    * - C13
      - medium
      - Raised by the same review. The bias diodes keep their W/L but not their
@@ -428,15 +431,17 @@ say so, and the others come from the sizing note.
        reference at ss_cold). The diodes are sized to the old Vgs, or a margin
        check is added, before the main amplifier takes them. Sized: two
        0.62/7.9 (ncn) and two 1.58/11.16 (pcp) are within 3.0 and 2.2 mV of the
-       old devices at every corner and current (``study/diodes``).
-     - ``core_op`` of ``study/crossings``, by hand. ``azamp:spec:main_range_*``
-       (azamp_main has no layout yet)
+       old devices at every corner and current (``study/diodes``). With them
+       the main amplifier's folding reference cascode keeps 0.029 V at tt and
+       0.344 V at ss_cold, the sizing's own margin.
+     - ``core_op`` of ``study/crossings`` and ``tclsh study/diodes/run.tcl``, by
+       hand. The main amplifier's rows on its extracted cell in CI.
    * - C14
      - low
      - Raised by the same review. Our centroid, dummy and ring checks read one
        array or one ring a cell and cannot judge a block. Today the blocks paint
-       only metal and vias, 5 and 7 instances, so every device sits in a checked
-       primitive, but nothing holds that.
+       only metal and vias, 5, 7 and 9 instances, so every device sits in a
+       checked primitive, but nothing holds that.
      - The closing note and the design note say so. A check that a block's own
        paint holds no diffusion, poly or well, and a printed figure of the sink
        sources' difference, are not written.
@@ -448,7 +453,9 @@ say so, and the others come from the sizing note.
        10,000 um2, and the main amplifier will likely land near 13,000 to
        14,000 um2 against 12,000 um2 (the reviewer's estimate). The blocks already
        include their wiring, 32 % over their primitives' boxes, so the plan's 50 %
-       routing share counts it twice.
+       routing share counts it twice. The main amplifier landed at 30,709 um2,
+       of which C_C takes 12,879 um2, so 17,830 um2 against the 12,000 um2
+       line (design note, the main amplifier's area).
      - The area budget is restated from the measured blocks when the whole
        amplifier is laid out. The total stays near 0.19 mm2, far from the 0.3 mm2
        row.
