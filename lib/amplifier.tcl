@@ -112,3 +112,30 @@ proc amplifier::fold {input diode} {
                 vc [list $vc_x1 $bridge_y1 $vc_x2 $vc_y1] vss_x $vss_x vss_y $vss_y vss_top $vss_y1 \
                 load_axis $load_axis load_row $load_row]
 }
+
+# PORTS OF THE FOLDED CASCODE
+# The bias ports, and the input stage's ports again on its own metal, labelled
+# at the caller's level with the caller's index
+proc amplifier::label {fold net index} {
+    switch -- $net {
+        ISINK {
+            lassign [place::pin sink IN] - in_x1
+            set y [expr {[dict get $fold fold_y] - 1400}]
+            lassign [place::net $y {{sink IN}} [list [expr {$in_x1 - 10000}]]] x1 x2
+            port_label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+        }
+        ICN {
+            set y [dict get $fold icn_y]
+            lassign [dict get $fold icn_track] x1 x2
+            port_label ICN metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+        }
+        ICP {
+            port_label ICP metal3 {*}[dict get $fold vc] $index
+        }
+        default {
+            lassign [place::pin input $net] layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            port_label $net $layer $x1 $y1 $x2 $y2 $index
+        }
+    }
+}
