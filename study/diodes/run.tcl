@@ -7,6 +7,7 @@
 #
 # Runs in build/study/diodes, one ngspice run a corner, one thread.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root study models.tcl]
 set folder [file join $root study diodes]
 set work [file join $root build study diodes]
 
@@ -25,50 +26,6 @@ set points {
 set about {
     ncn "diode_ncn, nfet_g5v0d10v5, Vgs (V); a 9.375 uA (nulling amplifier), b 12.5 uA (main amplifier)"
     pcp "diode_pcp, pfet_g5v0d10v5, Vsg (V) at 10 uA"
-}
-
-proc fail {message} {
-    puts stderr "run.tcl: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-}
-
-proc model_library {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set"
-    }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library] || ![file readable $library]} {
-        fail "$library: no readable model library, so PDK_ROOT ($env(PDK_ROOT)) is wrong"
-    }
-    if {[regexp {\s} $library]} {
-        fail "$library: the path contains blanks, which a .lib line cannot carry"
-    }
-    set text [read_text $library]
-    foreach section {tt ss ff} {
-        if {![regexp -line "^\\.lib\\s+$section\\s*$" $text]} {
-            fail "$library: no section $section, so this is not the sky130A combined library"
-        }
-    }
-    return $library
 }
 
 # Candidates as the deck instantiates them: diode, tag, fingers, W, L
@@ -136,7 +93,7 @@ proc simulate {name section temperature supply wanted} {
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on the PATH"
 }
-set library [model_library]
+set library [model_library {tt ss ff}]
 set shapes [candidates [file join $folder diodes.spice]]
 
 set wanted {}

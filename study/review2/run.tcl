@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root checks common.tcl]
+source [file join $root study models.tcl]
 set decks [file join $root study review2]
 set work [file join $root build study review2]
 
@@ -27,53 +28,6 @@ set tail_current 20e-6
 set quarter_resistance 250.0
 set nominal_kelvin 300.15
 set injected 10e-3
-
-proc fail {message} {
-    puts stderr "run.tcl: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-}
-
-# MODEL LIBRARY
-
-proc model_library {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        fail "PDK_ROOT is not set"
-    }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library] || ![file readable $library]} {
-        fail "$library: no readable model library, so PDK_ROOT ($env(PDK_ROOT)) is wrong"
-    }
-    # ngspice cannot take a .lib path with blanks in it
-    if {[regexp {\s} $library]} {
-        fail "$library: the path contains blanks, which a .lib line cannot carry"
-    }
-    set text [read_text $library]
-    foreach section {tt ss ff tt_mm} {
-        if {![regexp -line "^\\.lib\\s+$section\\s*$" $text]} {
-            fail "$library: no section $section, so this is not the sky130A combined library"
-        }
-    }
-    return $library
-}
 
 # ONE NGSPICE RUN
 
@@ -140,7 +94,7 @@ proc corner {name} {
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on the PATH"
 }
-set library [model_library]
+set library [model_library {tt ss ff tt_mm}]
 
 # C1 ON-RESISTANCE
 
