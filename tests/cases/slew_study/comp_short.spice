@@ -1,4 +1,5 @@
 * mimarray_comp with one unit short
+* Top plate first. One instance a unit, so that every unit draws its own mismatch
 .subckt mimarray_comp T B VSS
 XC1 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC2 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -35,21 +36,6 @@ XC32 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC33 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC34 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC35 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC36 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC37 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC38 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC39 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC40 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC41 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC42 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC43 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC44 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC45 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC46 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC47 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC48 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC49 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XC50 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD1 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD2 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD3 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -84,14 +70,4 @@ XD31 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD32 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD33 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD34 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD35 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD36 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD37 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD38 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD39 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD40 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD41 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD42 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD43 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-XD44 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 .ends
