@@ -117,6 +117,12 @@ that of one finger.
 Main amplifier
 ~~~~~~~~~~~~~~
 
+The main amplifier is built of the primitives named under the table. Its figures
+are read by the same bench on the schematic of commit 2ff05d1 (``signoff sim
+study/crossings/crossings.toml core_op --corner tt --schematic --samples 0``, 2 s).
+The bench prints its devices but no figure line, so that command reports
+"no line 'name = number' was printed", and the figures are taken from its log.
+
 .. list-table::
    :header-rows: 1
 
@@ -131,7 +137,7 @@ Main amplifier
      - pfet
      - 10/2
      - 20
-     - 59.5
+     - 59.4
      - 609
      - 2.90
    * - tail source, a side
@@ -152,30 +158,30 @@ Main amplifier
      - nfet
      - 0.5/4
      - 4
-     - 9.95
-     - 29.3
-     - 2.33
+     - 9.90
+     - 29.2
+     - 2.36
    * - auxiliary tail
      - nfet
-     - 5/4
-     - 4
+     - 2.5/4
+     - 8
      - 19.9
-     - 134
+     - 129
      - 0.55
    * - auxiliary mirror diode, a side
      - pfet
-     - 5/2
-     - 2
-     - 9.95
-     - 57.7
-     - 1.04
+     - 2.5/2
+     - 4
+     - 9.85
+     - 56.5
+     - 1.02
    * - auxiliary mirror output, a side
      - pfet
-     - 5/2
-     - 2
-     - 9.84
-     - 57.1
-     - 0.77
+     - 2.5/2
+     - 4
+     - 9.74
+     - 56.0
+     - 0.76
    * - folding sink, a side
      - nfet
      - 10/4
@@ -187,7 +193,7 @@ Main amplifier
      - nfet
      - 10/4
      - 8
-     - 40.7
+     - 40.8
      - 398
      - 2.09
    * - folding reference and its cascode
@@ -201,23 +207,23 @@ Main amplifier
      - pfet
      - 10/6
      - 4
-     - 40.7
+     - 40.8
      - 124
      - 0.25
    * - load cascode, a side
      - pfet
      - 10/6
      - 4
-     - 40.7
+     - 40.8
      - 124
      - 0.52
    * - cascode bias diodes
      - nfet, pfet
-     - 0.625/4, 1.67/6
-     - 1, 1
+     - 0.62/7.9, 1.58/11.16
+     - 2, 2
      - 12.5, 10.0
-     - 17.2, 11.1
-     - 1.12, 1.29
+     - 17.5, 11.1
+     - 1.09, 1.29
    * - output driver
      - pfet
      - 10/1
@@ -227,16 +233,32 @@ Main amplifier
      - 1.87
    * - output sink
      - nfet
-     - 10/2
-     - 8
+     - 5/2
+     - 16
      - 283
-     - 1402
+     - 1413
      - 2.22
+   * - output sink reference
+     - nfet
+     - 5/2
+     - 2
+     - 35.0
+     - 175
+     - 0.88
 
-C_C is ``mimarray_comp``, 51 units (15.94 pF of units, 16.85 pF with its wiring at tt
-in the MiM array's note), with its bottom plate on OUT, and the nulling resistor is
-one unit of 2R (2.85/33.8 um, about 4 kOhm) between the first stage's output and
-C_C's top plate.
+The input stage is ``azamp_input``, the folding sinks and their cascodes
+``mirror_nfold`` and the load ``mirror_pload``, as in the nulling amplifier. The
+cascode bias diodes are ``diode_ncn``, two 0.62/7.9 um fingers, and ``diode_pcp``,
+two 1.58/11.16 um fingers, sized to the Vgs and Vsg of the single 0.625/4 and
+1.67/6 um devices they replace (design review C13, see doc/mirror.rst). The
+folding reference's cascode keeps 0.03 V with them, as it did with the old
+devices. The output driver is ``mirror_pdrv`` and the output sink ``mirror_nout``,
+whose 10/2 um units are each two 5/2 um fingers.
+
+C_C is ``mimarray_comp``, 36 units (11.25 pF of units, 11.90 pF with its wiring at tt
+in the MiM array's note, doc/mimarray.rst), with its bottom plate on OUT. The
+nulling resistor is ``resarray_rz``, one unit of 2R (2.85/33.8 um, about 4 kOhm),
+between the first stage's output and C_C's top plate.
 
 Nulling amplifier
 ~~~~~~~~~~~~~~~~~
@@ -942,9 +964,12 @@ Unity-gain frequency by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 As in the sizing note's estimate (design review C7), the hand value is
-gm_eff / (2 pi C_C) times A2 / (1 + A2), with gm_eff, C_C and A2 from the sizing
-note's run on commit f4b42ac. The sizing's own estimate adds the Miller zero of
-the nulling resistor and the output pole.
+gm_eff / (2 pi C_C) times A2 / (1 + A2). gm_eff, C_C and A2 are the sizing note's,
+from its run on commit 5ad60e3 with 36 units, where C_C is the units alone at the
+corner's MiM value. The sizing's own estimate adds the Miller zero of the nulling
+resistor and the output pole. main_loop is ``signoff sim signoff/azamp.toml
+main_loop --corner CORNER --schematic --samples 0`` on commit 2ff05d1, as the slew
+study below ran it.
 
 .. list-table::
    :header-rows: 1
@@ -959,41 +984,59 @@ the nulling resistor and the output pole.
      - Hand over main_loop
    * - tt
      - 350.1
-     - 15.94
+     - 11.25
      - 5.30
-     - 2.94
-     - 3.01
-     - 3.04
-     - 0.97
+     - 4.17
+     - 3.81
+     - 3.87
+     - 1.08
    * - ss_hot
      - 300.7
-     - 18.04
+     - 12.74
      - 4.25
-     - 2.15
-     - 2.27
-     - 2.39
-     - 0.90
+     - 3.04
+     - 2.89
+     - 3.07
+     - 0.99
    * - ff_cold
      - 414.3
-     - 13.97
+     - 9.86
      - 6.44
-     - 4.09
-     - 4.01
-     - 4.01
-     - 1.02
+     - 5.79
+     - 5.03
+     - 5.06
+     - 1.14
 
-The plain hand value reads 10 % low at ss_hot. With the zero and the pole the
-estimate comes within 5 % at every corner.
+With 36 units the plain hand value reads 8 % high at tt and 14 % high at ff_cold.
+The unity-gain frequency has come close to the output pole, which the sizing note
+puts at 4.70, 3.87 and 5.64 MHz, and A2 / (1 + A2) alone no longer covers what
+that pole takes. With the zero and the pole the estimate is 0.98, 0.94 and 0.99 of main_loop.
 
 What limits the slew
 ~~~~~~~~~~~~~~~~~~~~
 
 ``tclsh study/slew/run.tcl`` reruns each deck of ``main_slew`` and ``main_loop``
 that ``signoff sim`` left, in a folder of its own, with a 0 V source in series
-with C_C, each folding cascode, each side of the pair, the output sink, the
-driver and CL. It stops unless the rerun gives signoff's figures. It prints the
-mean of each current over each edge's 20 % to 80 % window and the least current
-of each cascode and of the driver there. The run on commit 6c07de8 read, in uA:
+with each branch it reads and one in series with CL. On the schematic (``-view
+schematic``, the default) the sources sit in azamp_main at the ports of its
+instances: the pair's drains at DA and DB of ``xin``, the folding cascodes at OUT1
+and OUT2 of ``xsink``, C_C's branch at O1 of ``xrz``, the driver at D of ``xdrv``
+and the output sink at OUT1 of ``xos``. The extracted cell (``-view extracted``)
+is flat, so there each branch is the sum of one source at every device terminal
+it passes through, found by device kind and net, NET or one of its pieces
+NET__k. These are the nulling resistor's end on o1, the nfets' ends on o1 and fb,
+the pfets' ends on da and db, and the nfets' and pfets' ends on OUT. The study
+stops when an instance is missing or a count of devices differs from the
+netlist's (1, 8, 8, 20, 20, 16 and 2), and unless the rerun with its sources
+gives signoff's figures within 0.001. It prints the mean of each current over
+each edge's 20 % to 80 % window, the least current of each cascode and of the
+driver there, and O1's range over the window.
+
+The figures below are from ``tclsh study/slew/run.tcl -attempts "base sink_tail
+comp_38 comp_51 iout_45"`` (44 s) and ``tclsh study/slew/run.tcl -view extracted
+-attempts "base sink_tail iout_45"`` (10 min), both on commit 2ff05d1 under
+``taskset -c 0,1``. The base is the committed design, C_C of 36 units. On the
+schematic it read, in uA:
 
 .. list-table::
    :header-rows: 1
@@ -1007,83 +1050,185 @@ of each cascode and of the driver there. The run on commit 6c07de8 read, in uA:
      - Output sink
      - Driver (least)
      - Into CL
+     - O1 range (mV)
    * - tt, rise
-     - 4.52
-     - -85.6
-     - 86.8 (70.9)
-     - 0.1 (-0.2)
-     - 13.6, 103.2
-     - 283.6
-     - 463.3 (447.4)
-     - 90.2
+     - 6.54
+     - -88.3
+     - 90.2 (72.2)
+     - 0.1 (-0.1)
+     - 11.1, 104.3
+     - 284.0
+     - 506.9 (494.0)
+     - 131.5
+     - 33
    * - tt, fall
-     - 4.53
-     - 89.8
-     - 0.0 (-1.6)
-     - 79.5 (72.0)
-     - 101.6, 20.4
-     - 281.6
-     - 98.4 (81.9)
-     - -90.9
+     - 6.19
+     - 93.6
+     - 0.1 (-1.4)
+     - 80.0 (70.8)
+     - 101.7, 20.1
+     - 281.3
+     - 61.5 (44.5)
+     - -124.3
+     - 179
    * - ss_hot, rise
-     - 3.85
-     - -85.1
-     - 87.3 (65.5)
-     - 0.0 (-2.6)
-     - 18.9, 106.7
-     - 302.2
-     - 469.0 (451.0)
-     - 76.4
-   * - ss_hot, fall
-     - 3.96
-     - 90.1
-     - -0.1 (-4.3)
-     - 80.9 (66.1)
-     - 106.6, 26.0
-     - 300.5
-     - 127.9 (113.9)
-     - -79.1
-   * - ff_cold, rise
      - 5.51
-     - -89.1
-     - 89.8 (76.2)
+     - -86.9
+     - 90.0 (65.1)
+     - 0.1 (-1.0)
+     - 17.0, 107.4
+     - 302.5
+     - 504.5 (481.0)
+     - 110.3
+     - 51
+   * - ss_hot, fall
+     - 5.45
+     - 92.3
+     - 0.0 (-1.8)
+     - 80.7 (67.0)
+     - 106.8, 26.5
+     - 300.2
+     - 95.6 (82.9)
+     - -109.3
+     - 136
+   * - ff_cold, rise
+     - 8.04
+     - -92.8
+     - 93.9 (76.4)
      - 0.1 (-0.3)
-     - 9.2, 104.2
-     - 276.7
-     - 479.3 (467.5)
-     - 110.0
+     - 6.3, 105.4
+     - 277.3
+     - 534.0 (516.9)
+     - 161.5
+     - 42
    * - ff_cold, fall
-     - 5.35
-     - 92.4
-     - 0.0 (-1.1)
-     - 81.0 (72.8)
-     - 101.1, 16.7
-     - 274.3
-     - 72.6 (54.3)
-     - -107.3
+     - 7.00
+     - 96.1
+     - 0.1 (-1.0)
+     - 82.1 (69.0)
+     - 101.2, 15.9
+     - 274.0
+     - 36.4 (16.1)
+     - -140.1
+     - 223
 
-The first stage limits both edges at all three corners. On each edge the side of
-the pair that takes the tail starves its cascode, so the side that should be off
-decides what reaches C_C. The pair's tail (120 uA at tt) is larger than one
-folding sink (100 uA), and the part of it that the starved side cannot take is
-pushed into the other side, which keeps 9 to 26 uA. What is left of that side's
-sink, 85 to 92 uA, flows into C_C. The output stage has room on both edges. On the
-fall the driver still carries at least 54 uA, so the output sink's 274 to 302 uA
-is never all taken by CL. On the rise the driver carries 463 to 479 uA while O1
-moves by less than 60 mV over the window, so the driver follows the first stage
-and sets no limit of its own.
+On the extracted azamp_main it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - V/us
+     - Into C_C
+     - Cascode A (least)
+     - Cascode B (least)
+     - Pair A, B
+     - Output sink
+     - Driver (least)
+     - Into CL
+     - O1 range (mV)
+   * - tt, rise
+     - 6.72
+     - -95.8
+     - 98.3 (78.9)
+     - 0.1 (0.0)
+     - 4.2, 108.4
+     - 285.3
+     - 520.8 (494.2)
+     - 136.8
+     - 70
+   * - tt, fall
+     - 6.04
+     - 98.4
+     - 0.1 (-0.1)
+     - 85.8 (67.8)
+     - 103.2, 15.8
+     - 280.8
+     - 57.8 (38.6)
+     - -120.9
+     - 211
+   * - ss_hot, rise
+     - 5.68
+     - -93.7
+     - 97.1 (70.5)
+     - 0.1 (0.0)
+     - 11.3, 109.8
+     - 303.7
+     - 517.6 (486.4)
+     - 114.3
+     - 69
+   * - ss_hot, fall
+     - 5.31
+     - 94.9
+     - 0.0 (-0.0)
+     - 83.1 (67.2)
+     - 106.7, 24.9
+     - 299.7
+     - 93.5 (81.4)
+     - -106.4
+     - 142
+   * - ff_cold, rise
+     - 7.86
+     - -95.8
+     - 97.4 (79.6)
+     - 0.1 (-0.0)
+     - 2.7, 106.6
+     - 278.8
+     - 536.4 (502.0)
+     - 157.6
+     - 72
+   * - ff_cold, fall
+     - 6.70
+     - 101.0
+     - 0.1 (-0.0)
+     - 89.2 (66.9)
+     - 104.6, 11.1
+     - 273.5
+     - 33.6 (10.6)
+     - -134.4
+     - 250
+
+The first stage sets both edges at the three corners, on the schematic and on the
+extracted cell, as it did with 51 units. On each edge the side of the pair that
+takes the tail starves its cascode (0.1 uA or less on average), so what reaches
+C_C is the other side's folding sink less the part of the tail pushed into that
+side. That is 87 to 96 uA on the schematic and 94 to 101 uA on the extracted
+cell, which pushes less of the tail into the other side (3 to 25 uA against 6 to
+27 uA). With 51 units the same current was 86 to 92 uA (commit 6c07de8).
+
+The rise is that current alone. The driver carries 504 uA or more, and O1 moves
+by 72 mV or less over the window.
+
+The fall shares its limit with the output stage. The output sink's 273 to 300 uA
+has to carry what CL and C_C take, 201 to 236 uA, so the driver falls to a mean of
+34 to 96 uA, least 11 uA on the extracted cell at ff_cold. As the driver turns
+down, O1 climbs by 136 to 250 mV over the window, and OUT falls by C_C's change
+of voltage less that climb. So the fall is below the rise at every corner, by 1
+to 13 % on the schematic and 7 to 15 % extracted, although more current flows
+into C_C on the fall. The attempt ``iout_45`` below confirms it: with the output
+sink raised, the fall gains 8 to 11 % while the current into C_C grows by 4 %
+at most. Even so the driver never reaches zero in the base, and the output sink
+does not set either edge by itself.
 
 Attempts
 ~~~~~~~~
 
-Two changes were tried, one at a time, in the study's copies of the decks and the
-cells. The committed benches and cells are unchanged.
+Each attempt is one change, made in the study's copies of the decks and the
+cells. The committed benches and cells are unchanged. ``sink_tail`` and
+``comp_38`` are the attempts of the 51-unit study, kept as they were recorded.
 
 - ``sink_tail``: the folding sinks raised to the tail's current, ISINK 30 uA in
   place of 25 uA, with the cascode bias diodes at the sizing's ratios (ICN
   15 uA, ICP 15 uA).
-- ``comp_38``: C_C of 38 units in place of 51. The count comes from the base run,
-  with the ss_hot rate scaled as 1/C_C (3.85 times 51/38 is 5.17 V/us).
+- ``comp_38``: C_C of 38 units, two more than the committed 36. On commit
+  6c07de8 it meant 13 fewer than 51.
+- ``comp_51``: C_C of 51 units, the count before the cut, to hold this run
+  against the 51-unit figures of commit 6c07de8.
+- ``iout_45``: the output sink's reference IOUT at 45 uA in place of 35 uA (360 uA
+  in the sink), to see whether the output stage shares the fall's limit.
+
+The units attempts change the schematic's ``mimarray_comp`` and do not run on the
+extracted cell. On the schematic, from the run above:
 
 .. list-table::
    :header-rows: 1
@@ -1095,94 +1240,202 @@ cells. The committed benches and cells are unchanged.
      - Loop gain at 10 Hz (dB)
      - Added supply (uA)
    * - base, tt
-     - 4.52, 4.53
+     - 6.54, 6.19
+     - 3.87
+     - 76.7
+     - 103.0
+     - 
+   * - base, ss_hot
+     - 5.51, 5.45
+     - 3.07
+     - 80.6
+     - 99.3
+     - 
+   * - base, ff_cold
+     - 8.04, 7.00
+     - 5.06
+     - 70.7
+     - 83.6
+     - 
+   * - sink_tail, tt
+     - 8.36, 6.95
+     - 3.88
+     - 78.0
+     - 99.5
+     - 52.5
+   * - sink_tail, ss_hot
+     - 7.31, 6.18
+     - 3.03
+     - 80.2
+     - 76.0
+     - 56.3
+   * - sink_tail, ff_cold
+     - 9.80, 7.27
+     - 5.07
+     - 72.3
+     - 82.1
+     - 51.1
+   * - comp_38, tt
+     - 6.18, 5.93
+     - 3.73
+     - 78.5
+     - 102.9
+     - 0.0
+   * - comp_38, ss_hot
+     - 5.21, 5.21
+     - 2.96
+     - 82.5
+     - 99.3
+     - 0.0
+   * - comp_38, ff_cold
+     - 7.59, 6.77
+     - 4.89
+     - 72.5
+     - 83.6
+     - 0.0
+   * - comp_51, tt
+     - 4.53, 4.53
      - 3.04
      - 88.0
-     - 102.6
-     -
-   * - base, ss_hot
-     - 3.85, 3.96
+     - 102.5
+     - 0.0
+   * - comp_51, ss_hot
+     - 3.85, 3.95
      - 2.39
      - 91.9
      - 99.0
-     -
-   * - base, ff_cold
-     - 5.51, 5.35
+     - 0.0
+   * - comp_51, ff_cold
+     - 5.52, 5.32
      - 4.01
      - 82.4
-     - 83.7
-     -
-   * - sink_tail, tt
-     - 6.02, 5.52
-     - 3.04
-     - 89.0
-     - 99.4
-     - 52.5
-   * - sink_tail, ss_hot
-     - 5.18, 4.67
-     - 2.37
-     - 91.5
-     - 75.9
-     - 56.3
-   * - sink_tail, ff_cold
-     - 7.12, 6.26
-     - 4.02
-     - 83.7
-     - 82.3
-     - 51.1
-   * - comp_38, tt
-     - 6.16, 5.94
-     - 3.74
-     - 78.5
+     - 83.6
+     - 0.0
+   * - iout_45, tt
+     - 6.66, 6.66
+     - 4.10
+     - 80.1
+     - 106.2
+     - 90.5
+   * - iout_45, ss_hot
+     - 5.61, 5.87
+     - 3.26
+     - 84.0
+     - 100.5
+     - 96.5
+   * - iout_45, ff_cold
+     - 8.18, 7.67
+     - 5.33
+     - 74.0
+     - 86.8
+     - 88.2
+
+On the extracted azamp_main, from the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, corner
+     - Rise, fall (V/us)
+     - UGB (MHz)
+     - PM (deg)
+     - Loop gain at 10 Hz (dB)
+     - Added supply (uA)
+   * - base, tt
+     - 6.72, 6.04
+     - 3.63
+     - 75.5
      - 103.0
-     - 0
-   * - comp_38, ss_hot
-     - 5.20, 5.21
-     - 2.96
-     - 82.4
-     - 99.3
-     - 0
-   * - comp_38, ff_cold
-     - 7.58, 6.78
-     - 4.89
-     - 72.5
-     - 83.7
-     - 0
+     - 
+   * - base, ss_hot
+     - 5.68, 5.31
+     - 2.89
+     - 79.4
+     - 99.2
+     - 
+   * - base, ff_cold
+     - 7.86, 6.70
+     - 4.71
+     - 69.5
+     - 83.6
+     - 
+   * - sink_tail, tt
+     - 7.72, 6.64
+     - 3.64
+     - 77.0
+     - 99.6
+     - 52.6
+   * - sink_tail, ss_hot
+     - 6.82, 5.94
+     - 2.85
+     - 79.3
+     - 76.0
+     - 56.4
+   * - sink_tail, ff_cold
+     - 8.98, 7.03
+     - 4.73
+     - 71.4
+     - 82.2
+     - 51.1
+   * - iout_45, tt
+     - 6.79, 6.54
+     - 3.84
+     - 78.8
+     - 106.1
+     - 90.7
+   * - iout_45, ss_hot
+     - 5.78, 5.74
+     - 3.06
+     - 82.7
+     - 100.2
+     - 96.7
+   * - iout_45, ff_cold
+     - 7.93, 7.41
+     - 4.97
+     - 72.6
+     - 86.9
+     - 88.4
 
-Raising the sinks lifts the current into C_C to 109 to 118 uA, but the fall at
-ss_hot reaches only 4.67 V/us. Each load then carries 60 uA, and the loop gain at
-10 Hz falls by 23 dB at ss_hot. That points to the load's cascode leaving
-saturation, as the sizing note found with 65 uA a load, but its margin was not
-read. It also adds 51 to 56 uA at the corners and 75 uA
-at ff_hot_low, which would take the sizing's 1.248 mA there to about 1.32 mA,
-over the 1.3 mA target.
+``comp_51`` gives the 51-unit figures of commit 6c07de8 within 0.03 V/us,
+0.01 MHz and 0.1 deg, so placing the primitives and the new bias diodes left the
+slew and the loop where they were. ``comp_38`` gives a lesser edge of 5.93, 5.21
+and 6.77 V/us, within 0.01 V/us of what it gave on commit 6c07de8.
 
-Cutting C_C to 38 units leaves every current as it was and raises each edge by
-about 51/38. The lesser edge is 5.20 V/us at ss_hot, 5.94 at tt and 6.78 at
-ff_cold, the loop keeps 2.96 MHz and 72.5 deg or more, and the supply current
-does not change. It meets the three corners, with 4 % to spare at ss_hot.
+``sink_tail`` lifts the lesser edge to 6.95, 6.18 and 7.27 V/us on the schematic
+(6.64, 5.94 and 7.03 extracted), but as with 51 units the loop gain at 10 Hz falls
+by 23 dB at ss_hot, which points to the load's cascode leaving saturation (its
+margin was not read), and the supply grows by 51 to 56 uA. On the ff_cold fall the driver then reaches zero
+(least -0.1 uA on the schematic, 0.5 uA extracted), so with raised sinks the
+output sink limits that edge. The 51-unit study on commit 6c07de8 read 75 uA
+added at ff_hot_low, which takes the sizing's supply current there over the
+1.3 mA target.
 
-The same study at three crossings (``-config study/crossings/crossings.toml
--corners "ss_cold ss_hot_rlow ff_hot_low"``, same commit) shows where neither
-attempt holds. At ss_cold the bias currents are lowest (about 70 uA a sink), and
-the lesser edge is 2.80 V/us, 3.74 with the raised sinks and 3.82 with 38 units.
-At ss_hot_rlow 38 units leave 63.6 deg of phase margin (73.7 deg with 51). The
+``iout_45`` is a probe, not a proposal. It lifts the fall to 6.66, 5.87 and
+7.67 V/us on the schematic (6.54, 5.74 and 7.41 extracted) and the rise by 1 to
+2 %, and adds 88 to 97 uA. The sizing note's 1.248 mA at ff_hot_low leaves no room
+for that under the 1.3 mA target.
+
+The 51-unit study on commit 6c07de8 was also run at three crossings
+(``-config study/crossings/crossings.toml -corners "ss_cold ss_hot_rlow
+ff_hot_low"``). At ss_cold the bias currents are lowest (about 70 uA a sink), and
+the lesser edge was 2.80 V/us, 3.74 with the raised sinks and 3.82 with 38 units.
+At ss_hot_rlow 38 units left 63.6 deg of phase margin (73.7 deg with 51). The
 locked slew row is held at the three corners only.
 
-Not run with either change: the core benches (``core_loop1``, ``core_loop2``,
-``core_az`` and the injections), the sizing script, whose choice of C_C (the most
-whole units that give 3 MHz at tt) and whose window of (21) would both move, the
-other crossings, and any layout. A third change was not tried.
+Not run in this study: the crossings with 36 units (the figures at the crossings
+below are from ``signoff sim`` alone), the core benches (``core_loop1``,
+``core_loop2``, ``core_az`` and the injections) with any attempt, the sizing
+script with any attempt, and the units attempts on the extracted cell.
 
 C_C of 36 units
 ~~~~~~~~~~~~~~~
 
 C_C is now 36 units, three rows of 12, in place of 51. Thirty-eight units would
 have left 4 % at ss_hot before extraction, and 38 does not fill three rows. The
-tables above keep the 51-unit figures of commit 6c07de8. The figures below are
-from ``signoff sim signoff/azamp.toml BENCH --corner CORNER --schematic --samples
-0`` on commit b058cbd (51 units) and on the tree of commit a76bc9e (36 units),
-one thread a run on two cores.
+table under "Main amplifier's loop and slew" keeps the 51-unit figures of commit
+6c07de8. The figures below are from ``signoff sim signoff/azamp.toml BENCH
+--corner CORNER --schematic --samples 0`` on commit b058cbd (51 units) and on the
+tree of commit a76bc9e (36 units), one thread a run on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1235,7 +1488,8 @@ and each core loop still settles in one period. On the extracted azamp_main
 (``signoff sim signoff/azamp.toml BENCH --corner CORNER --samples 0``, same tree,
 with the floorplan not yet adjusted to the narrower array) the lesser edge is
 6.04, 5.31 and 6.70 V/us and the loop 3.64, 2.89 and 4.71 MHz with 75.5, 79.4 and
-69.5 deg at tt, ss_hot and ff_cold.
+69.5 deg at tt, ss_hot and ff_cold. The same commands, run by the slew study on
+commit 2ff05d1, whose layout is that of a76bc9e, give the same figures.
 
 At the crossings, ``signoff sim study/crossings/crossings.toml BENCH --corner
 CORNER --samples 0`` on the extracted azamp_main, on the same two trees, read:
@@ -1274,10 +1528,8 @@ CORNER --samples 0`` on the extracted azamp_main, on the same two trees, read:
 
 The least phase margin is 61.0 deg at ss_hot_rlow, against the 45 deg of main_pm.
 The slew stays short at ss_cold (4.05 V/us) and at ff_cold_rhigh (4.43 V/us),
-where the stretch row is not held. ``tclsh study/slew/run.tcl`` no longer runs at
-this tree with either count, because its ammeters look for the flat netlist of
-azamp_main that commit ff9a867 replaced with instances of the primitives, so the
-edge currents with 36 units were not read.
+where the stretch row is not held. The edge currents with 36 units are under
+"What limits the slew" above.
 
 Crossings, 150 C and power-up
 -----------------------------
