@@ -1077,10 +1077,12 @@ step, searching each from the input's crossing of half the step, so that ringing
 after the rise is not read as the fall. ``tests/bench_control.test`` holds both
 control parts on stand-in loops and ramps.
 
-The figures below are from ``signoff sim signoff/azamp.toml BENCH --corner CORNER
---schematic --samples 0``, run by ``tclsh study/slew/run.tcl`` on commit 6c07de8
-with two cores. Each run is one ngspice process on one thread, and its wall time
-is that of the whole ``signoff sim`` command.
+The schematic figures below are from ``signoff sim signoff/azamp.toml BENCH
+--corner CORNER --schematic --samples 0`` on commit 17d5a3e, with C_C of 36 units.
+The first cut with 51 units (``tclsh study/slew/run.tcl`` on commit 6c07de8) is
+given beside them. The figures on the extracted cell are in the main amplifier's
+layout section above. Each run is one ngspice process on one thread, 1 to 2 s on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1090,35 +1092,31 @@ is that of the whole ``signoff sim`` command.
      - ss_hot
      - ff_cold
      - Row
-   * - ugb_mhz
-     - 3.04
-     - 2.39
-     - 4.01
+   * - ugb_mhz, 36 units (51 units)
+     - 3.87 (3.04)
+     - 3.07 (2.39)
+     - 5.06 (4.01)
      - main_ugb, 2 min
-   * - pm_deg
-     - 88.0
-     - 91.9
-     - 82.4
+   * - pm_deg, 36 units (51 units)
+     - 76.7 (88.0)
+     - 80.6 (91.9)
+     - 70.7 (82.4)
      - main_pm, 45 min
-   * - rise_vus, fall_vus
-     - 4.52, 4.53
-     - 3.85, 3.96
-     - 5.51, 5.35
+   * - rise_vus, fall_vus, 36 units
+     - 6.54, 6.19
+     - 5.51, 5.45
+     - 8.04, 7.00
      -
-   * - slew_vus
-     - 4.52
-     - 3.85
-     - 5.35
+   * - slew_vus, 36 units (51 units)
+     - 6.19 (4.52)
+     - 5.45 (3.85)
+     - 7.00 (5.35)
      - main_slew, 5 min (stretch)
-   * - wall time of main_loop, main_slew (s)
-     - 1.3, 1.6
-     - 1.3, 1.5
-     - 1.2, 1.8
-     -
 
-The loop figures agree with ``core_loop1`` to 0.1 %. The slew rates agree with
-the sizing note's follower (4.50 and 3.80 V/us at tt and ss_hot), and the stretch
-row is missed at tt and ss_hot.
+With 51 units the loop figures agreed with ``core_loop1`` to 0.1 %, the slew
+rates agreed with the sizing note's follower of the time (4.50 and 3.80 V/us at
+tt and ss_hot), and the stretch row was missed at tt and ss_hot. With 36 units
+it is met at every corner, on the schematic and after extraction.
 
 Unity-gain frequency by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
