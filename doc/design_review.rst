@@ -43,7 +43,10 @@ The sizing's first cut departs from the plan's current budget (the main folding
 sinks at 100 uA, the output stage at 280 uA) and resizes the auxiliary pair and
 C_C. Another fresh reviewer read it against the plan with one-off decks of its
 own, not kept, and raised C7 to C10. The figures quoted from the reviewer's decks
-say so, and the others come from the sizing note.
+say so, and the others come from the sizing note. The changes made while laying
+out the main amplifier, from C_C of 36 units to the fault scope check, were read
+by one more fresh reviewer, who ran ``signoff sim`` and a one-off patch of its own,
+not kept, and raised C16 to C18.
 
 .. list-table::
    :header-rows: 1
@@ -460,6 +463,77 @@ say so, and the others come from the sizing note.
        amplifier is laid out. The total stays near 0.19 mm2, far from the 0.3 mm2
        row.
      - ``azamp:spec:area`` in ``signoff/pending``
+   * - C16
+     - medium
+     - Raised by the review of the main amplifier's layout. The fault scope check
+       reads only the schematic netlists, while the range entries run on the
+       extracted amplifiers and the locked az_inject rows will run on the extracted
+       azamp. The reviewer added to the main amplifier's quarter-2R patch a change
+       that makes azamp_null's layout place azamp_input_quarter too (its Makefile
+       rule and ``layout/azamp_null.tcl``). ``checks/fault_scope.tcl`` passed it
+       ("24 added, 0 removed, 0 changed, all under XMAIN"), although it cuts the
+       nulling amplifier's laid-out 2R as well. A fault entry simulates its row alone without LVS, so
+       nothing in CI sees the leak. No entry is caught by the wrong amplifier
+       today, because the range entries read their own amplifier's extracted cell
+       and the injection entries the schematic core. Once the locked rows move to
+       the extracted azamp, the C11 guarantee holds only for the netlist. The check
+       also cannot see a patch that changes a bench, a bias current of the benches,
+       the configuration beyond its library lists or a ``.param`` outside a subckt.
+     - The check also builds each patched amplifier's layout and compares the
+       device records of Magic's flattened extraction of both amplifiers before and
+       after the patch. Only the faulted amplifier's devices may change. A patch
+       that touches files other than cells, layouts, the Makefile and the
+       configuration's schematic list fails.
+     - Not built. ``tests/fault_scope.test`` takes the reviewer's case, a layout
+       leak into the other amplifier, as a case that must fail. The locked pending
+       list takes no new row of ours, so this row carries it.
+   * - C17
+     - low
+     - Raised by the same review. The resized diodes keep the old devices' Vgs,
+       but the old cascode bias already left both amplifiers' reference cascodes
+       out of saturation at every hot point, and C13 read only tt and ss_cold. In
+       this review's ``signoff sim study/crossings/crossings.toml core_op --corner
+       CORNER --samples 0`` (schematic core, commit fe3bbef) the main amplifier's
+       folding reference cascode has 0.03 V of margin at tt and 0.29 to 0.37 V at
+       the cold points, but -0.40 V at ss_hot, -0.46 V at ff_hot_low, -0.58 V at
+       ss_hot_rlow and -0.38 V at sf_hot (-0.71 V at ss_hot_rlow and 150 C). The
+       nulling amplifier's is at -0.24 to -0.40 V at the same points. The load's
+       cascode on the diode side, which is in the signal path, is at -0.08 V at
+       ss_hot and -0.23 to -0.24 V at ff_hot_low and ss_hot_rlow in both
+       amplifiers. The sizing's margin target omits both devices, so it reads met
+       with 0.09 V at least. No row is known to fail. The reference cascode moves both sinks
+       together (the output sinks carry 0.4 % more than the reference at ss_hot),
+       the diode-side cascode sits on a low-impedance node, and ol_main keeps
+       99.6 dB at ss_hot on the extracted cell (design note, figures after
+       extraction).
+     - The sizing's margin target takes the folding reference's cascode and the
+       load's diode-side cascode. The cascode gate bias is derived again so that
+       both keep margin from ss_cold to 150 C, or the design note states that they
+       run in triode when hot and which figures show that no row depends on it.
+     - ``core_op`` of ``study/crossings`` at every corner and crossing, by hand,
+       and ``sizing/azsize.tcl`` once its margin list is extended.
+       ``study:crossings``
+   * - C18
+     - low
+     - Raised by the same review. The lower end of the window of (21), 0.92 at
+       ss_hot_rlow against 1 for the follower, is judged on the unity-gain
+       estimate, which reads 0.87 to 0.98 of the sizing's own AC reading. With the
+       AC reading it is 0.97 at ss_hot_rlow (4.15 MHz over an output pole of
+       4.28 MHz), 0.96 at ss_150c_rlow and 0.95 at ff_hot_low. The bound is a
+       two-pole reading that leaves out the nulling resistor's zero, and the phase
+       margin holds. In this review's ``signoff sim`` runs on commit fe3bbef,
+       ``core_loop2`` on the schematic core reads 61.2 deg at ss_hot_rlow and
+       60.2 deg there at 150 C, and ``main_loop`` on the extracted main amplifier
+       60.1 deg at ss_hot_rlow and 150 C. The extracted C_C carries the MiM
+       array's overcount of about 5 %, which by scaling from the 51-unit and
+       36-unit figures is worth about 1.7 deg less margin in silicon than
+       extracted. A cut to 33 units would take the lower end to about 1.06 by AC.
+     - The sizing judges the lower end with its AC reading of the unity-gain
+       frequency, and the sizing note says that the phase margin rows, not this
+       bound, hold the follower.
+     - ``sizing/azsize.tcl`` once changed. ``core_pm_phi1``, ``core_pm_phi2`` and
+       ``main_pm`` in CI at the corners. ``azamp:spec:pm_phi*`` in
+       ``signoff/pending`` and ``study:crossings``
 
 Rules for built parts
 ---------------------
