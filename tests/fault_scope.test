@@ -48,6 +48,12 @@ case fault_scope.main_fault_named_against_null {
     expect_fail [scope tests/faults/r2_quarter.patch azamp_null] {24 of 24 outside XNULL: XMAIN/XIN/X2R/}
 }
 
+# The nulling amplifier's layout places the quarter input stage too, while its
+# netlist does not, so the netlists alone cannot see the leak (design review C16)
+case fault_scope.layout_leak {
+    expect_fail [scope [case_patch layout_leak.patch] azamp_main] {outside XMAIN}
+}
+
 # A primitive that both amplifiers place changes under each
 case fault_scope.shared_primitive_null {
     expect_fail [scope [case_patch ncn_finger_long.patch] azamp_null] {0 added, 0 removed, 2 changed.* 1 of 2 outside XNULL: XMAIN/XCN/XR2 \(changed\)}
