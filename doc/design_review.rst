@@ -484,9 +484,11 @@ not kept, and raised C16 to C18.
        after the patch. Only the faulted amplifier's devices may change. A patch
        that touches files other than cells, layouts, the Makefile and the
        configuration's schematic list fails.
-     - Not built. ``tests/fault_scope.test`` takes the reviewer's case, a layout
-       leak into the other amplifier, as a case that must fail. The locked pending
-       list takes no new row of ours, so this row carries it.
+     - Not built. ``tests/fault_scope.test`` keeps the reviewer's case, a layout
+       leak into the other amplifier, as the case fault_scope.layout_leak, which
+       must fail and today passes, so it stands as a known miss in
+       ``tests/misses``. The locked pending list takes no new row of ours, so this
+       row carries it.
    * - C17
      - low
      - Raised by the same review. The resized diodes keep the old devices' Vgs,
