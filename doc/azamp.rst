@@ -823,7 +823,7 @@ Core benches with the extracted nulling amplifier
 
 The rows of ``signoff run`` keep the core on its schematic until the whole
 amplifier is laid out, because each extracted transient added to CI now would be
-paid again then. ``tclsh study/null_extracted/run.tcl`` on commit daddf59 runs the
+paid again then. ``tclsh study/null_extracted/run.tcl`` (now ``study/extracted_core``) on commit daddf59 runs the
 core benches once with the extracted nulling amplifier, by hand and outside CI.
 For each bench and corner it runs ``signoff sim`` on the schematic core, then the
 same decks with ``build/extracted/azamp_null.spice`` in place of the nulling

@@ -4,7 +4,7 @@ namespace eval study {}
 
 set config signoff/azamp.toml
 set extracted build/extracted/azamp_null.spice
-set work build/study/null_extracted
+set work build/study/extracted_core
 set figures {
     core_az {offset_uv signed_uv idd_ma settle_periods}
     core_inject_main {main_plus_uv main_minus_uv main_plus_signed_uv main_minus_signed_uv main_check_plus main_check_minus}
@@ -111,7 +111,7 @@ proc study::spiceinit {folder} {
 proc study::main {arguments} {
     global ROOT config extracted work figures
     lassign [runlog::arguments $arguments {-corners "tt ss_hot ff_cold"} {} \
-        "usage: tclsh study/null_extracted/run.tcl ?-corners {tt ss_hot ff_cold}?"] options
+        "usage: tclsh study/extracted_core/run.tcl ?-corners {tt ss_hot ff_cold}?"] options
     cd $ROOT
     run [list signoff extract $config azamp_null]
     set null [extracted_null $extracted]
@@ -173,5 +173,5 @@ proc study::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    runlog::main null_extracted [list study::main $argv]
+    runlog::main extracted_core [list study::main $argv]
 }

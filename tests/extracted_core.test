@@ -1,9 +1,9 @@
-source [file join $ROOT study null_extracted run.tcl]
+source [file join $ROOT study extracted_core run.tcl]
 source [file join $ROOT benches inject.tcl]
 
 proc study_case {name} {
     global CASES
-    return [file join $CASES null_extracted $name]
+    return [file join $CASES extracted_core $name]
 }
 
 proc rejected {script pattern} {
@@ -16,7 +16,7 @@ proc rejected {script pattern} {
 }
 
 # PIECES MADE PORTS
-case null_extracted.pieces {
+case extracted_core.pieces {
     set null [study::extracted_null [study_case extracted.spice]]
     set pieces [dict get $null pieces]
     if {[dict keys $pieces] ne {VDD__label2xt1 INP__label0xn5 SA__label1xt2}} {
@@ -31,7 +31,7 @@ case null_extracted.pieces {
 }
 
 # The swapped core must let the injection bench find the fingers on the pieces
-case null_extracted.swap_then_inject {
+case extracted_core.swap_then_inject {
     set null [study::extracted_null [study_case extracted.spice]]
     set text [study::swap [study_case core.spice] $null]
     if {[lsearch -exact [split $text \n] "XNULL INP null_sa VDD VDD__label2xt1 INP__label0xn5 null_sa__label1xt2 azamp_null"] < 0} {
@@ -40,7 +40,7 @@ case null_extracted.swap_then_inject {
     if {[string first "XP1" $text] >= 0} {
         error "the schematic azamp_null is still there"
     }
-    set folder [file join $::ROOT build tests null_extracted]
+    set folder [file join $::ROOT build tests extracted_core]
     file mkdir $folder
     set path [file join $folder swapped.spice]
     study::write $path $text
@@ -53,39 +53,39 @@ case null_extracted.swap_then_inject {
 }
 
 # BAD INPUT
-case null_extracted.no_ends {
+case extracted_core.no_ends {
     rejected {study::extracted_null [study_case extracted_no_ends.spice]} {expected one .subckt azamp_null and its .ends}
 }
 
-case null_extracted.missing_netlist {
+case extracted_core.missing_netlist {
     rejected {study::extracted_null [study_case absent.spice]} {absent.spice}
 }
 
-case null_extracted.two_instances {
+case extracted_core.two_instances {
     set null [study::extracted_null [study_case extracted.spice]]
     rejected {study::swap [study_case core_twice.spice] $null} {expected one instance of azamp_null, found 2}
 }
 
-case null_extracted.short_instance {
+case extracted_core.short_instance {
     set null [study::extracted_null [study_case extracted.spice]]
     rejected {study::swap [study_case core_short.spice] $null} {XNULL has 2 nets, azamp_null has 3 ports}
 }
 
 # RERUN AGAINST SIGNOFF
-case null_extracted.same_inside {
+case extracted_core.same_inside {
     study::same_figure [study_case figure_a.log] [study_case figure_inside.log] signed_uv 1e-3
     study::same_figure [study_case figure_inside.log] [study_case figure_a.log] signed_uv 1e-3
 }
 
-case null_extracted.same_outside {
+case extracted_core.same_outside {
     rejected {study::same_figure [study_case figure_a.log] [study_case figure_outside.log] signed_uv 1e-3} {more than 1e-3 apart}
     rejected {study::same_figure [study_case figure_outside.log] [study_case figure_a.log] signed_uv 1e-3} {more than 1e-3 apart}
 }
 
-case null_extracted.same_missing_figure {
+case extracted_core.same_missing_figure {
     rejected {study::same_figure [study_case figure_a.log] [study_case figure_missing.log] signed_uv 1e-3} {expected one line}
 }
 
-case null_extracted.same_garbled_figure {
+case extracted_core.same_garbled_figure {
     rejected {study::same_figure [study_case figure_a.log] [study_case figure_garbled.log] signed_uv 1e-3} {signed_uv}
 }
