@@ -3,26 +3,38 @@ source [file join $ROOT checks runlog.tcl]
 namespace eval study {}
 
 set config signoff/azamp.toml
-set extracted build/extracted/azamp_null.spice
 set work build/study/extracted_core
+set amplifiers {main azamp_main null azamp_null}
 set figures {
     core_az {offset_uv signed_uv idd_ma settle_periods}
-    core_inject_main {main_plus_uv main_minus_uv main_plus_signed_uv main_minus_signed_uv main_check_plus main_check_minus}
-    core_inject_null {null_plus_uv null_minus_uv null_plus_signed_uv null_minus_signed_uv null_check_plus null_check_minus}
+    core_inject_main {main_fingers main_check_plus main_check_minus
+        main_plus_uv main_minus_uv main_plus_signed_uv main_minus_signed_uv}
+    core_inject_null {null_fingers null_check_plus null_check_minus
+        null_plus_uv null_minus_uv null_plus_signed_uv null_minus_signed_uv}
 }
 
-# EXTRACTED NULLING AMPLIFIER
-# Pieces of a port's net (SA__label7xt3) become ports of their own, joined to a
-# net of the same piece name at the level above (null_sa__label7xt3), so that a
+# EXTRACTED AMPLIFIERS
+# Pieces of a port's net (SA__label7xt3) become ports of their own, so that a
 # flat copy of the core names them as signoff names an extracted top cell's
 # pieces, which the injection bench expects.
-proc study::extracted_null {path} {
+proc study::extracted {path cell} {
     set lines [runlog::spice_lines [runlog::read_text $path "extracted netlist"]]
-    set header [lindex $lines 0]
-    if {![string match -nocase ".subckt azamp_null *" $header] || [string tolower [lindex [lindex $lines end] 0]] ne ".ends"} {
-        runlog::fail "$path: expected one .subckt azamp_null and its .ends"
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set last [regexp -all -inline {\S+} [lindex $lines end]]
+    set heads [llength [lsearch -all -regexp -nocase $lines {^\.subckt\M}]]
+    set ends [llength [lsearch -all -regexp -nocase $lines {^\.ends\M}]]
+    if {$heads != 1 || $ends != 1
+            || ![string equal -nocase [lindex $header 0] .subckt]
+            || ![string equal -nocase [lindex $header 1] $cell]
+            || ![string equal -nocase [lindex $last 0] .ends]
+            || ([llength $last] > 1 && ![string equal -nocase [lindex $last 1] $cell])} {
+        runlog::fail "$path: expected one .subckt $cell and its .ends"
     }
-    set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
+    set ports [lrange $header 2 end]
+    if {[llength $ports] == 0} {
+        runlog::fail "$path: .subckt $cell has no ports"
+    }
+
     set pieces {}
     foreach line [lrange $lines 1 end-1] {
         foreach word [regexp -all -inline {\S+} $line] {
@@ -35,49 +47,119 @@ proc study::extracted_null {path} {
             }
         }
     }
-    set body [lreplace $lines 0 0 "$header [dict keys $pieces]"]
-    return [dict create ports $ports pieces $pieces text [join $body \n]]
+    set body [lreplace $lines 0 0 "[lindex $lines 0] [dict keys $pieces]"]
+    return [dict create cell $cell ports $ports pieces $pieces text [join $body \n]]
 }
 
-# The core's netlist with the extracted nulling amplifier in place of its schematic
-proc study::swap {path null} {
-    set lines [split [runlog::read_text $path "cells netlist"] \n]
+# CORE WITH EXTRACTED AMPLIFIERS
+# A piece joins a net of the parent named NET__INSTANCE_SUFFIX. Both amplifiers
+# hold pieces of the same name on VDD, VSS and INP, so a name without the
+# instance would short a piece of one amplifier to a piece of the other.
+proc study::swap {path amplifiers} {
+    set lines [runlog::spice_lines [runlog::read_text $path "cells netlist"]]
+    set chosen {}
+    foreach amplifier $amplifiers {
+        dict set chosen [string tolower [dict get $amplifier cell]] $amplifier
+    }
+    set defined {}
+    set placed {}
+    set added {}
     set out {}
     set skipping 0
-    set swapped 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] azamp_null]} {
-            set skipping 1
-            lappend out [dict get $null text]
-            continue
-        }
+        set first [string tolower [lindex $words 0]]
         if {$skipping} {
-            if {[string equal -nocase [lindex $words 0] .ends]} {
+            if {$first eq ".ends"} {
                 set skipping 0
             }
             continue
         }
-        if {[string equal -nocase [lindex $words end] azamp_null] && [string match -nocase x* [lindex $words 0]]} {
+
+        # schematic definition
+        set name [string tolower [lindex $words 1]]
+        if {$first eq ".subckt" && [dict exists $chosen $name]} {
+            set amplifier [dict get $chosen $name]
+            set ports [lrange $words 2 end]
+            if {[string tolower $ports] ne [string tolower [dict get $amplifier ports]]} {
+                runlog::fail "$path: the schematic $name has ports $ports,\
+                    the extracted one [dict get $amplifier ports]"
+            }
+            dict incr defined $name
+            lappend out [dict get $amplifier text]
+            set skipping 1
+            continue
+        }
+
+        # instance
+        set model [string tolower [lindex $words end]]
+        if {[string match x* $first] && [dict exists $chosen $model]} {
+            set amplifier [dict get $chosen $model]
+            set instance [lindex $words 0]
             set nets [lrange $words 1 end-1]
-            if {[llength $nets] != [llength [dict get $null ports]]} {
-                runlog::fail "$path: [lindex $words 0] has [llength $nets] nets, azamp_null has [llength [dict get $null ports]] ports"
+            set count [llength [dict get $amplifier ports]]
+            if {[llength $nets] != $count} {
+                runlog::fail "$path: $instance has [llength $nets] nets, $model has $count ports"
             }
-            foreach {piece where} [dict get $null pieces] {
+            foreach {piece where} [dict get $amplifier pieces] {
                 lassign $where index suffix
-                lappend nets [lindex $nets $index]__$suffix
+                set net [lindex $nets $index]__[string tolower $instance]_$suffix
+                lappend nets $net
+                lappend added $net
             }
-            lappend out [join [concat [lindex $words 0] $nets azamp_null]]
-            incr swapped
+            lappend out [join [concat $instance $nets [lindex $words end]]]
+            dict incr placed $model
             continue
         }
         lappend out $line
     }
-    if {$swapped != 1} {
-        runlog::fail "$path: expected one instance of azamp_null, found $swapped"
+    if {$skipping} {
+        runlog::fail "$path: a swapped .subckt has no .ends"
+    }
+    foreach name [dict keys $chosen] {
+        foreach {what counts} [list ".subckt of" $defined "instance of" $placed] {
+            set found [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
+            if {$found != 1} {
+                runlog::fail "$path: expected one $what $name, found $found"
+            }
+        }
+    }
+
+    # new nets must be new
+    set words {}
+    foreach word [regexp -all -inline {\S+} [string tolower [join $lines \n]]] {
+        dict set words $word 1
+    }
+    set seen {}
+    foreach net $added {
+        set key [string tolower $net]
+        if {[dict exists $words $key] || [dict exists $seen $key]} {
+            runlog::fail "$path: net $net of a promoted piece is already in use"
+        }
+        dict set seen $key 1
     }
     return [join $out \n]
 }
+
+# COMMAND LINE
+
+proc study::chosen {text} {
+    global amplifiers
+    set names [regexp -all -inline {\S+} $text]
+    if {[llength $names] == 0 || [llength [lsort -unique $names]] != [llength $names]} {
+        runlog::fail "-amplifiers takes main, null or both once each, not \"$text\""
+    }
+    set cells {}
+    foreach name $names {
+        if {![dict exists $amplifiers $name]} {
+            runlog::fail "-amplifiers takes main, null or both once each, not \"$text\""
+        }
+        lappend cells [dict get $amplifiers $name]
+    }
+    return $cells
+}
+
+# RUNS
 
 proc study::write {path text} {
     set channel [open $path w]
@@ -90,6 +172,14 @@ proc study::run {command} {
         runlog::fail "[lindex $command 0] failed:\n$output"
     }
     return $output
+}
+
+# A run that stops is reported with the end of its log
+proc study::logged {log command} {
+    if {[catch {exec {*}$command >& $log}]} {
+        set tail [lrange [split [string trim [runlog::read_text $log "run log"]] \n] end-2 end]
+        runlog::fail "[lindex $command 0] stopped, see $log:\n[join $tail \n]"
+    }
 }
 
 # A figure of two run logs that must agree within a tolerance
@@ -105,50 +195,60 @@ proc study::spiceinit {folder} {
     write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1"
 }
 
+proc study::seconds {start} {
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
 # CORNERS
 # Each bench runs once on the schematic core by signoff sim, and once more in
-# its own folder on the same decks with the extracted nulling amplifier
+# its own folder on the same decks with the extracted amplifiers
 proc study::main {arguments} {
-    global ROOT config extracted work figures
-    lassign [runlog::arguments $arguments {-corners "tt ss_hot ff_cold"} {} \
-        "usage: tclsh study/extracted_core/run.tcl ?-corners {tt ss_hot ff_cold}?"] options
+    global ROOT config work figures
+    lassign [runlog::arguments $arguments {-corners "tt ss_hot ff_cold" -amplifiers "main null"} {} \
+        "usage: tclsh study/extracted_core/run.tcl ?-corners {tt ss_hot ff_cold}? ?-amplifiers {main null}?"] options
+    set cells [chosen [dict get $options -amplifiers]]
     cd $ROOT
-    run [list signoff extract $config azamp_null]
-    set null [extracted_null $extracted]
-    puts "azamp_null extracted: [dict size [dict get $null pieces]] pieces of port nets made ports"
+
+    run [list signoff extract -j 1 $config {*}$cells]
+    set swapped {}
+    foreach cell $cells {
+        set amplifier [extracted [file join build extracted $cell.spice] $cell]
+        lappend swapped $amplifier
+        puts "$cell extracted: [dict size [dict get $amplifier pieces]] pieces of port nets made ports"
+    }
 
     foreach corner [dict get $options -corners] {
         dict for {bench names} $figures {
-            run [list signoff sim $config $bench --corner $corner --samples 0]
-            set source [file join build signoff azamp.sim.$bench spec $bench $corner]
+            set out [file join $work signoff $bench $corner]
+            run [list signoff sim -j 1 $config $bench --corner $corner --samples 0 --out $out]
+            set source [file join $out spec $bench $corner]
             set folder [file join $work $bench $corner]
             file delete -force $folder
             file mkdir $folder
-            write [file join $folder cells.spice] [swap [file join $source cells.spice] $null]
+            write [file join $folder cells.spice] [swap [file join $source cells.spice] $swapped]
+
             if {$bench eq "core_az"} {
-                # the schematic deck again in this process, for a fair time
                 set again [file join $folder schematic]
                 file mkdir $again
                 spiceinit $again
                 file copy [file join $source run.sp] [file join $source cells.spice] $again
                 set start [clock milliseconds]
                 cd $again
-                catch {exec ngspice -b -o run.log run.sp} message
+                logged run.log {ngspice -b run.sp}
                 cd $ROOT
-                puts [format "%-8s %-17s schematic run took %.0f s" $corner $bench \
-                          [expr {([clock milliseconds] - $start) / 1000.0}]]
+                puts [format "%-8s %-17s schematic run took %.0f s" $corner $bench [seconds $start]]
 
                 # The deck run here must give signoff's own figure, or the
                 # extracted run below would not be comparable
                 same_figure [file join $again run.log] [file join $source run.log] signed_uv 1e-3
 
-                set start [clock milliseconds]
                 spiceinit $folder
                 file copy [file join $source run.sp] [file join $folder run.sp]
                 set schematic [file join $source run.log]
                 set log [file join $folder run.log]
+                set start [clock milliseconds]
                 cd $folder
-                catch {exec ngspice -b -o run.log run.sp} message
+                logged run.log {ngspice -b run.sp}
                 cd $ROOT
             } else {
                 set pair [string range $bench 12 end]
@@ -158,13 +258,15 @@ proc study::main {arguments} {
                 set ::env(SIGNOFF_HEADER) [file normalize [file join $source header.spice]]
                 set ::env(SIGNOFF_DIR) [file normalize $folder]
                 set start [clock milliseconds]
-                catch {exec tclsh benches/inject.tcl -pair $pair -fingers 20 > $log 2>@1} message
+                logged $log [list tclsh benches/inject.tcl -pair $pair -fingers 20]
             }
-            set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            set seconds [seconds $start]
+
             foreach name $names {
                 set before [runlog::figure $schematic $name]
                 set after [runlog::figure $log $name]
-                puts [format "%-8s %-17s %-22s schematic %10.4f  extracted %10.4f" $corner $bench $name $before $after]
+                puts [format "%-8s %-17s %-22s schematic %10.4f  extracted %10.4f  change %+9.4f" \
+                    $corner $bench $name $before $after [expr {$after - $before}]]
             }
             puts [format "%-8s %-17s extracted run took %.0f s" $corner $bench $seconds]
         }

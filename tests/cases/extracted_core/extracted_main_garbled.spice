@@ -1,0 +1,2 @@
+Error: no layout of azamp_main was found
+extraction stopped after 0 cells
