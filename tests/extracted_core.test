@@ -130,6 +130,18 @@ case extracted_core.option_bad {
     }
 }
 
+case extracted_core.bench_values {
+    if {[study::benches "core_inject_null core_az"] ne {core_inject_null core_az}} {
+        error "bench option read wrong"
+    }
+}
+
+case extracted_core.bench_bad {
+    foreach text {"" "core_az core_az" core_loop1} {
+        rejected [list study::benches $text] {-benches takes each of core_az core_inject_main core_inject_null at most once}
+    }
+}
+
 # BAD INPUT
 case extracted_core.no_ends {
     rejected {study::extracted [study_case extracted_no_ends.spice] azamp_null} {expected one .subckt azamp_null and its .ends}

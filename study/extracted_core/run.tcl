@@ -159,6 +159,20 @@ proc study::chosen {text} {
     return $cells
 }
 
+proc study::benches {text} {
+    global figures
+    set names [regexp -all -inline {\S+} $text]
+    if {[llength $names] == 0 || [llength [lsort -unique $names]] != [llength $names]} {
+        runlog::fail "-benches takes each of [dict keys $figures] at most once, not \"$text\""
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            runlog::fail "-benches takes each of [dict keys $figures] at most once, not \"$text\""
+        }
+    }
+    return $names
+}
+
 # RUNS
 
 proc study::write {path text} {
@@ -204,9 +218,12 @@ proc study::seconds {start} {
 # its own folder on the same decks with the extracted amplifiers
 proc study::main {arguments} {
     global ROOT config work figures
-    lassign [runlog::arguments $arguments {-corners "tt ss_hot ff_cold" -amplifiers "main null"} {} \
-        "usage: tclsh study/extracted_core/run.tcl ?-corners {tt ss_hot ff_cold}? ?-amplifiers {main null}?"] options
+    set all [dict keys $figures]
+    lassign [runlog::arguments $arguments [list -corners "tt ss_hot ff_cold" -amplifiers "main null" -benches $all] {} \
+        "usage: tclsh study/extracted_core/run.tcl ?-corners {tt ss_hot ff_cold}? ?-amplifiers {main null}?\
+        ?-benches {$all}?"] options
     set cells [chosen [dict get $options -amplifiers]]
+    set benches [benches [dict get $options -benches]]
     cd $ROOT
 
     run [list signoff extract -j 1 $config {*}$cells]
@@ -218,7 +235,8 @@ proc study::main {arguments} {
     }
 
     foreach corner [dict get $options -corners] {
-        dict for {bench names} $figures {
+        foreach bench $benches {
+            set names [dict get $figures $bench]
             set out [file join $work signoff $bench $corner]
             run [list signoff sim -j 1 $config $bench --corner $corner --samples 0 --out $out]
             set source [file join $out spec $bench $corner]
