@@ -185,5 +185,6 @@ from a fresh run, named by the commit checked out.
 | study/crossings | the signal path at the crossing corners, at 150 C, from power-up, and its operating points, `tclsh study/crossings/run.tcl` |
 | study/mirror_layout | layout error of the folding mirror with a narrow supply bus or plain alternation, `tclsh study/mirror_layout/run.tcl` |
 | study/slew | what limits each edge of the main amplifier's slew, and changes tried on it, `tclsh study/slew/run.tcl` |
+| study/extracted_core | the core benches with either extracted amplifier or both in place of their schematics, `tclsh study/extracted_core/run.tcl` |
 
 Studies are run by hand, outside CI, and write only under `build/study/`.
