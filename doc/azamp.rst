@@ -820,22 +820,46 @@ of both sides made it worse (67 uV), before the corner feed (design review C12).
 The worst offset, 0.385 mV at ff_cold, leaves 0.6 mV of the 1 mV of
 null_offset_layout. The gains move by less than 0.1 dB.
 
-Core benches with the extracted nulling amplifier
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Core benches with both extracted amplifiers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows of ``signoff run`` keep the core on its schematic until the whole
 amplifier is laid out, because each extracted transient added to CI now would be
-paid again then. ``tclsh study/null_extracted/run.tcl`` (now ``study/extracted_core``) on commit daddf59 runs the
-core benches once with the extracted nulling amplifier, by hand and outside CI.
-For each bench and corner it runs ``signoff sim`` on the schematic core, then the
-same decks with ``build/extracted/azamp_null.spice`` in place of the nulling
-amplifier's schematic. The pieces of each port's net in the extraction
-(``SA__label1xt2``) become ports of their own, joined in the core to nets of the
-same piece name (``null_sa__label1xt2``), so that the injection command finds the
-nulling pair's fingers on INP and null_sa pieces as it does on an extracted top
-cell. It moved exactly 20 fingers of each pair at every corner, and its self-checks
-read 0.9986 to 1.0000. Before each extracted run the study reruns the schematic
-deck itself and stops unless it gives signoff's figure within 0.001 uV.
+paid again then. ``tclsh study/extracted_core/run.tcl`` runs the core benches with
+the extracted amplifiers by hand, outside CI. For each bench and corner it runs
+``signoff sim`` on the schematic core, then the same decks with
+``build/extracted/azamp_main.spice`` and ``build/extracted/azamp_null.spice``,
+both from ``signoff extract``, in place of the amplifiers' schematics. The option
+``-amplifiers main`` or ``-amplifiers null`` swaps in one of them alone, and
+``-benches`` picks the benches, so that a set of runs can be shared between cores.
+
+The pieces of each port's net in an extraction (``SA__label1xt2``) become ports of
+their own. In the core each joins a net named after the core's net, the instance
+and the piece (``null_sa__xnull_label1xt2``), so that the injection command finds
+each pair's fingers on INP and ``main_sa`` or ``null_sa`` pieces as it does on an
+extracted top cell. The instance is part of the name because both extractions
+hold pieces of the same name on VDD, VSS and INP, which a shared name would short
+together. The study stops when an extracted cell's ports differ from its
+schematic's in name or order, when a new net's name is already in use, and when
+its own rerun of the schematic core_az deck does not give signoff's figure within
+0.001 uV.
+
+The figures below are from the study on commit 89ab4c5, where C_C has 36 units,
+with both amplifiers extracted. Its runs were shared between two cores as below,
+one after the other on each, with other projects' runs on the machine's other
+cores. Every ngspice run used one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Runs
+   * - 6
+     - ``tclsh study/extracted_core/run.tcl -corners ff_cold -benches core_inject_null``,
+       then ``-corners tt``
+   * - 7
+     - ``tclsh study/extracted_core/run.tcl -corners ss_hot``, then
+       ``-corners ff_cold -benches "core_az core_inject_main"``
 
 .. list-table::
    :header-rows: 1
@@ -845,40 +869,59 @@ deck itself and stops unless it gives signoff's figure within 0.001 uV.
      - ss_hot
      - ff_cold
    * - core_az residual
-     - -14.68 / -17.97
-     - -12.76 / -14.41
-     - -14.76 / -18.91
+     - -14.75 / -18.05
+     - -12.84 / -14.59
+     - -14.90 / -19.00
    * - main pair +10 mV
-     - -10.82 / -12.89
-     - -1.55 / -1.60
-     - -9.17 / -12.42
+     - -11.21 / -13.30
+     - -2.00 / -2.24
+     - -10.19 / -13.41
    * - main pair -10 mV
-     - -19.32 / -23.49
-     - -22.84 / -25.78
-     - -28.03 / -32.73
+     - -19.11 / -23.27
+     - -22.76 / -25.72
+     - -27.82 / -32.23
    * - nulling pair +10 mV
-     - -11.80 / -15.16
-     - -4.57 / -5.92
-     - -2.11 / -6.79
+     - -12.18 / -15.56
+     - -4.81 / -6.27
+     - -3.19 / -7.81
    * - nulling pair -10 mV
-     - -16.47 / -20.30
-     - -22.04 / -24.49
-     - -18.23 / -22.62
+     - -16.16 / -20.04
+     - -21.70 / -24.25
+     - -17.31 / -21.66
 
-Every residual stays under 33 uV, against 150 uV, and the supply current and the
-settling (one period) do not change. The extracted nulling amplifier moves each
-residual by 0 to -4.7 uV. The cause has not been separated by a run. Two
-candidates are the nulling amplifier's added offset of about 33 uV (see above),
-which its own loop nulls only to within its loop gain, and the extraction's
-capacitance on its output, which changes the charge that S2 leaves on Cn and Cm.
+The injection moved exactly 20 fingers of each pair, on the schematic and on the
+extraction, at every corner. Its self-checks on the extraction, below, agree with
+the schematic's to within 0.0001.
 
-One extracted core_az run took 99 s at tt (101 s at ss_hot, 98 s at ff_cold)
-against 12 to 13 s for the same schematic deck, each on one thread with other
-runs on the machine's other cores. The injection benches, a self-check and two
-transients each, took 201 to 268 s extracted. The extracted nulling amplifier
-holds 9,876 resistors and 511 capacitors beside its 182 devices, so each extracted
-transient costs about eight schematic ones, which is the price that CI will pay
-when the whole amplifier's rows move to its layout.
+.. list-table::
+   :header-rows: 1
+
+   * - Self-check, +10 mV / -10 mV, extracted
+     - tt
+     - ss_hot
+     - ff_cold
+   * - main pair
+     - 0.99989 / 0.99997
+     - 0.99986 / 0.99990
+     - 0.99934 / 0.99923
+   * - nulling pair
+     - 0.99949 / 0.99951
+     - 0.99897 / 0.99880
+     - 0.99860 / 0.99938
+
+Every residual stays under 33 uV, against 150 uV. The extraction moves each
+residual by -0.23 to -4.62 uV, always away from zero, and the supply current
+by 0.4 to 0.6 uA (0.8223 to 0.8228 mA at tt), while settling stays at one period.
+The share of each amplifier was not run. ``-amplifiers main`` and ``-amplifiers
+null`` would separate it.
+
+One extracted core_az run took 384 s at tt (390 s at ss_hot, 393 s at ff_cold)
+against 17 s for the same schematic deck rerun on the same core. The injection
+benches, a self-check and two transients each, took 682 to 882 s extracted. The
+extracted main amplifier holds 10,709 resistors and 543 capacitors beside its 210
+MOS devices, 13 poly resistor units and 70 MiM units, and the nulling amplifier
+9,790 resistors and 511 capacitors beside its 182 MOS devices and 10 poly
+resistor units. Each extracted transient therefore costs about 23 schematic ones.
 
 Main amplifier's loop and slew
 ------------------------------
@@ -1419,8 +1462,8 @@ and one injection bench at one corner 24 s, the longest bench, so the transients
 take about 14 min of thread time. azamp_core holds 299 five-volt devices, 455 MiM
 units and 21 poly resistors. In ``bash .ci/run`` on a clean clone of commit
 daddf59 on two cores, ``signoff run signoff/azamp.toml`` took 12 min (spec 505 s,
-faults 210 s) of the 18 min 25 s of the whole CI run. With the extracted nulling
-amplifier a core_az run takes about eight times as long (see the study above), so
+faults 210 s) of the 18 min 25 s of the whole CI run. With both amplifiers
+extracted a core_az run takes about 23 times as long (see the study above), so
 when the whole amplifier's rows move to its layout the 69 transients will need
-about 1.9 h of thread time, near the 60 min of CI on two cores, unless
-the benches are cut down then.
+about 7 h of thread time, far beyond the 60 min of CI on two cores, unless the
+benches are cut down then.
