@@ -433,12 +433,12 @@ the run on commit 2fdafce with its bias diodes as primitives:
 Benches
 -------
 
-The configuration ``signoff/azamp.toml`` gives azamp_input and azamp_null their
-layouts, so ol_null runs on the extracted nulling amplifier. The other three cells
-have no layout, so their rows are held on the schematic (the item ROW/schematic)
-and each row stays open in ``signoff/pending`` until the layouts exist. The core
-benches keep the schematic nulling amplifier, because a cell with no layout is
-simulated on its schematic hierarchy. All benches run at reltol 1e-5.
+The configuration ``signoff/azamp.toml`` gives azamp_input, azamp_null and
+azamp_main their layouts, so ol_null, ol_main, main_loop and main_slew run on the
+extracted amplifiers. The switches and the core have no layout, so their rows are
+held on the schematic (the item ROW/schematic) and each row stays open in
+``signoff/pending`` until the layouts exist. The core benches keep the schematic
+amplifiers, because a cell with no layout is simulated on its schematic hierarchy. All benches run at reltol 1e-5.
 
 .. list-table::
    :header-rows: 1
