@@ -44,3 +44,32 @@ proc model_library {sections} {
     }
     return $library
 }
+
+# ONE NGSPICE RUN
+# Runs deck.spice in folder and returns its "name = value" lines as a
+# dictionary with lower-case names
+proc run_deck {name folder} {
+    set log [file join $folder log.txt]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b deck.spice < /dev/null >& $log} message options]
+    } finally {
+        cd $here
+    }
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        fail "$name: ngspice did not run ($message)"
+    }
+    set text [read_text $log]
+    if {$status} {
+        fail "$name: ngspice failed, see $log\n[string trimright $text]"
+    }
+    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $text line]} {
+        fail "$name: [string trim $line] (see $log)"
+    }
+    set figures {}
+    foreach {- key value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $text] {
+        dict set figures [string tolower $key] $value
+    }
+    return $figures
+}

@@ -56,28 +56,8 @@ proc simulate {name section temperature supply wanted} {
     write_text [file join $run corner.spice] ".lib $library $section\n.temp $temperature\n.param vsup=$supply\n"
     file copy [file join $folder diodes.spice] [file join $run deck.spice]
 
+    set figures [run_deck $name $run]
     set log [file join $run log.txt]
-    set here [pwd]
-    cd $run
-    try {
-        set status [catch {exec ngspice -b deck.spice < /dev/null >& $log} message options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        fail "$name: ngspice did not run ($message)"
-    }
-    set text [read_text $log]
-    if {$status} {
-        fail "$name: ngspice failed, see $log\n[string trimright $text]"
-    }
-    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $text line]} {
-        fail "$name: [string trim $line] (see $log)"
-    }
-    set figures {}
-    foreach {- key value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $text] {
-        dict set figures [string tolower $key] $value
-    }
     foreach key $wanted {
         if {![dict exists $figures $key]} {
             fail "$name: no figure $key in $log"

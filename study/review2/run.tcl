@@ -50,29 +50,8 @@ proc simulate {run deck section temperature supply wanted {seed ""}} {
     write_text [file join $folder corner.spice] $corner
     file copy [file join $decks $deck] [file join $folder deck.spice]
 
+    set figures [run_deck $run $folder]
     set log [file join $folder log.txt]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b deck.spice < /dev/null >& $log} message options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        fail "$run: ngspice did not run ($message)"
-    }
-    set text [read_text $log]
-    if {$status} {
-        fail "$run: ngspice failed, see $log\n[string trimright $text]"
-    }
-    if {[regexp -line -nocase {^\s*(error|fatal)\M.*$} $text line]} {
-        fail "$run: [string trim $line] (see $log)"
-    }
-
-    set figures {}
-    foreach {all name value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $text] {
-        dict set figures [string tolower $name] $value
-    }
     foreach name $wanted {
         if {![dict exists $figures $name]} {
             fail "$run: no figure $name in $log"
