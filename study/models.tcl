@@ -47,8 +47,9 @@ proc model_library {sections} {
 
 # ONE NGSPICE RUN
 # Runs deck.spice in folder and returns its "name = value" lines as a
-# dictionary with lower-case names
-proc run_deck {name folder} {
+# dictionary with lower-case names, after checking that every wanted name is a
+# number
+proc run_deck {name folder wanted} {
     set log [file join $folder log.txt]
     set here [pwd]
     cd $folder
@@ -70,6 +71,16 @@ proc run_deck {name folder} {
     set figures {}
     foreach {- key value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $text] {
         dict set figures [string tolower $key] $value
+    }
+    foreach key $wanted {
+        if {![dict exists $figures $key]} {
+            fail "$name: no figure $key in $log"
+        }
+        set value [dict get $figures $key]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            fail "$name: figure $key is \"$value\" in $log"
+        }
     }
     return $figures
 }

@@ -56,18 +56,7 @@ proc simulate {name section temperature supply wanted} {
     write_text [file join $run corner.spice] ".lib $library $section\n.temp $temperature\n.param vsup=$supply\n"
     file copy [file join $folder diodes.spice] [file join $run deck.spice]
 
-    set figures [run_deck $name $run]
-    set log [file join $run log.txt]
-    foreach key $wanted {
-        if {![dict exists $figures $key]} {
-            fail "$name: no figure $key in $log"
-        }
-        set value [dict get $figures $key]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            fail "$name: figure $key is \"$value\" in $log"
-        }
-    }
-    return $figures
+    return [run_deck $name $run $wanted]
 }
 
 if {[auto_execok ngspice] eq ""} {

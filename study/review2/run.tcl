@@ -50,19 +50,7 @@ proc simulate {run deck section temperature supply wanted {seed ""}} {
     write_text [file join $folder corner.spice] $corner
     file copy [file join $decks $deck] [file join $folder deck.spice]
 
-    set figures [run_deck $run $folder]
-    set log [file join $folder log.txt]
-    foreach name $wanted {
-        if {![dict exists $figures $name]} {
-            fail "$run: no figure $name in $log"
-        }
-        set value [dict get $figures $name]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            fail "$run: figure $name is \"$value\" in $log"
-        }
-    }
-    return $figures
+    return [run_deck $run $folder $wanted]
 }
 
 proc corner {name} {
