@@ -1,6 +1,6 @@
 PMOS cascode load, output-to-input error and output resistance
 
-.param iload=65u vcas=2.8 vout={vdd/2} dv=0.1
+.param iload=42.5u vcas=2.05 vout={vdd/2} dv=0.1
 .csparam iload={iload}
 .csparam dv={dv}
 

@@ -1,13 +1,16 @@
 NMOS folding mirror, sink-to-sink and reference-to-sink error, output resistance
 
-.param iref=31.25u vcas=1.8 vout={vdd/2} dv=0.1
+.param iref=31.25u vcas=2.1 vcasr=1.7 vout={vdd/2} dv=0.1
 .csparam iref={iref}
 .csparam dv={dv}
 
-xdut in out1 out2 vc x1 x2 0 mirror_nfold
+* The reference's cascode gate sits one resistor drop under the outputs', as in
+* the amplifiers.
+xdut in out1 out2 vc vcr x1 x2 0 mirror_nfold
 vsup vdd 0 {vdd}
 iref vdd in {iref}
 vvc vc 0 {vcas}
+vvcr vcr 0 {vcasr}
 vo1 out1 0 {vout}
 vo2 out2 0 {vout}
 

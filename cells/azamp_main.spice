@@ -2,14 +2,16 @@
 * INP is side A of the pair. The load's diode sits on side B and the output
 * driver inverts, so OUT follows INP, and AN, whose aux current enters SA, is
 * the inverting auxiliary input.
-.subckt azamp_main INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX IOUT VDD VSS
+.subckt azamp_main INP INN OUT AP AN SA SB ITAIL ISINK IAUX IOUT VDD VSS
 XIN INP INN DA DB AP AN SA SB ITAIL IAUX VDD VSS azamp_input
 
 * FOLDING SINKS AND CASCODE LOAD
-XSINK ISINK O1 FB ICN DA DB VSS mirror_nfold
-XLOAD FB O1 ICP LX VDD mirror_pload
-XCN ICN VSS diode_ncn
-XCP ICP VDD diode_pcp
+* Self-biased as in the nulling amplifier, with the load's input on FB
+XSINK SG O1 FB ISINK SC DA DB VSS mirror_nfold
+XRCAS ISINK SC VSS resarray_cas
+XRFOLD SC SG VSS resarray_fold_main
+XLOAD LG O1 FB LX VDD mirror_pload
+XRLOAD LG FB VSS resarray_cas
 
 * OUTPUT STAGE
 XDRV O1 OUT VDD mirror_pdrv

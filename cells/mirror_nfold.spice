@@ -1,10 +1,11 @@
 * NMOS folding mirror, 1:4:4 with cascodes, 10/4 um fingers in three rows
+* The reference's cascode takes its gate from VCR, the outputs' cascodes from VC.
 * One instance a finger, so that every finger draws its own mismatch
-.subckt mirror_nfold IN OUT1 OUT2 VC X1 X2 VSS
+.subckt mirror_nfold IN OUT1 OUT2 VC VCR X1 X2 VSS
 XR1 X0 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XR2 X0 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
-XRC1 IN VC X0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
-XRC2 IN VC X0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
+XRC1 IN VCR X0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
+XRC2 IN VCR X0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XA1 X1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XA2 X1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4
 XA3 X1 IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=4

@@ -1,1 +1,1 @@
-mirror::draw -device nfet -w 2.5 -l 4 -ratio {1 4} -fingers 2 -rows 1 -dummies 1 -cascode 0
+mirror::draw -device nfet -w 5 -l 2 -ratio {1 4} -fingers 2 -rows 1 -dummies 1 -cascode 0

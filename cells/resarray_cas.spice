@@ -1,0 +1,11 @@
+* Cascode bias resistor, four 4 kOhm units in series, the unit of 2R
+* Each amplifier takes two: one between the load's mirror gates and its cascode
+* gates, one between the folding sinks' cascode gates and their reference's.
+.subckt resarray_cas A B VSS
+X1 A N1 VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+X2 N1 N2 VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+X3 N2 N3 VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+X4 N3 B VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+XD1 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+XD2 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=33.8
+.ends

@@ -1,1 +1,0 @@
-mirror::draw -device pfet -w 1.58 -l 11.16 -ratio {1} -fingers 2 -rows 1 -dummies 1 -cascode 0

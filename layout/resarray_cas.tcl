@@ -1,0 +1,1 @@
+resarray::draw -w 2.85 -l 33.8 -resistors {{A B}} -series 4 -parallel 1 -dummies 1
