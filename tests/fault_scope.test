@@ -35,13 +35,13 @@ case fault_scope.null_fault_named_against_main {
 }
 
 case fault_scope.added_device_inside {
-    set result [scope [case_patch null_second_diode.patch] azamp_null]
+    set result [scope [case_patch null_second_resistor.patch] azamp_null]
     expect_pass $result
-    expect_match $result {3 added, 0 removed, 0 changed, all under XNULL}
+    expect_match $result {6 added, 0 removed, 0 changed, all under XNULL}
 }
 
 case fault_scope.added_device_outside {
-    expect_fail [scope [case_patch null_second_diode.patch] azamp_main] {3 of 3 outside XMAIN: XNULL/XCN2/}
+    expect_fail [scope [case_patch null_second_resistor.patch] azamp_main] {6 of 6 outside XMAIN: XNULL/XRCAS2/}
 }
 
 case fault_scope.main_fault_named_against_null {
@@ -56,16 +56,16 @@ case fault_scope.layout_leak {
 
 # A primitive that both amplifiers place changes under each
 case fault_scope.shared_primitive_null {
-    expect_fail [scope [case_patch ncn_finger_long.patch] azamp_null] {0 added, 0 removed, 2 changed.* 1 of 2 outside XNULL: XMAIN/XCN/XR2 \(changed\)}
+    expect_fail [scope [case_patch load_finger_long.patch] azamp_null] {0 added, 0 removed, 2 changed.* 1 of 2 outside XNULL: XMAIN/XLOAD/XR2 \(changed\)}
 }
 
 case fault_scope.shared_primitive_main {
-    expect_fail [scope [case_patch ncn_finger_long.patch] azamp_main] {1 of 2 outside XMAIN: XNULL/XCN/XR2 \(changed\)}
+    expect_fail [scope [case_patch load_finger_long.patch] azamp_main] {1 of 2 outside XMAIN: XNULL/XLOAD/XR2 \(changed\)}
 }
 
 # XNULL2 begins with the nulling amplifier's instance name but is another instance
 case fault_scope.instance_name_prefix {
-    expect_fail [scope [case_patch second_null.patch] azamp_null] {168 of 168 outside XNULL: XNULL2/}
+    expect_fail [scope [case_patch second_null.patch] azamp_null] {183 of 183 outside XNULL: XNULL2/}
 }
 
 case fault_scope.one_failure_among_passes {
