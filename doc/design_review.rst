@@ -48,6 +48,10 @@ out the main amplifier, from C_C of 36 units to the fault scope check, were read
 by one more fresh reviewer, who ran ``signoff sim`` and a one-off patch of its own,
 not kept, and raised C16 to C18.
 
+Rows G1 to G5 restate the review of the whole amplifier's plan ("Design review of
+the plan", section "Review of the whole amplifier's plan"), whose figures come from
+that reviewer's own decks. G4 is closed by the cascode repair.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 34 30 22
@@ -536,6 +540,82 @@ not kept, and raised C16 to C18.
      - ``sizing/azsize.tcl`` once changed. ``core_pm_phi1``, ``core_pm_phi2`` and
        ``main_pm`` in CI at the corners. ``azamp:spec:pm_phi*`` in
        ``signoff/pending`` and ``study:crossings``
+   * - G1
+     - medium-high
+     - From the review of the whole amplifier's plan. CI time: about 28 min of
+       today's 35 stays once the schematic core transients retire, 32 thread-min of
+       it the "rc" open-loop runs. The whole amplifier's set is about 87
+       transients (36 az, 12 injections, 12 psrr and cmrr, 27 fault runs), at 40 s
+       29 min on 2 cores and 57 min in all, before 21 more noise-free runs for
+       equation (8), an input-range search by transients, the time step that
+       trnoise forces and the bias and clock devices: at least 68 min against 60.
+     - Every transient of ``.ci/run`` is counted with its thread time. The tran's
+       largest step goes to as much as 1 us, the period count toward 4, one
+       injection entry per fault beyond the range entry. Equation (8) reads the
+       injection benches' logs and adds no transient. The input range is found by
+       AC and confirmed by one az run. azamp is extracted with "c".
+     - Not built. The whole amplifier's work item and each later closing note
+       (transient count, thread time, CI time on 2 cores).
+       ``azamp:spec:offset`` and the other whole-amplifier rows in
+       ``signoff/pending``
+   * - G2
+     - medium-high
+     - From the same review. With trnoise in the shared az deck the residual read
+       -12.10 and -16.28 uV in two runs at tt and settle_periods 6 of 6. psrr and
+       cmrr as differences of two noisy runs carry about 1.4 uV, so a true 110 dB
+       prints as anything from 97 dB up, or as the log of a negative change.
+     - trnoise goes only into az (offset, offset_mc, offset_150c,
+       supply_current). The injections, psrr, cmrr, the input range and
+       equation (8) use the same deck with the noise amplitude at zero, and
+       settling is read from them.
+     - Not built. az at tt with and without trnoise in the design note, psrr and
+       cmrr twice at tt with identical figures, in the whole amplifier's loop and
+       noise work item. ``checks:noise`` and ``azamp:spec:psrr``,
+       ``azamp:spec:cmrr`` under ``azamp:*`` in ``signoff/pending``
+   * - G3
+     - medium-high
+     - From the same review. The quarter-2R patches widen their amplifier by
+       about 80 um, which moves AP, AN and OUT. Fault entries that build only
+       ``azamp_main.mag`` or ``azamp_null.mag`` would route a stale azamp.mag to
+       the old ports, and the r2_quarter entries would be caught by open auxiliary
+       inputs, or voided, not by the 2R cut.
+     - Every fault entry of the whole amplifier builds the top cell, whose
+       Makefile rule depends on both amplifiers, and the top places and routes
+       from the built cells' boxes and pins. A run with each patch applied checks
+       drc, lvs and pex once.
+     - Not built. ``signoff run --only drc,lvs,pex`` on a patched copy and the
+       fault entries on a freshly drawn azamp, in the whole amplifier's work item.
+       ``faults:hold_node_short`` and ``azamp:*`` in ``signoff/pending``
+   * - G4
+     - medium
+     - From the same review. The cascode repair may move a port current while
+       the bias block mirrors the bench currents of the time (MCN 12.5 uA, NCN
+       9.375 uA, MCP and NCP 10 uA). The benches would follow the new currents
+       and show the margins met while the extracted azamp got the old ones, with
+       its cascodes at -0.40 V (ss_hot) and -0.71 V (150 C) and no row failing.
+     - The repair works by the diodes' geometry where that is enough. Where a
+       current must change, ``benches/corebias.spice`` and a table of port
+       currents change with it, and the whole amplifier's work item checks that
+       azamp_bias delivers those currents at every corner.
+     - Closed for the repair. The cascodes became self-biased (see C17), which
+       removes MCN, MCP, NCN and NCP. The remaining ports keep their currents,
+       and the design note's table (Cascode bias, port currents) gives them at
+       every corner and crossing beside the old set, from ``core_op`` of
+       ``study/crossings``. The check that azamp_bias delivers them is in the bias
+       block's work item, ``azamp:*`` in ``signoff/pending``.
+   * - G5
+     - medium
+     - From the same review. The follower breaks bench code that assumes a gain
+       of 10: ``az_periods.spice`` scales the residual by 1e5 and the injection
+       self-check divides by 0.1. As a follower the self-check reads 0.100 and
+       exits non-zero, voiding every injection row and entry, and az reads ten
+       times low, so a sample with a true 1 mV residual would pass.
+     - The clocked deck takes the closed-loop gain as one parameter, used for the
+       residual's scale and by the self-check. Tests hold the self-check at gain 1
+       and 10 in both orders.
+     - Not built. ``tests/inject.test`` and ``tests/bench_control.test``, and the
+       follower against the recorded -14.51 uV at tt, in the whole amplifier's
+       work item. ``azamp:*`` in ``signoff/pending``
 
 Rules for built parts
 ---------------------

@@ -30,32 +30,36 @@ set nmos = ( xin.xaux.xa1 xin.xaux.xb1 xin.xtaux.xr1 xin.xtaux.xa1 xsink.xr1 xsi
 foreach amp xmain xnull
   foreach dev $pmos
     let id = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+    let gm = @m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
     let vds = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
     let vdsat = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     let margin = vds - vdsat
-    echo device $amp $dev id_ua $&id vds $&vds vdsat $&vdsat margin $&margin
+    echo device $amp $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
   end
   foreach dev $nmos
     let id = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+    let gm = @m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
     let vds = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
     let vdsat = abs(@m.xdut.{$amp}.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     let margin = vds - vdsat
-    echo device $amp $dev id_ua $&id vds $&vds vdsat $&vdsat margin $&margin
+    echo device $amp $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
   end
 end
 foreach dev xdrv.xr1
   let id = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
+  let gm = @m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
   let vdsat = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let margin = vds - vdsat
-  echo device xmain.$dev id_ua $&id vds $&vds vdsat $&vdsat margin $&margin
+  echo device xmain $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
 foreach dev xos.xr1 xos.xa1
   let id = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id])*1e6
+  let gm = @m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[gm]*1e6
   let vds = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
   let vdsat = abs(@m.xdut.xmain.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
   let margin = vds - vdsat
-  echo device xmain.$dev id_ua $&id vds $&vds vdsat $&vdsat margin $&margin
+  echo device xmain $dev id_ua $&id gm_us $&gm vds $&vds vdsat $&vdsat margin $&margin
 end
 
 * Cascode gates and the load's input, for the primitives' benches
@@ -69,6 +73,7 @@ let null_vcr = v(xdut.xnull.sc)
 let null_sg = v(xdut.xnull.sg)
 let null_load_in = v(vdd) - v(xdut.xnull.lg)
 let null_load_vc = v(vdd) - v(xdut.xnull.fa)
-print main_vc main_vcr main_sg main_load_in main_load_vc null_vc null_vcr null_sg null_load_in null_load_vc
+let scale = v(s)
+print scale main_vc main_vcr main_sg main_load_in main_load_vc null_vc null_vcr null_sg null_load_in null_load_vc
 .endc
 .end
