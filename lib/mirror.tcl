@@ -11,6 +11,7 @@ proc mirror::defaults {} {
         -dummies 1
         -cascode 0
         -gate 0
+        -split 0
     }
 }
 
@@ -19,7 +20,9 @@ proc mirror::defaults {} {
 # the port Xk. The reference's Xk is internal. A ratio of one part draws the
 # reference alone, a diode for a bias line. With gate set, the mirror gates are
 # the port G of their own, and branch 0 is a plain device whose drain is D,
-# not tied to the gates: a ratio of one part is then a device array.
+# not tied to the gates: a ratio of one part is then a device array. With
+# split, the reference's cascode gates are the port VCR of their own, and the
+# outputs' cascode gates stay on VC.
 proc mirror::nets {count cascode {gate 0}} {
     set branches {}
     for {set k 0} {$k < $count} {incr k} {
@@ -33,13 +36,16 @@ proc mirror::nets {count cascode {gate 0}} {
     return $branches
 }
 
-proc mirror::ports {count cascode supply {gate 0}} {
+proc mirror::ports {count cascode supply {gate 0} {split 0}} {
     set ports [expr {$gate ? {G D} : "IN"}]
     for {set k 1} {$k < $count} {incr k} {
         lappend ports OUT$k
     }
     if {$cascode} {
         lappend ports VC
+        if {$split} {
+            lappend ports VCR
+        }
         for {set k 1} {$k < $count} {incr k} {
             lappend ports X$k
         }
@@ -133,6 +139,61 @@ proc mirror::placement {units rows} {
     return $grid
 }
 
+# Cascode bars of one row under split. The VC bar is drawn in pieces, one for
+# each run of VC gates that no VCR gate interrupts, and one metal1 strap over
+# the reference's gates joins the pieces. The reference's cascode gates run on
+# down past the VC bar to a VCR bar of their own, one poly space below it.
+# Returns the row's straps with those of VC and VCR added.
+proc mirror::split_bars {straps gates gate_nets y0 bar_gap bar} {
+    set vc_y1 [expr {$y0 - $bar_gap}]
+    set vc_y0 [expr {$vc_y1 - $bar}]
+    set vcr_y1 [expr {$vc_y0 - [rule poly.2]}]
+    set vcr_y0 [expr {$vcr_y1 - $bar}]
+    set runs {}
+    set run {}
+    set vcr_xs {}
+    foreach gate $gates gnet $gate_nets {
+        lassign $gate gx0 gx1
+        switch -- $gnet {
+            VC {
+                rect poly $gx0 $vc_y1 $gx1 $y0
+                lappend run $gx0 $gx1
+            }
+            VCR {
+                rect poly $gx0 $vcr_y1 $gx1 $y0
+                lappend vcr_xs $gx0 $gx1
+                if {[llength $run]} {
+                    lappend runs $run
+                    set run {}
+                }
+            }
+        }
+    }
+    if {[llength $run]} {
+        lappend runs $run
+    }
+    set joined {}
+    foreach run $runs {
+        set strap [mos::gate_contact [tcl::mathfunc::min {*}$run] $vc_y0 [tcl::mathfunc::max {*}$run] $vc_y1]
+        if {[llength $joined] == 0} {
+            set joined $strap
+        } else {
+            lset joined 2 [lindex $strap 2]
+        }
+    }
+    if {[llength $runs] > 1} {
+        rect metal1 {*}$joined
+    }
+    if {[llength $joined]} {
+        dict set straps VC $joined
+    }
+    if {[llength $vcr_xs]} {
+        dict set straps VCR [mos::gate_contact [tcl::mathfunc::min {*}$vcr_xs] $vcr_y0 \
+                                 [tcl::mathfunc::max {*}$vcr_xs] $vcr_y1]
+    }
+    return $straps
+}
+
 proc mirror::draw {args} {
     set options [draw_options [mirror::defaults] $args]
     set device [dict get $options -device]
@@ -145,12 +206,19 @@ proc mirror::draw {args} {
     set dummies [dict get $options -dummies]
     set cascode [dict get $options -cascode]
     set gate_port [dict get $options -gate]
+    set split [dict get $options -split]
     positive_integers $options {fingers rows dummies}
     if {$cascode ni {0 1}} {
         error "cascode must be 0 or 1, not '$cascode'"
     }
     if {$gate_port ni {0 1}} {
         error "gate must be 0 (the reference is a diode) or 1 (the gates are the port G), not '$gate_port'"
+    }
+    if {$split ni {0 1}} {
+        error "split must be 0 (every cascode gate on VC) or 1 (the reference's cascode gates on VCR), not '$split'"
+    }
+    if {$split && !$cascode} {
+        error "split puts the reference's cascode gates on VCR, and needs cascode 1"
     }
     set gate_net [expr {$gate_port ? "G" : "IN"}]
     if {[llength $ratio] < 1} {
@@ -186,16 +254,30 @@ proc mirror::draw {args} {
     set bar_gap [expr {$reach + [rule poly.8] + [rule poly.2]}]
     set row_pitch [expr {$w + 2 * ($bar_gap + $bar) + [rule poly.2]}]
 
+    # With split, the reference's cascode gates run down past the VC bar, which
+    # stops short of them, to a VCR bar of their own one poly space below it.
+    # Every row is drawn that much further apart, so that the rows keep one pitch
+    # and the branches their common centroid.
+    set extra 0
+    set first_extra 0
+    if {$split} {
+        set extra [expr {$bar + [rule poly.2]}]
+        set row_pitch [expr {$row_pitch + $extra}]
+        if {0 in [lindex $grid 0]} {
+            set first_extra $extra
+        }
+    }
+
     # Tap strips between the rows when the middle of the array lies beyond
     # the ring's latch-up reach. The kit grows that reach from the contact's
     # edge, which the contact's centre line used here covers.
     set tap_width [guardring::width]
     set tap_gap [guardring::gap]
-    set low [expr {$cascode ? -$bar_gap - $bar : -[rule poly.8] - $reach}]
+    set low [expr {$cascode ? -$bar_gap - $bar - $first_extra : -[rule poly.8] - $reach}]
     set high [expr {($rows - 1) * $row_pitch + $w + $bar_gap + $bar}]
     set strips {}
     if {($high - $low) / 2 + $tap_gap + $tap_width / 2 >= [rule lu.2]} {
-        set row_pitch [expr {$w + 2 * ($bar_gap + $bar + $tap_gap) + $tap_width}]
+        set row_pitch [expr {$w + 2 * ($bar_gap + $bar + $tap_gap) + $tap_width + $extra}]
         for {set r 0} {$r < $rows - 1} {incr r} {
             set sy0 [expr {$r * $row_pitch + $w + $bar_gap + $bar + $tap_gap}]
             lappend strips [list $sy0 [expr {$sy0 + $tap_width}]]
@@ -206,6 +288,7 @@ proc mirror::draw {args} {
     set gate_straps {}
     set ring_columns {}
     set dummy_straps {}
+    set row_gate_nets {}
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {$r * $row_pitch}]
         set y1 [expr {$y0 + $w}]
@@ -228,8 +311,9 @@ proc mirror::draw {args} {
                 lset column_nets [expr {$index + 2}] [dict get $branch top]
                 lset column_nets [expr {$index + 3}] [dict get $branch bottom]
                 lset gate_nets $index $gate_net
-                lset gate_nets [expr {$index + 1}] VC
-                lset gate_nets [expr {$index + 2}] VC
+                set cascode_net [expr {$split && $b == 0 ? "VCR" : "VC"}]
+                lset gate_nets [expr {$index + 1}] $cascode_net
+                lset gate_nets [expr {$index + 2}] $cascode_net
                 lset gate_nets [expr {$index + 3}] $gate_net
             } else {
                 lset column_nets [expr {$index + 1}] [dict get $branch bottom]
@@ -239,9 +323,12 @@ proc mirror::draw {args} {
             incr index $unit_gates
         }
 
+        lappend row_gate_nets $gate_nets
+
         # Gate bars: mirror gates above the row, cascode gates below
         set straps {}
         foreach net [list $gate_net VC] side {above below} {
+            if {$split && $net eq "VC"} continue
             set xs {}
             foreach gate $gates gnet $gate_nets {
                 if {$gnet ne $net} continue
@@ -261,6 +348,9 @@ proc mirror::draw {args} {
             } else {
                 dict set straps $net [mos::gate_contact $bx0 [expr {$y0 - $bar_gap - $bar}] $bx1 [expr {$y0 - $bar_gap}]]
             }
+        }
+        if {$split} {
+            set straps [mirror::split_bars $straps $gates $gate_nets $y0 $bar_gap $bar]
         }
         lappend gate_straps $straps
 
@@ -309,8 +399,11 @@ proc mirror::draw {args} {
     }
     if {$cascode} {
         lappend riser_nets VC
+        if {$split} {
+            lappend riser_nets VCR
+        }
     }
-    set bottom [expr {$cascode ? -$bar_gap - $bar : -$reach}]
+    set bottom [expr {$cascode ? -$bar_gap - $bar - $first_extra : -$reach}]
     set top [expr {($rows - 1) * $row_pitch + $w + $bar_gap + $bar}]
     set risers [route::risers $riser_nets $mid $bottom $top $buses $gate_straps]
 
@@ -339,15 +432,15 @@ proc mirror::draw {args} {
         rect viali {*}$contact
     }
 
-    set ports [mirror::ports [llength $ratio] $cascode $supply $gate_port]
+    set ports [mirror::ports [llength $ratio] $cascode $supply $gate_port $split]
     set index [route::riser_ports $risers [lrange $ports 0 end-1] 1]
     lassign [dict get $ring outer] ox0 oy0 ox1 oy1
     port_label $supply metal1 $ox0 $oy0 $ox1 $iy0 $index
 
     set pattern [lmap row $grid {join [lmap b $row {format %c [expr {65 + $b}]}] ""}]
     puts "mirror: $model [expr {$w / 1000.0}]/[expr {$l / 1000.0}] um, ratio [join $ratio :],\
-        [expr {$cascode ? "cascode, " : ""}]rows [join $pattern { }][expr {[llength $strips] ? " with tap strips between" : ""}]\
+        [expr {$cascode ? "cascode, " : ""}][expr {$split ? "reference's cascode gates on VCR, " : ""}]rows [join $pattern { }][expr {[llength $strips] ? " with tap strips between" : ""}]\
         (A is [expr {$gate_port ? "branch 0, gates on G" : "the reference"}])"
     return [dict create model $model w $w l $l rows $rows pattern $pattern \
-                ports $ports ring [dict get $ring outer]]
+                ports $ports ring [dict get $ring outer] gate_nets $row_gate_nets]
 }

@@ -192,3 +192,204 @@ case mirror.gate_bad_value {
         }
     }
 }
+
+# REFERENCE'S CASCODE ON ITS OWN GATE (-split 1)
+# The nets of the gates are found from what the stand-ins record: every
+# conductor and contact is joined to what it overlaps on its planes, and a
+# gate takes the net of the label its poly reaches.
+proc nm {value} {
+    return [expr {round([string map {um {}} $value] * 1000)}]
+}
+
+# Planes each layer lies on; a contact lies on the two it joins
+proc planes {layer} {
+    switch -- $layer {
+        poly {return poly}
+        polycont {return {poly li}}
+        locali - mvndiffc - mvpdiffc - mvpsubdiffcont - mvnsubdiffcont {return li}
+        viali {return {li m1}}
+        metal1 {return m1}
+        via1 {return {m1 m2}}
+        metal2 {return m2}
+        via2 {return {m2 m3}}
+        metal3 {return m3}
+        default {return {}}
+    }
+}
+
+proc find {i} {
+    while {$::parent($i) != $i} {
+        set ::parent($i) $::parent($::parent($i))
+        set i $::parent($i)
+    }
+    return $i
+}
+
+proc join_sets {a b} {
+    set a [find $a]
+    set b [find $b]
+    if {$a != $b} {
+        set ::parent($a) $b
+    }
+}
+
+proc touch {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    if {$ax0 > $bx1 || $bx0 > $ax1 || $ay0 > $by1 || $by0 > $ay1} {
+        return 0
+    }
+    # a shared corner alone does not join
+    return [expr {!(($ax0 == $bx1 || $bx0 == $ax1) && ($ay0 == $by1 || $by0 == $ay1))}]
+}
+
+# Nets of the device gates, a list for each row of diffusion from the bottom,
+# left to right, with ? for a gate that reaches no label
+proc drawn_gate_nets {} {
+    array unset ::parent
+    set rects {}
+    set diffs {}
+    foreach entry [dict get $::drawn paint] {
+        set layer [lindex $entry 0]
+        set box [lmap v [lrange $entry 1 4] {nm $v}]
+        if {$layer in {mvndiff mvpdiff}} {
+            lappend diffs $box
+        }
+        set i [llength $rects]
+        lappend rects [list $layer $box]
+        set ::parent($i) $i
+    }
+    # sweep each plane in x
+    foreach plane {poly li m1 m2 m3} {
+        set members {}
+        for {set i 0} {$i < [llength $rects]} {incr i} {
+            lassign [lindex $rects $i] layer box
+            if {$plane in [planes $layer]} {
+                lappend members [list [lindex $box 0] $i $box]
+            }
+        }
+        set active {}
+        foreach member [lsort -integer -index 0 $members] {
+            lassign $member x0 i box
+            set kept {}
+            foreach other $active {
+                lassign $other j other_box
+                if {[lindex $other_box 2] < $x0} continue
+                lappend kept $other
+                if {[touch $box $other_box]} {
+                    join_sets $i $j
+                }
+            }
+            lappend kept [list $i $box]
+            set active $kept
+        }
+    }
+    set nets {}
+    foreach entry [dict get $::drawn labels] {
+        lassign $entry name layer x0 y0 x1 y1
+        set plane [dict get {metal1 m1 metal2 m2 metal3 m3} $layer]
+        set box [lmap v [list $x0 $y0 $x1 $y1] {nm $v}]
+        for {set i 0} {$i < [llength $rects]} {incr i} {
+            lassign [lindex $rects $i] rect_layer rect_box
+            if {[planes $rect_layer] eq $plane && [touch $box $rect_box]} {
+                # a short shows as the names joined
+                set root [find $i]
+                if {[dict exists $nets $root] && [dict get $nets $root] ne $name} {
+                    set name [dict get $nets $root]+$name
+                }
+                dict set nets $root $name
+                break
+            }
+        }
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $rects]} {incr i} {
+        lassign [lindex $rects $i] layer box
+        if {$layer ne "poly"} continue
+        lassign $box x0 y0 x1 y1
+        foreach diff $diffs {
+            lassign $diff dx0 dy0 dx1 dy1
+            if {$x0 < $dx1 && $dx0 < $x1 && $y0 < $dy1 && $dy0 < $y1} {
+                set root [find $i]
+                set net [expr {[dict exists $nets $root] ? [dict get $nets $root] : "?"}]
+                dict lappend rows $dy0 [list $x0 $net]
+                break
+            }
+        }
+    }
+    return [lmap y [lsort -integer [dict keys $rows]] {
+        lmap gate [lsort -integer -index 0 [dict get $rows $y]] {lindex $gate 1}
+    }]
+}
+
+proc nfold {args} {
+    magic_stand_ins
+    return [mirror::draw -device nfet -w 10 -l 4 -ratio {1 4 4} -fingers 2 -rows 3 -dummies 1 -cascode 1 {*}$args]
+}
+
+case mirror.split_ports {
+    if {[mirror::ports 3 1 VSS 0 1] ne {IN OUT1 OUT2 VC VCR X1 X2 VSS}} {
+        error "with split expected IN OUT1 OUT2 VC VCR X1 X2 VSS, got [mirror::ports 3 1 VSS 0 1]"
+    }
+    if {[mirror::ports 3 1 VSS] ne {IN OUT1 OUT2 VC X1 X2 VSS}} {
+        error "without split expected IN OUT1 OUT2 VC X1 X2 VSS, got [mirror::ports 3 1 VSS]"
+    }
+    set cell [nfold -split 1]
+    if {[dict get $cell ports] ne {IN OUT1 OUT2 VC VCR X1 X2 VSS}} {
+        error "the split folding mirror should have ports IN OUT1 OUT2 VC VCR X1 X2 VSS, got [dict get $cell ports]"
+    }
+    if {[label_names metal3] ne {IN OUT1 OUT2 VC VCR X1 X2}} {
+        error "every port but VSS should be labelled on a riser, got [dict get $::drawn labels]"
+    }
+    set cell [nfold]
+    if {[dict get $cell ports] ne {IN OUT1 OUT2 VC X1 X2 VSS} || [label_names metal3] ne {IN OUT1 OUT2 VC X1 X2}} {
+        error "without split the folding mirror should keep IN OUT1 OUT2 VC X1 X2 VSS, got [dict get $cell ports]"
+    }
+}
+
+case mirror.split_bad_value {
+    foreach value {2 yes {}} {
+        if {![catch {nfold -split $value} message]} {
+            error "-split $value should be refused"
+        }
+        if {![string match "split must be 0 (every cascode gate on VC) or 1 (the reference's cascode gates on VCR), not '$value'" $message]} {
+            error "unexpected message for -split $value: $message"
+        }
+    }
+    if {![catch {mirror::draw -device nfet -ratio {1 4 4} -fingers 2 -rows 3 -split 1} message]} {
+        error "-split 1 without cascodes should be refused"
+    }
+    if {![string match "split * needs cascode 1" $message]} {
+        error "unexpected message for -split 1 without cascodes: $message"
+    }
+}
+
+case mirror.split_off_draws_the_same {
+    nfold
+    set plain $::drawn
+    nfold -split 0
+    if {$::drawn ne $plain} {
+        error "-split 0 should draw what no -split draws"
+    }
+}
+
+# Rows BCC BAB CCB: the reference is the centre unit, whose cascode gates
+# alone reach VCR; every other cascode gate stays on VC
+case mirror.split_reference_cascode_gates {
+    set unit {IN VC VC IN}
+    set outer [list VSS {*}$unit {*}$unit {*}$unit VSS]
+    set middle [list VSS {*}$unit IN VCR VCR IN {*}$unit VSS]
+    set cell [nfold -split 1]
+    set drawn [drawn_gate_nets]
+    if {$drawn ne [list $outer $middle $outer]} {
+        error "with split expected gate nets\n  $outer\n  $middle\n  $outer\ngot\n  [join $drawn "\n  "]"
+    }
+    if {[dict get $cell gate_nets] ne $drawn} {
+        error "the gate nets returned ([dict get $cell gate_nets]) are not the drawn ones ($drawn)"
+    }
+    nfold
+    set drawn [drawn_gate_nets]
+    if {$drawn ne [list $outer $outer $outer]} {
+        error "without split every cascode gate should be on VC, got\n  [join $drawn "\n  "]"
+    }
+}
