@@ -145,8 +145,10 @@ proc input::draw {args} {
     incr index
     lassign [place::pin tail IN] - in_x1 y1 - y2
     input::port_track ITAIL [expr {($y1 + $y2) / 2}] {tail IN} [expr {$in_x1 - 10000}]
+    # IAUX runs out left over the AS trunk, clear of the via4 on its end at the
+    # aux tail's middle
     lassign [place::pin aux_tail IN] - in_x1 y1 - y2
-    input::port_track IAUX [expr {5 * (($y1 + $y2) / 10) + 700}] {aux_tail IN} [expr {$in_x1 - 10000}]
+    input::port_track IAUX [expr {5 * (($y1 + $y2) / 10) + 1400}] {aux_tail IN} [expr {$in_x1 - 10000}]
     port_label VDD metal4 [lindex $vdd_low 0] [expr {$vdd_y - 200}] [lindex $vdd_low 1] [expr {$vdd_y + 200}] $index
     incr index
     port_label VSS metal5 [expr {$vss_x - 800}] $vss_y [expr {$vss_x + 800}] $aux_tail_ring $index
