@@ -5,7 +5,7 @@
 # top plate's bus at the height of the resistor's far end. The output sink sits
 # under C_C beside the driver, so that OUT joins the driver, the sink and C_C's
 # bottom plate on one track.
-set fold [amplifier::fold azamp_input B]
+set fold [amplifier::fold azamp_input B resarray_fold_main]
 dict with fold {}
 set gap 2500
 lassign [place::bbox load] - - load_x1
@@ -70,7 +70,9 @@ place::net $vdd_drv [list [place::ring_side driver VDD left]] [list $vdd_x]
 place::track $vdd_y $vdd_x2 $vdd_x
 place::trunk $vdd_x $vdd_drv $vdd_y [list $vdd_drv $vdd_y]
 
-place::net $vss_y [list [place::ring_side out_sink VSS left]] [list $vss_x]
+set vss_sink 6000
+place::net $vss_sink [list [place::ring_side out_sink VSS left]] [list $vss_x]
+place::via 4 $vss_x $vss_sink
 
 # C_C's ring and the resistor's ring carry no current. C_C's bottom plate
 # leaves no room for a via on its ring, so a metal1 bridge joins the two rings
@@ -86,7 +88,7 @@ place::via 4 $vss_x $ring_y
 
 # PORTS
 set index 1
-foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX IOUT VDD VSS} {
+foreach net {INP INN OUT AP AN SA SB ITAIL ISINK IAUX IOUT VDD VSS} {
     switch -- $net {
         OUT {
             lassign $out_track x1 x2
@@ -102,7 +104,7 @@ foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX IOUT VDD VSS} {
             port_label VDD metal4 $vdd_x2 $vdd_y1 $vdd_x $vdd_y2 $index
         }
         VSS {
-            port_label VSS metal5 [expr {$vss_x - 800}] [expr {$vss_y - 800}] [expr {$vss_x + 800}] [expr {$vss_y + 800}] $index
+            port_label VSS metal5 [expr {$vss_x - 800}] [expr {$vss_sink - 800}] [expr {$vss_x + 800}] [expr {$vss_sink + 800}] $index
         }
         default {
             amplifier::label $fold $net $index

@@ -1,9 +1,9 @@
-set fold [amplifier::fold azamp_input A]
+set fold [amplifier::fold azamp_input A resarray_fold_null]
 dict with fold {}
 
 # PORTS
 set index 1
-foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICN ICP IAUX VDD VSS} {
+foreach net {INP INN OUT AP AN SA SB ITAIL ISINK IAUX VDD VSS} {
     switch -- $net {
         OUT {
             lassign $out_track x1 x2

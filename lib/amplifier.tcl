@@ -2,42 +2,55 @@ namespace eval amplifier {}
 
 # FOLDED CASCODE
 # The input stage over the folding sinks and the cascode load, with the load's
-# diode on side A or B of the folding nodes. Returns the shapes that the caller
-# labels or wires on.
-proc amplifier::fold {input diode} {
+# diode on side A or B of the folding nodes, and the resistors that self-bias
+# both cascodes: RCAS and rfold, the amplifier's own, from ISINK down to the
+# sinks' mirror gates, and RLOAD from the load's mirror gates to its diode side.
+# Returns the shapes that the caller labels or wires on.
+proc amplifier::fold {input diode rfold} {
     if {$diode ni {A B}} {
         error "the load's diode sits on side A or B, not '$diode'"
     }
 
     # FLOORPLAN
     # The folding sinks and the cascode load sit side by side under the input
-    # stage. The load's bias diode stands under the load's VC riser, and the
-    # sinks' bias diode over it, still under the load, at the load's left edge or
-    # as far left of it as it must be to stay clear of the VC riser, but never
-    # nearer the sinks than 1 um.
+    # stage, their tops in line. rfold and RCAS stand under the sinks, rfold at
+    # the left, and RLOAD under the load at its left edge, so that every
+    # resistor's bar reaches its track by a stub clear of the mirrors' risers.
     set gap 2500
-    lassign [place::cell sink mirror_nfold 0 0] - - sink_x1 sink_y1
+    lassign [place::cell sink mirror_nfold 0 0] - sink_y0 sink_x1 sink_y1
     set right [expr {$sink_x1 + $gap}]
     lassign [place::extent mirror_pload] - load_y0 - load_y1
     lassign [place::cell load mirror_pload $right [expr {$sink_y1 - ($load_y1 - $load_y0)}]] - load_y - load_top
-
-    lassign [place::pin load VC] - vc_x1 vc_y1 vc_x2
-    set diode_p_x [expr {($vc_x1 + $vc_x2) / 2 - [lindex [place::port_offset diode_pcp IN] 0]}]
-    lassign [place::cell diode_p diode_pcp $diode_p_x 0] - - - diode_p_y1
-    lassign [place::extent diode_ncn] diode_n_x0 - diode_n_x1
-    set diode_n_x [expr {min($right, ($vc_x1 + $vc_x2) / 2 - 400 - ($diode_n_x1 - $diode_n_x0))}]
-    if {$diode_n_x < $sink_x1 + 1000} {
-        error "the sinks' bias diode, [expr {($diode_n_x1 - $diode_n_x0) / 1000.0}] um wide, needs\
-            [expr {($sink_x1 + 1000 - $diode_n_x) / 1000.0}] um more between the sinks and the load's VC riser"
-    }
-    lassign [place::cell diode_n diode_ncn $diode_n_x [expr {$diode_p_y1 + $gap}]] - - diode_n_x1 diode_n_y1
-    if {$diode_n_y1 + $gap > $load_y} {
-        error "the bias diodes need [expr {($diode_n_y1 + $gap) / 1000.0}] um under the load, which starts at [expr {$load_y / 1000.0}] um"
-    }
-    if {$diode_n_x1 + 400 > $diode_p_x + [lindex [place::port_offset diode_pcp IN] 0]} {
-        error "the sinks' bias diode reaches under the load's VC riser"
-    }
     place::cell input $input 0 [expr {max($sink_y1, $load_top) + $gap}]
+
+    lassign [place::extent $rfold] - fold_y0 - fold_y1
+    lassign [place::cell rfold $rfold 0 [expr {$sink_y0 - $gap - ($fold_y1 - $fold_y0)}]] - - rfold_x1
+    lassign [place::extent resarray_cas] - cas_y0 - cas_y1
+    set cas_height [expr {$cas_y1 - $cas_y0}]
+    lassign [place::cell rcas resarray_cas [expr {$rfold_x1 + $gap}] [expr {$sink_y0 - $gap - $cas_height}]] - - rcas_x1
+    if {$rcas_x1 > $sink_x1} {
+        error "rfold and RCAS reach [expr {$rcas_x1 / 1000.0}] um, past the sinks' right edge at [expr {$sink_x1 / 1000.0}] um"
+    }
+    place::cell rload resarray_cas $right [expr {$load_y - $gap - $cas_height}]
+
+    # The resistors' stubs rise clear of the sinks' and the load's risers
+    set clear 1500
+    lassign [place::pin sink IN] - risers_x1
+    lassign [place::pin sink VCR] - - - risers_x2
+    foreach {instance port} {rfold A rfold B rcas A rcas B} {
+        lassign [place::pin $instance $port] - x1 - x2
+        if {$x2 + $clear > $risers_x1 && $x1 - $clear < $risers_x2} {
+            error "the stub of $instance $port, at [expr {$x1 / 1000.0}] um, comes within\
+                [expr {$clear / 1000.0}] um of the sinks' risers"
+        }
+    }
+    lassign [place::pin load IN] - load_risers_x1
+    foreach port {A B} {
+        lassign [place::pin rload $port] - - - x2
+        if {$x2 + $clear > $load_risers_x1} {
+            error "the stub of rload $port comes within [expr {$clear / 1000.0}] um of the load's risers"
+        }
+    }
 
     # FOLDING NODES
     # DA and DB come down from the input stage on trunks and meet the sinks'
@@ -56,32 +69,40 @@ proc amplifier::fold {input diode} {
     place::trunk $db_x $fold_y $db_top [list $fold_y $db_top]
 
     # FOLDED BRANCHES INTO THE LOAD
+    # The diode-side folding node holds the load's cascode gates, and RLOAD
+    # joins it to the load's mirror gates on two tracks low on the load
     lassign [place::pin load IN] - - in_y1 - in_y2
     set fa_y [expr {5 * (($in_y1 + $in_y2) / 10)}]
     set out_y [expr {$fa_y + 1400}]
     if {$diode eq "A"} {
-        place::net $fa_y {{sink OUT1} {load IN}}
+        place::net $fa_y {{sink OUT1} {load VC}}
         set out_track [place::net $out_y {{sink OUT2} {load OUT1}}]
     } else {
-        place::net $fa_y {{sink OUT2} {load IN}}
+        place::net $fa_y {{sink OUT2} {load VC}}
         set out_track [place::net $out_y {{sink OUT1} {load OUT1}}]
     }
+    set lg_y [expr {$in_y1 + 4000}]
+    place::net $lg_y {{load IN} {rload A}}
+    place::net [expr {$lg_y + 1400}] {{load VC} {rload B}}
 
-    # CASCODE BIASES
-    # The load's VC riser drops straight onto its diode's riser
-    lassign [place::pin diode_p IN] - - - - bridge_y1
-    rect metal3 $vc_x1 $bridge_y1 $vc_x2 $vc_y1
-    lassign [place::pin diode_n IN] - - y1 - y2
-    set icn_y [expr {5 * (($y1 + $y2) / 10)}]
-    set icn_track [place::net $icn_y {{sink VC} {diode_n IN}}]
+    # CASCODE BIASES OF THE SINKS
+    # ISINK enters at the sinks' VC and leaves through RCAS to SC, the
+    # reference's cascode gate, and on through rfold to SG, the mirror gates
+    lassign [place::pin sink VC] - - vc_y1
+    set sc_y [expr {$vc_y1 + 2740}]
+    place::net $sc_y {{rfold A} {sink VCR} {rcas B}}
+    place::net [expr {$sc_y + 1400}] {{rfold B} {sink IN}}
+    set isink_y [expr {$sc_y + 2800}]
+    set isink_track [place::net $isink_y {{sink VC} {rcas A}}]
 
     # SUPPLIES
     # The sinks' ring is fed at its four corners, where each output branch has one
     # unit on each side, so that neither a left-right nor a top-bottom drop along
     # the ring favours one branch. VSS comes down the input stage's trunk to two
-    # tracks along the ring's bottom and top. The load's ring is fed on both sides
-    # alike from a via on its axis, on a trunk from the input stage's VDD track that
-    # also reaches the load's bias diode.
+    # tracks along the ring's bottom and top, and on down to one track across the
+    # resistors' rings, which carry no current. The load's ring is fed on both
+    # sides alike from a via on its axis, on a trunk from the input stage's VDD
+    # track.
     lassign [place::pin input VSS] - vss_x1 vss_y1 vss_x2
     set vss_x [expr {($vss_x1 + $vss_x2) / 2}]
     set ring_left [place::ring_side sink VSS left]
@@ -91,10 +112,12 @@ proc amplifier::fold {input diode} {
     foreach y $corners {
         place::net $y [list $ring_left $ring_right] [list $vss_x]
     }
-    lassign [place::pin diode_n VSS] - diode_n_left y1 - y2
-    set vss_y [expr {($y1 + $y2) / 2}]
-    place::net $vss_y [list [list diode_n VSS [expr {$diode_n_left + 2000}]]] [list $vss_x]
-    place::trunk $vss_x [lindex $corners 0] $vss_y1 [list {*}$corners $vss_y]
+    lassign [place::bbox rfold] - - - y1
+    lassign [place::bbox rload] - y0
+    set vss_y [expr {5 * (($y0 + $y1) / 10)}]
+    place::net $vss_y [list [place::ring_side rfold VSS left] [place::ring_side rcas VSS left] \
+                           [place::ring_side rload VSS left]] [list $vss_x]
+    place::trunk $vss_x $vss_y $vss_y1 [list $vss_y {*}$corners]
 
     lassign [place::pin load IN] - in_x1
     lassign [place::pin load VC] - - - vc_right
@@ -103,13 +126,10 @@ proc amplifier::fold {input diode} {
     place::net $load_row [list [place::ring_side load VDD left] [place::ring_side load VDD right]] [list $load_axis]
     lassign [place::pin input VDD] - - y1 - y2
     set vdd_top [expr {($y1 + $y2) / 2}]
-    lassign [place::pin diode_p VDD] - - y1 - y2
-    set diode_p_ring [expr {($y1 + $y2) / 2}]
-    place::net $diode_p_ring [list [list diode_p VDD $load_axis]]
-    place::trunk $load_axis $diode_p_ring $vdd_top [list $diode_p_ring $load_row $vdd_top]
+    place::trunk $load_axis $load_row $vdd_top [list $load_row $vdd_top]
 
-    return [dict create out_y $out_y out_track $out_track fold_y $fold_y icn_y $icn_y icn_track $icn_track \
-                vc [list $vc_x1 $bridge_y1 $vc_x2 $vc_y1] vss_x $vss_x vss_y $vss_y vss_top $vss_y1 \
+    return [dict create out_y $out_y out_track $out_track fold_y $fold_y \
+                isink_y $isink_y isink_track $isink_track vss_x $vss_x vss_y $vss_y vss_top $vss_y1 \
                 load_axis $load_axis load_row $load_row]
 }
 
@@ -119,18 +139,9 @@ proc amplifier::fold {input diode} {
 proc amplifier::label {fold net index} {
     switch -- $net {
         ISINK {
-            lassign [place::pin sink IN] - in_x1
-            set y [expr {[dict get $fold fold_y] - 1400}]
-            lassign [place::net $y {{sink IN}} [list [expr {$in_x1 - 10000}]]] x1 x2
+            set y [dict get $fold isink_y]
+            lassign [dict get $fold isink_track] x1 x2
             port_label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
-        }
-        ICN {
-            set y [dict get $fold icn_y]
-            lassign [dict get $fold icn_track] x1 x2
-            port_label ICN metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
-        }
-        ICP {
-            port_label ICP metal3 {*}[dict get $fold vc] $index
         }
         default {
             lassign [place::pin input $net] layer x1 y1 x2 y2
