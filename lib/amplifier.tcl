@@ -33,7 +33,9 @@ proc amplifier::fold {input diode rfold} {
     }
     place::cell rload resarray_cas $right [expr {$load_y - $gap - $cas_height}]
 
-    # The resistors' stubs rise clear of the sinks' and the load's risers
+    # The resistors' stubs rise from the middle of their bars clear of the sinks'
+    # and the load's risers. A bar kept 1.5 um from the labelled risers keeps its
+    # stub over 1.9 um from the reference's X0 riser too, one pitch left of IN.
     set clear 1500
     lassign [place::pin sink IN] - risers_x1
     lassign [place::pin sink VCR] - - - risers_x2
