@@ -29,11 +29,14 @@ Cells
        mirror_paux
    * - azamp_null
      - folded-cascode nulling amplifier with its auxiliary input
-     - azamp_input, mirror_nfold, mirror_pload, diode_ncn, diode_pcp
+     - azamp_input, mirror_nfold, mirror_pload, two resarray_cas,
+       resarray_fold_null
    * - azamp_main
      - the same input stage, a class-A output stage, Miller compensation with a
        nulling resistor
-     - the primitives of azamp_null, and mimarray_comp
+     - the primitives of azamp_null with resarray_fold_main in place of
+       resarray_fold_null, mirror_pdrv, mirror_nout, resarray_rz and
+       mimarray_comp
    * - azamp_switch
      - S1 (two switches), S2 (two switches) and the two reference switches
      - six holdsw
@@ -41,11 +44,9 @@ Cells
      - both amplifiers, the switches, Cn with Crn and Cm with Crm
      - two mimarray_hold
 
-The nulling amplifier is built from primitives only. The main amplifier's netlist
-still holds its input stage, its auxiliary tail, mirrors and bias diodes as kit
-devices, one instance a finger, with the same sizes as the primitives, and its
-output stage has no primitive yet. It will place azamp_input when it is laid out.
-The hold capacitors' bottom plates and the guard rings go to VSS.
+Both amplifiers are built from primitives only, and their layouts place the
+same cells as their netlists. The hold capacitors' bottom plates and the guard
+rings go to VSS.
 
 Polarity
 ~~~~~~~~
@@ -91,13 +92,8 @@ switches conduct.
      - tail mirror reference, 1:4 to each source node
    * - MSINK, NSINK
      - 25 uA, 18.75 uA in
-     - folding mirror reference, 1:4 to each folding node
-   * - MCN, NCN
-     - 12.5 uA, 9.375 uA in
-     - the 0.625/4 um diode that biases the folding cascodes
-   * - MCP, NCP
-     - 10 uA out
-     - the 1.67/6 um diode that biases the load's cascodes
+     - folding mirror reference, 1:4 to each folding node, entering at the
+       output cascodes' gates (see Cascode bias)
    * - MAUX, NAUX
      - 5 uA in
      - auxiliary pair tail reference, 1:4
@@ -108,20 +104,16 @@ switches conduct.
 Devices
 -------
 
-Currents, transconductances and saturation margins (the magnitude of Vds less that of Vdsat) are read at
-tt with the clock held in phase 2 and the amplifier as a follower, by the bench
-``core_op`` of ``tclsh study/crossings/run.tcl`` on the tree of commit c3f7ed9.
-Currents and gm are those of all the fingers of the line together, and the margin
-that of one finger.
+Currents, transconductances and saturation margins (the magnitude of Vds less
+that of Vdsat) are read at tt with the clock held in phase 2, the amplifier as a
+follower and the held nodes tied to VREF through 1 GOhm, by the bench ``core_op``
+of ``tclsh study/crossings/run.tcl`` on the schematic of commit c3712fa. The bench
+prints its devices but no figure line, so the study takes them from its logs.
+Currents and gm are those of all the fingers of the line together, and the
+margin that of one finger.
 
 Main amplifier
 ~~~~~~~~~~~~~~
-
-The main amplifier is built of the primitives named under the table. Its figures
-are read by the same bench on the schematic of commit 2ff05d1 (``signoff sim
-study/crossings/crossings.toml core_op --corner tt --schematic --samples 0``, 2 s).
-The bench prints its devices but no figure line, so that command reports
-"no line 'name = number' was printed", and the figures are taken from its log.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +129,9 @@ The bench prints its devices but no figure line, so that command reports
      - pfet
      - 10/2
      - 20
-     - 59.4
+     - 59.5
      - 609
-     - 2.90
+     - 2.98
    * - tail source, a side
      - pfet
      - 6/6
@@ -158,72 +150,93 @@ The bench prints its devices but no figure line, so that command reports
      - nfet
      - 0.5/4
      - 4
-     - 9.90
-     - 29.2
+     - 9.97
+     - 29.3
      - 2.36
    * - auxiliary tail
      - nfet
-     - 2.5/4
+     - 5/2
      - 8
-     - 19.9
-     - 129
-     - 0.55
+     - 20
+     - 242
+     - 0.67
+   * - auxiliary tail reference
+     - nfet
+     - 5/2
+     - 2
+     - 5
+     - 60.6
+     - 0.80
    * - auxiliary mirror diode, a side
      - pfet
      - 2.5/2
      - 4
-     - 9.85
-     - 56.5
+     - 9.91
+     - 56.7
      - 1.02
    * - auxiliary mirror output, a side
      - pfet
      - 2.5/2
      - 4
-     - 9.74
-     - 56.0
+     - 9.81
+     - 56.2
      - 0.76
    * - folding sink, a side
      - nfet
      - 10/4
      - 8
-     - 100.2
-     - 603
-     - 0.63
+     - 102
+     - 609
+     - 0.54
    * - folding cascode, a side
      - nfet
      - 10/4
      - 8
-     - 40.8
-     - 398
-     - 2.09
-   * - folding reference and its cascode
+     - 42.7
+     - 407
+     - 2.18
+   * - folding reference
      - nfet
      - 10/4
-     - 2 and 2
-     - 25.0
-     - 150
-     - 0.53 and 0.03
-   * - load, a side
+     - 2
+     - 25
+     - 147
+     - 0.15
+   * - folding reference cascode
+     - nfet
+     - 10/4
+     - 2
+     - 25
+     - 154
+     - 0.42
+   * - load, output side
      - pfet
-     - 10/6
+     - 25/5
      - 4
-     - 40.8
-     - 124
-     - 0.25
-   * - load cascode, a side
+     - 42.7
+     - 236
+     - 0.22
+   * - load cascode, output side
      - pfet
-     - 10/6
+     - 25/5
      - 4
-     - 40.8
-     - 124
+     - 42.7
+     - 234
+     - 0.99
+   * - load, diode side
+     - pfet
+     - 25/5
+     - 4
+     - 42.7
+     - 236
+     - 0.22
+   * - load cascode, diode side
+     - pfet
+     - 25/5
+     - 4
+     - 42.7
+     - 233
      - 0.52
-   * - cascode bias diodes
-     - nfet, pfet
-     - 0.62/7.9, 1.58/11.16
-     - 2, 2
-     - 12.5, 10.0
-     - 17.5, 11.1
-     - 1.09, 1.29
    * - output driver
      - pfet
      - 10/1
@@ -236,24 +249,21 @@ The bench prints its devices but no figure line, so that command reports
      - 5/2
      - 16
      - 283
-     - 1413
+     - 1.41e+03
      - 2.22
    * - output sink reference
      - nfet
      - 5/2
      - 2
-     - 35.0
+     - 35
      - 175
      - 0.88
 
 The input stage is ``azamp_input``, the folding sinks and their cascodes
 ``mirror_nfold`` and the load ``mirror_pload``, as in the nulling amplifier. The
-cascode bias diodes are ``diode_ncn``, two 0.62/7.9 um fingers, and ``diode_pcp``,
-two 1.58/11.16 um fingers, sized to the Vgs and Vsg of the single 0.625/4 and
-1.67/6 um devices they replace (design review C13, see doc/mirror.rst). The
-folding reference's cascode keeps 0.03 V with them, as it did with the old
-devices. The output driver is ``mirror_pdrv`` and the output sink ``mirror_nout``,
-whose 10/2 um units are each two 5/2 um fingers.
+cascode gates are biased by ``resarray_cas`` and ``resarray_fold_main`` (see
+Cascode bias). The output driver is ``mirror_pdrv`` and the output sink
+``mirror_nout``, whose 10/2 um units are each two 5/2 um fingers.
 
 C_C is ``mimarray_comp``, 36 units (11.25 pF of units, 11.90 pF with its wiring at tt
 in the MiM array's note, doc/mimarray.rst), with its bottom plate on OUT. The
@@ -277,9 +287,9 @@ Nulling amplifier
      - pfet
      - 10/2
      - 20
-     - 34.8
+     - 34.7
      - 429
-     - 3.04
+     - 3.12
    * - tail source, a side
      - pfet
      - 6/6
@@ -298,94 +308,97 @@ Nulling amplifier
      - nfet
      - 0.5/4
      - 4
-     - 9.97
+     - 9.98
      - 29.3
-     - 2.33
+     - 2.36
    * - auxiliary tail
      - nfet
-     - 5/4
-     - 4
-     - 19.9
-     - 134
-     - 0.55
+     - 5/2
+     - 8
+     - 20
+     - 242
+     - 0.67
+   * - auxiliary tail reference
+     - nfet
+     - 5/2
+     - 2
+     - 5
+     - 60.6
+     - 0.80
    * - auxiliary mirror diode, a side
      - pfet
-     - 5/2
-     - 2
-     - 9.97
-     - 57.7
-     - 1.04
+     - 2.5/2
+     - 4
+     - 9.92
+     - 56.7
+     - 1.02
    * - auxiliary mirror output, a side
      - pfet
-     - 5/2
-     - 2
-     - 9.87
-     - 57.3
-     - 0.81
+     - 2.5/2
+     - 4
+     - 9.83
+     - 56.3
+     - 0.80
    * - folding sink, a side
      - nfet
      - 10/4
      - 8
-     - 75.1
-     - 520
-     - 0.51
+     - 76.4
+     - 524
+     - 0.44
    * - folding cascode, a side
      - nfet
      - 10/4
      - 8
-     - 40.4
-     - 394
-     - 2.46
-   * - folding reference and its cascode
+     - 41.7
+     - 399
+     - 2.13
+   * - folding reference
      - nfet
      - 10/4
-     - 2 and 2
-     - 18.75
-     - 130
-     - 0.45 and 0.13
-   * - load, a side
+     - 2
+     - 18.8
+     - 127
+     - 0.15
+   * - folding reference cascode
+     - nfet
+     - 10/4
+     - 2
+     - 18.8
+     - 133
+     - 0.44
+   * - load, output side
      - pfet
-     - 10/6
+     - 25/5
      - 4
-     - 40.4
-     - 123
-     - 0.26
-   * - load cascode, a side
+     - 41.7
+     - 233
+     - 0.21
+   * - load cascode, output side
      - pfet
-     - 10/6
+     - 25/5
      - 4
-     - 40.4
-     - 123
-     - 1.19
-   * - cascode bias diodes
-     - nfet, pfet
-     - 0.625/4, 1.67/6
-     - 1, 1
-     - 9.38, 10.0
-     - 15.1, 11.1
-     - 1.07, 1.29
+     - 41.7
+     - 232
+     - 1.67
+   * - load, diode side
+     - pfet
+     - 25/5
+     - 4
+     - 41.7
+     - 233
+     - 0.21
+   * - load cascode, diode side
+     - pfet
+     - 25/5
+     - 4
+     - 41.7
+     - 230
+     - 0.53
 
-The auxiliary tail, the auxiliary mirrors and the cascode bias diodes of the
-nulling amplifier have since become primitives of the same total W/L: the tail two
-and eight fingers of 2.5/4, each mirror four and four fingers of 2.5/2, the sinks'
-diode two fingers of 0.5/6.4 (the same 0.156 as 0.625/4, which is off the 10 nm
-grid) and the load's diode two fingers of 0.84/6 (1.68/6, 0.6 % wider than 1.67/6).
-The table above is of the devices before that change. ``core_op`` of
-``study/crossings`` run again at tt after it (on commit 2fdafce) reads the same
-currents, and the bias diodes move their cascodes: the sinks' diode now gives
-about 20 mV more Vgs and the load's about 40 mV less Vsg. The folding reference's
-cascode keeps 0.12 V (0.13 V before) and each load device 0.22 V (0.26 V). The
-main amplifier's netlist keeps the old diodes for now. Its folding reference's
-cascode, with 0.03 V at tt, would lose about 20 mV to the new sinks' diode, so
-the diodes must be sized to the old Vgs before the main amplifier takes them
-(design review C13). They since are: diode_ncn is two 0.62/7.9 um fingers and
-diode_pcp two 1.58/11.16 um fingers, within 3.0 and 2.2 mV of the old devices at
-tt, ss_hot, ff_cold and 150 C (``study/diodes``, table in ``doc/mirror.rst``).
-
-The folding reference's cascode of the main amplifier has only 0.03 V of margin at
-tt (0.34 V at ss_cold). It sits in the reference branch alone, so it moves both
-sinks together and adds no offset, but it is the first device to watch in the
-layout's extraction.
+The nulling amplifier's folding reference takes ``resarray_fold_null``, seven
+units of 2R, because its reference current is 18.75 uA against the main
+amplifier's 25 uA.
 
 Switches and capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -395,41 +408,7 @@ held diffusion, with its well on VDD. The held diffusion faces the hold or refer
 capacitor (S2 and the reference switches) or the nulling amplifier's INN (S1). Each
 hold capacitor is one side of ``mimarray_hold``, 64 units (20.0 pF at tt).
 
-Headroom at ss_cold
-~~~~~~~~~~~~~~~~~~~
-
-At ss, -40 C and 4.5 V (the same bench at the crossing ss_cold) every device is in
-saturation. The least margin of each stacked branch, the nulling amplifier's from
-the run on commit 2fdafce with its bias diodes as primitives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Branch
-     - Main (V)
-     - Nulling (V)
-   * - tail source, input pair, folding sink
-     - 0.38 (tail)
-     - 0.41 (sink)
-   * - auxiliary mirror output into the source node
-     - 0.55
-     - 0.58
-   * - auxiliary tail, auxiliary pair, mirror diode
-     - 0.47 (tail)
-     - 0.48 (tail)
-   * - folding sink, cascode, load cascode, load
-     - 0.23 (load)
-     - 0.19 (load)
-   * - folding reference with its cascode
-     - 0.34 (cascode)
-     - 0.37 (sink reference)
-   * - load reference with its cascode
-     - 0.23 (load reference)
-     - 0.18 (load reference)
-   * - output driver and sink
-     - 1.80 (driver)
-     -
-
+CASCODEBIAS
 Benches
 -------
 

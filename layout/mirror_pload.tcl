@@ -1,1 +1,1 @@
-mirror::draw -device pfet -w 25 -l 5 -ratio {1 1} -fingers 4 -rows 2 -dummies 1 -cascode 1
+mirror::draw -device pfet -w 15 -l 6 -ratio {1 1} -fingers 8 -rows 4 -dummies 1 -cascode 1

@@ -44,23 +44,24 @@ and are never edited here.
 | ccpair_pin | PMOS input pair, split sources, 20 fingers of 10/2 um a side | 2, cross-coupled |
 | ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 0.5/4 um a side | 2, cross-coupled |
 | ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side, two dummies at each end | 1 |
-| mirror_nfold | NMOS folding mirror with cascodes, 1:4:4, 10/4 um fingers, tap strips between the rows | 3, reference in the centre |
-| mirror_pload | PMOS cascode load, 1:1, 10/6 um fingers | 2, cross-coupled |
+| mirror_nfold | NMOS folding mirror with cascodes, 1:4:4, 10/4 um fingers, tap strips between the rows, the reference's cascode gate on VCR | 3, reference in the centre |
+| mirror_pload | PMOS cascode load, 1:1, 30/6 um fingers | 2, cross-coupled |
 | mirror_ptail | PMOS tail mirror, 1:4:4, 6/6 um fingers | 3, reference in the centre |
-| mirror_ntaux | NMOS tail of the auxiliary pair, 1:4, 2.5/4 um fingers | 1 |
+| mirror_ntaux | NMOS tail of the auxiliary pair, 1:4, 5/2 um fingers | 1 |
 | mirror_paux | PMOS mirror of the auxiliary pair, 1:1, 2.5/2 um fingers | 1 |
 | mirror_nout | NMOS output sink of the main amplifier, 1:8, 5/2 um fingers, two a 10/2 um unit | 3, reference in the centre |
 | mirror_pdrv | PMOS output driver of the main amplifier, two 10/1 um fingers, gate on its own port G | 1 |
-| diode_ncn | NMOS bias diode of the folding cascode, two 0.62/7.9 um fingers, the old 0.625/4 um device's Vgs | 1 |
-| diode_pcp | PMOS bias diode of the load cascode, two 1.58/11.16 um fingers, the old 1.67/6 um device's Vsg | 1 |
 | holdsw | PMOS hold switch, two 2/0.5 um fingers around one minimum held diffusion | 1 |
 | resarray_2r | 2R, two 1 kOhm halves A-M and B-M, each four 2.85/33.8 um res_high_po units in parallel, a dummy at each end | 1 |
 | resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
 | resarray_rz | Miller nulling resistor of the main amplifier, one such unit, a dummy at each end | 1 |
+| resarray_cas | cascode bias resistor, four such units in series, a dummy at each end | 1 |
+| resarray_fold_main | main amplifier's folding reference bias, six 2.85/31.5 um units in series, a dummy at each end | 1 |
+| resarray_fold_null | nulling amplifier's folding reference bias, seven 2.85/33.8 um units in series, a dummy at each end | 1 |
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
 | mimarray_comp | compensation capacitor, 11.25 pF of 36 such units, in a ring of dummy units | 3 |
 
-Every pair, mirror and diode has a dummy finger at each row end (gate, source and
+Every pair and mirror has a dummy finger at each row end (gate, source and
 drain on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
 (VSS) around NMOS. Ports are labelled on metal3 risers, the supply on the ring's
 metal1. The hold switch has its ring and its ports on metal1. The resistor and
@@ -121,12 +122,12 @@ patch with its amplifier and runs `checks/fault_scope.tcl` on them:
 | lib/guardring.tcl | tap ring around a cell |
 | lib/place.tcl | placement of built cells and their wiring: metal4 tracks, metal5 trunks and via stacks to the ports |
 | lib/input.tcl | the input stage's floorplan and wiring, with its 2R cell as an option |
-| lib/amplifier.tcl | the folded cascode that both amplifiers share: input stage, sinks, load and bias diodes, with the load's diode on either side |
+| lib/amplifier.tcl | the folded cascode that both amplifiers share: input stage, sinks, load and their cascode bias resistors, with the load's input on either side |
 | layout/CELL.tcl | the generator call of each primitive, or the floorplan and wiring of each block |
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
 Our own checks, which `signoff` does not make, run on every built pair, mirror
-and diode (centroid, dummies), on every primitive (ring) and on the hold switch
+(centroid, dummies), on every primitive (ring) and on the hold switch
 (held node). A block (azamp_input, azamp_null, azamp_main) draws no device of its own, only
 instances of primitives and their wiring, so its devices are judged through the
 primitives it places. The checks read one array or one ring a cell and cannot
