@@ -107,7 +107,7 @@ Devices
 Currents, transconductances and saturation margins (the magnitude of Vds less
 that of Vdsat) are read at tt with the clock held in phase 2, the amplifier as a
 follower and the held nodes tied to VREF through 1 GOhm, by the bench ``core_op``
-of ``tclsh study/crossings/run.tcl`` on the schematic of commit c3712fa. The bench
+of ``tclsh study/crossings/run.tcl`` on the schematic of commit bab1bb0. The bench
 prints its devices but no figure line, so the study takes them from its logs.
 Currents and gm are those of all the fingers of the line together, and the
 margin that of one finger.
@@ -211,31 +211,31 @@ Main amplifier
      - 0.42
    * - load, output side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 42.7
-     - 236
+     - 235
      - 0.22
    * - load cascode, output side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 42.7
-     - 234
+     - 232
      - 0.99
    * - load, diode side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 42.7
-     - 236
+     - 235
      - 0.22
    * - load cascode, diode side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 42.7
-     - 233
+     - 232
      - 0.52
    * - output driver
      - pfet
@@ -352,7 +352,7 @@ Nulling amplifier
      - 8
      - 41.7
      - 399
-     - 2.13
+     - 2.12
    * - folding reference
      - nfet
      - 10/4
@@ -369,31 +369,31 @@ Nulling amplifier
      - 0.44
    * - load, output side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 41.7
-     - 233
+     - 232
      - 0.21
    * - load cascode, output side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 41.7
-     - 232
+     - 230
      - 1.67
    * - load, diode side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 41.7
-     - 233
+     - 232
      - 0.21
    * - load cascode, diode side
      - pfet
-     - 25/5
-     - 4
+     - 15/6
+     - 8
      - 41.7
-     - 230
+     - 229
      - 0.53
 
 The nulling amplifier's folding reference takes ``resarray_fold_null``, seven
@@ -408,7 +408,378 @@ held diffusion, with its well on VDD. The held diffusion faces the hold or refer
 capacitor (S2 and the reference switches) or the nulling amplifier's INN (S1). Each
 hold capacitor is one side of ``mimarray_hold``, 64 units (20.0 pF at tt).
 
-CASCODEBIAS
+Cascode bias
+------------
+
+Both amplifiers bias their cascodes from their own currents through resistors of
+the bias core's kind (res_high_po, 2.85 um wide, the unit of 2R), so that each
+cascode gate sits a fixed number of resistor drops away from the mirror gate it
+serves.
+
+- The folding sinks' reference current (ISINK, 25 uA in the main amplifier and
+  18.75 uA in the nulling amplifier at tt) enters at the output cascodes' gates
+  (VC of mirror_nfold). It flows through RCAS (resarray_cas, four 4 kOhm units) to
+  the reference's own cascode gate (VCR, net SC), and through RFOLD
+  (resarray_fold_main, six 2.85/31.5 um units, or resarray_fold_null, seven
+  2.85/33.8 um units) to the mirror gates (IN, net SG).
+- The load's input current (about 42 uA at tt) leaves the load's mirror gates (IN,
+  net LG) through RLOAD (resarray_cas) to the diode-side folding node (FA in the
+  nulling amplifier, FB in the main amplifier), which holds every load cascode's
+  gate.
+
+The reference's drain then sits I RFOLD above its cascode's Vgs, the sinks' drains
+I RCAS higher, and the load's drains I RLOAD below its cascodes' Vsg. The core's
+current goes as T/R and the resistors as R, so each drop is proportional to
+absolute temperature and free of the resistor corner, as the drain voltage that
+keeps a device in saturation roughly is. The folding reference's cascode takes a
+gate of its own because its window is the narrow one: the reference is diode
+connected through its cascode, so the reference's drain must stay above its
+Vdsat and below Vgs less the cascode's Vdsat, about 0.32 V wide at sf_hot. The
+sinks' outputs do not share that window, and the higher gate keeps their drains
+0.3 V further into saturation, which is worth 4 to 6 dB of open-loop gain. The
+load's two sides must keep equal drain voltages, because the diode side is one of
+the signal's two sides, so its cascodes share one gate.
+
+The ports MCN, MCP, NCN and NCP and the diodes diode_ncn and diode_pcp are gone
+(design review C17). The old diodes, 0.62/7.9 um and 1.58/11.16 um fingers in
+strong inversion, gave a cascode gate that rose with temperature far faster than
+the window. The main amplifier's folding cascode gate ran from 1.78 V at
+ff_cold_rhigh to 2.87 V at ss_hot_rlow, so the reference's cascode fell to
+-0.58 V of margin there and -0.71 V at 150 C, and the load's diode-side cascode to
+-0.23 V.
+
+Attempts
+~~~~~~~~
+
+Each attempt was read with ``core_op`` at the nine points of the corners and
+crossings and at 150 C, and with ``signoff sim --schematic`` of ol_null, ol_main
+and main_loop, on working copies of commits 247ee84 and c3712fa with the change in
+place. The copies were not kept.
+
+- **The diodes' geometry alone.** With the load's 10/6 um fingers no diode works:
+  at ff_hot_low the load's reference and its cascode together have 0.09 V of
+  margin, so no gate voltage gives both 0.1 V. For the sinks, diodes of the same
+  current density at L = 4, 8 and 12 um (0.83/4, 1.7/8 and 2.5/12 um, two fingers)
+  reached a least margin of 0.075 V, the reference at ff_cold_rhigh against its
+  cascode at ff_hot_low. A diode stacked on a device with its gate on the diode did
+  no better (0.090 V). A strong-inversion diode's Vgs tracks the cascode's Vgs with
+  twice its temperature slope.
+- **Self-biased cascodes with one gate for all the sinks' cascodes.** The least
+  margin was 0.121 V, but the sinks' drains came down from about 0.9 V to 0.5 V,
+  and ol_null fell to 88.4 dB at tt and 82.5 dB at ff_cold. The sizing's offset of
+  (9) read 57.6 uV at ss_hot_rlow against its 50 uV target.
+- **Adopted: the reference's cascode on its own tap.** The sinks' output cascodes
+  sit four units above the reference's, and ol_null is back to 94.1 dB at tt on
+  the schematic. The load's fingers set gain, phase
+  margin and mismatch against each other at the W/L of 5 that the window needs:
+  20/4 um fingers gave 60.1 deg at ss_hot_rlow but 84.8 dB, 30/6 um 52.6 deg and
+  87.6 dB, 25/5 um 56.1 deg and 86.7 dB. 25/5 um was drawn first, and its
+  extracted sigma of 0.505 % missed load_budget_sigma (0.5 %) because the fingers
+  sit in moderate inversion at the amplifier's 42.5 uA. The load is now eight
+  15/6 um fingers a branch in four rows, the area of four 30/6 um fingers, since a
+  30 um finger breaks LU.3, with a sigma of 0.358 % extracted.
+
+The aux tail mirror_ntaux went from 2.5/4 to 5/2 um fingers, the same gate area,
+because its drain (VREF less the aux pair's Vgs) kept only 0.04 V of margin at
+ss_hot_rlow and -0.004 V at 150 C. Its mismatch moves only the correction range.
+
+Margins over the range
+~~~~~~~~~~~~~~~~~~~~~~
+
+The least margin of each device class over tt, ss_hot, ff_cold and the six
+crossings, and at 150 C (ss, 4.5 V, R and C low), from ``tclsh
+study/crossings/run.tcl`` on the schematic of commit bab1bb0. The held nodes are
+tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
+0.1 V up to 125 C and 0 V at 150 C in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device class
+     - Main, least (V) and where
+     - Main at 150 C (V)
+     - Nulling, least (V) and where
+     - Nulling at 150 C (V)
+   * - input pair
+     - 2.25, ff_hot_low
+     - 2.21
+     - 2.43, ff_hot_low
+     - 2.40
+   * - tail source
+     - 0.14, ss_hot_rlow
+     - 0.13
+     - 0.42, ss_hot_rlow
+     - 0.42
+   * - tail reference
+     - 0.93, ff_hot_low
+     - 0.99
+     - 0.88, ff_hot_low
+     - 0.93
+   * - auxiliary pair
+     - 1.90, sf_hot
+     - 1.97
+     - 1.91, sf_hot
+     - 1.97
+   * - auxiliary tail
+     - 0.19, ss_hot_rlow
+     - 0.15
+     - 0.19, ss_hot_rlow
+     - 0.15
+   * - auxiliary tail reference
+     - 0.61, sf_hot
+     - 0.68
+     - 0.61, sf_hot
+     - 0.68
+   * - auxiliary mirror diodes
+     - 0.81, ff_hot_low
+     - 0.85
+     - 0.81, ff_hot_low
+     - 0.85
+   * - auxiliary mirror outputs
+     - 0.49, ss_hot_rlow
+     - 0.49
+     - 0.54, ss_hot_rlow
+     - 0.54
+   * - folding sinks
+     - 0.43, fs_cold
+     - 0.71
+     - 0.35, fs_cold
+     - 0.56
+   * - folding cascodes
+     - 0.98, sf_hot
+     - 0.87
+     - 1.10, ff_hot_low
+     - 1.03
+   * - folding reference
+     - 0.12, fs_cold
+     - 0.14
+     - 0.12, fs_cold
+     - 0.15
+   * - folding reference cascode
+     - 0.13, sf_hot
+     - 0.16
+     - 0.15, sf_hot
+     - 0.19
+   * - load, output side
+     - 0.14, ss_cold
+     - 0.22
+     - 0.15, ss_cold
+     - 0.21
+   * - load cascode, output side
+     - 0.85, ff_hot_low
+     - 1.01
+     - 1.14, ff_hot_low
+     - 1.13
+   * - load, diode side
+     - 0.14, ss_cold
+     - 0.22
+     - 0.15, ss_cold
+     - 0.21
+   * - load cascode, diode side
+     - 0.15, ff_hot_low
+     - 0.21
+     - 0.17, ff_hot_low
+     - 0.22
+   * - output driver
+     - 1.32, ss_hot_rlow
+     - 1.26
+     - 
+     - 
+   * - output sink
+     - 1.82, ss_hot_rlow
+     - 1.78
+     - 
+     - 
+   * - output sink reference
+     - 0.72, sf_hot
+     - 0.81
+     - 
+     - 
+
+Port currents
+~~~~~~~~~~~~~
+
+Every remaining port keeps the current it had, so the bias block delivers the
+currents with which both amplifiers were proven (``benches/corebias.spice``). The
+table gives them in uA at every point as the benches' replica of the core scales
+them (node s, read by ``core_op`` of the same run), beside the four ports that
+are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Now
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_rlow
+     - ff_cold_rhigh
+     - sf_hot
+     - fs_cold
+     - 150 C
+   * - MTAIL (out)
+     - kept
+     - 12.50
+     - 13.35
+     - 12.17
+     - 8.82
+     - 17.73
+     - 17.69
+     - 9.20
+     - 13.37
+     - 12.14
+     - 18.41
+   * - MSINK (in)
+     - kept
+     - 25.00
+     - 26.69
+     - 24.34
+     - 17.64
+     - 35.46
+     - 35.39
+     - 18.40
+     - 26.75
+     - 24.28
+     - 36.82
+   * - MAUX (in)
+     - kept
+     - 5.00
+     - 5.34
+     - 4.87
+     - 3.53
+     - 7.09
+     - 7.08
+     - 3.68
+     - 5.35
+     - 4.86
+     - 7.36
+   * - MOUT (in)
+     - kept
+     - 35.00
+     - 37.37
+     - 34.08
+     - 24.70
+     - 49.64
+     - 49.54
+     - 25.76
+     - 37.45
+     - 33.99
+     - 51.55
+   * - NTAIL (out)
+     - kept
+     - 6.25
+     - 6.67
+     - 6.08
+     - 4.41
+     - 8.86
+     - 8.85
+     - 4.60
+     - 6.69
+     - 6.07
+     - 9.21
+   * - NSINK (in)
+     - kept
+     - 18.75
+     - 20.02
+     - 18.25
+     - 13.23
+     - 26.59
+     - 26.54
+     - 13.80
+     - 20.06
+     - 18.21
+     - 27.62
+   * - NAUX (in)
+     - kept
+     - 5.00
+     - 5.34
+     - 4.87
+     - 3.53
+     - 7.09
+     - 7.08
+     - 3.68
+     - 5.35
+     - 4.86
+     - 7.36
+   * - MCN (in)
+     - removed
+     - 12.50
+     - 13.35
+     - 12.17
+     - 8.82
+     - 17.73
+     - 17.69
+     - 9.20
+     - 13.37
+     - 12.14
+     - 18.41
+   * - MCP (out)
+     - removed
+     - 10.00
+     - 10.68
+     - 9.74
+     - 7.06
+     - 14.18
+     - 14.15
+     - 7.36
+     - 10.70
+     - 9.71
+     - 14.73
+   * - NCN (in)
+     - removed
+     - 9.38
+     - 10.01
+     - 9.13
+     - 6.62
+     - 13.30
+     - 13.27
+     - 6.90
+     - 10.03
+     - 9.10
+     - 13.81
+   * - NCP (out)
+     - removed
+     - 10.00
+     - 10.68
+     - 9.74
+     - 7.06
+     - 14.18
+     - 14.15
+     - 7.36
+     - 10.70
+     - 9.71
+     - 14.73
+   * - all ports
+     - kept
+     - 107.5
+     - 114.8
+     - 104.7
+     - 75.9
+     - 152.5
+     - 152.2
+     - 79.1
+     - 115.0
+     - 104.4
+     - 158.3
+   * - all ports
+     - removed
+     - 41.9
+     - 44.7
+     - 40.8
+     - 29.5
+     - 59.4
+     - 59.3
+     - 30.8
+     - 44.8
+     - 40.7
+     - 61.7
+
+The four removed ports took 41.9 uA at tt, which the supply of the whole
+amplifier no longer carries.
+
 Benches
 -------
 
