@@ -2,13 +2,15 @@
 # The folded cascode is the nulling amplifier's, with the load's diode on side
 # B. The nulling resistor stands over the driver in a column right of the load,
 # so that O1 reaches both on one short track, and C_C fills the right with its
-# top plate's bus at the height of the resistor's far end. The output sink sits
-# under C_C beside the driver, so that OUT joins the driver, the sink and C_C's
-# bottom plate on one track.
-set fold [amplifier::fold azamp_input B resarray_fold_main]
-dict with fold {}
+# top plate's bus at the height of the resistor's far end. The output sink and
+# the three bias resistors fill the space under C_C, the resistors' feet in line
+# with the load's, so that the cell is no taller than the input stage over the
+# load. RLOAD stands at the foot of the column, next to the load, and the output
+# sink beside it, so that OUT joins the driver, the sink and C_C's bottom plate
+# on one short track. rfold and RCAS carry bias only and go beyond the sink.
+set fold [amplifier::fold azamp_input B resarray_fold_main caller]
 set gap 2500
-lassign [place::bbox load] - - load_x1
+lassign [place::bbox load] - load_y load_x1
 lassign [place::bbox input] - - input_x1 core_top
 set column [expr {max($load_x1, $input_x1) + $gap}]
 
@@ -23,11 +25,25 @@ lassign [place::extent mimarray_comp] - cc_y0 - cc_y1
 set cc_x [expr {max($rz_x1, $drv_x1) + $gap}]
 set cc_y [expr {$core_top - ($cc_y1 - $cc_y0)}]
 lassign [place::cell cc mimarray_comp $cc_x $cc_y] - - cc_x1
-lassign [place::extent mirror_nout] - sink_y0 - sink_y1
-lassign [place::cell out_sink mirror_nout $cc_x 0] - - - out_sink_y1
-if {$out_sink_y1 + $gap > $cc_y} {
-    error "the output sink reaches [expr {$out_sink_y1 / 1000.0}] um, under C_C at [expr {$cc_y / 1000.0}] um"
+
+lassign [place::cell rload resarray_cas $column $load_y] - - rload_x1 rload_y1
+if {$rload_y1 + $gap > $drv_y} {
+    error "RLOAD reaches [expr {$rload_y1 / 1000.0}] um, under the driver at [expr {$drv_y / 1000.0}] um"
 }
+lassign [place::cell out_sink mirror_nout [expr {max($rload_x1 + $gap, $cc_x)}] 0] - - out_sink_x1
+set x [expr {$out_sink_x1 + $gap}]
+foreach {instance primitive} {rfold resarray_fold_main rcas resarray_cas} {
+    lassign [place::cell $instance $primitive $x $load_y] - - x1
+    set x [expr {$x1 + $gap}]
+}
+foreach instance {rload out_sink rfold rcas} {
+    lassign [place::bbox $instance] - - x1 y1
+    if {$y1 + $gap > $cc_y || $x1 > $cc_x1} {
+        error "$instance reaches [expr {$x1 / 1000.0}], [expr {$y1 / 1000.0}] um, out of the space under C_C"
+    }
+}
+set fold [amplifier::bias $fold]
+dict with fold {}
 
 # FIRST-STAGE OUTPUT
 # The driver's gate riser is carried up to the O1 track, which meets the
@@ -70,7 +86,9 @@ place::net $vdd_drv [list [place::ring_side driver VDD left]] [list $vdd_x]
 place::track $vdd_y $vdd_x2 $vdd_x
 place::trunk $vdd_x $vdd_drv $vdd_y [list $vdd_drv $vdd_y]
 
-set vss_sink 6000
+# The return track runs clear of ISINK, the highest of the bias tracks that
+# cross under it on their way to RCAS and rfold
+set vss_sink [expr {$isink_y + 1800}]
 place::net $vss_sink [list [place::ring_side out_sink VSS left]] [list $vss_x]
 place::via 4 $vss_x $vss_sink
 

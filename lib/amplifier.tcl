@@ -5,54 +5,38 @@ namespace eval amplifier {}
 # diode on side A or B of the folding nodes, and the resistors that self-bias
 # both cascodes: RCAS and rfold, the amplifier's own, from ISINK down to the
 # sinks' mirror gates, and RLOAD from the load's mirror gates to its diode side.
-# Returns the shapes that the caller labels or wires on.
-proc amplifier::fold {input diode rfold} {
+# With resistors "row" the three stand in a row under the sinks and are wired
+# here. With "caller" the caller places instances rfold, rcas and rload where
+# they fit and wires them through amplifier::bias. Returns the shapes that the
+# caller labels or wires on.
+proc amplifier::fold {input diode rfold {resistors row}} {
     if {$diode ni {A B}} {
         error "the load's diode sits on side A or B, not '$diode'"
+    }
+    if {$resistors ni {row caller}} {
+        error "the resistors stand in a row or with the caller, not '$resistors'"
     }
 
     # FLOORPLAN
     # The folding sinks and the cascode load sit side by side under the input
-    # stage, their tops in line. rfold and RCAS stand under the sinks, rfold at
-    # the left, and RLOAD under the load at its left edge, so that every
-    # resistor's bar reaches its track by a stub clear of the mirrors' risers.
+    # stage, their tops in line. In a row under the sinks rfold stands at the
+    # left and RLOAD at the right, next to the load, which moves right to clear
+    # the row.
     set gap 2500
     lassign [place::cell sink mirror_nfold 0 0] - sink_y0 sink_x1 sink_y1
-    set right [expr {$sink_x1 + $gap}]
+    set load_x [expr {$sink_x1 + $gap}]
+    if {$resistors eq "row"} {
+        set x 0
+        foreach {instance cell} [list rfold $rfold rcas resarray_cas rload resarray_cas] {
+            lassign [place::extent $cell] - y0 - y1
+            lassign [place::cell $instance $cell $x [expr {$sink_y0 - $gap - ($y1 - $y0)}]] - - x1
+            set x [expr {$x1 + $gap}]
+        }
+        set load_x [expr {max($load_x, $x)}]
+    }
     lassign [place::extent mirror_pload] - load_y0 - load_y1
-    lassign [place::cell load mirror_pload $right [expr {$sink_y1 - ($load_y1 - $load_y0)}]] - load_y - load_top
+    lassign [place::cell load mirror_pload $load_x [expr {$sink_y1 - ($load_y1 - $load_y0)}]] - - - load_top
     place::cell input $input 0 [expr {max($sink_y1, $load_top) + $gap}]
-
-    lassign [place::extent $rfold] - fold_y0 - fold_y1
-    lassign [place::cell rfold $rfold 0 [expr {$sink_y0 - $gap - ($fold_y1 - $fold_y0)}]] - - rfold_x1
-    lassign [place::extent resarray_cas] - cas_y0 - cas_y1
-    set cas_height [expr {$cas_y1 - $cas_y0}]
-    lassign [place::cell rcas resarray_cas [expr {$rfold_x1 + $gap}] [expr {$sink_y0 - $gap - $cas_height}]] - - rcas_x1
-    if {$rcas_x1 > $sink_x1} {
-        error "rfold and RCAS reach [expr {$rcas_x1 / 1000.0}] um, past the sinks' right edge at [expr {$sink_x1 / 1000.0}] um"
-    }
-    place::cell rload resarray_cas $right [expr {$load_y - $gap - $cas_height}]
-
-    # The resistors' stubs rise from the middle of their bars clear of the sinks'
-    # and the load's risers. A bar kept 1.5 um from the labelled risers keeps its
-    # stub over 1.9 um from the reference's X0 riser too, one pitch left of IN.
-    set clear 1500
-    lassign [place::pin sink IN] - risers_x1
-    lassign [place::pin sink VCR] - - - risers_x2
-    foreach {instance port} {rfold A rfold B rcas A rcas B} {
-        lassign [place::pin $instance $port] - x1 - x2
-        if {$x2 + $clear > $risers_x1 && $x1 - $clear < $risers_x2} {
-            error "the stub of $instance $port, at [expr {$x1 / 1000.0}] um, comes within\
-                [expr {$clear / 1000.0}] um of the sinks' risers"
-        }
-    }
-    lassign [place::pin load IN] - load_risers_x1
-    foreach port {A B} {
-        lassign [place::pin rload $port] - - - x2
-        if {$x2 + $clear > $load_risers_x1} {
-            error "the stub of rload $port comes within [expr {$clear / 1000.0}] um of the load's risers"
-        }
-    }
 
     # FOLDING NODES
     # DA and DB come down from the input stage on trunks and meet the sinks'
@@ -71,10 +55,11 @@ proc amplifier::fold {input diode rfold} {
     place::trunk $db_x $fold_y $db_top [list $fold_y $db_top]
 
     # FOLDED BRANCHES INTO THE LOAD
-    # The diode-side folding node holds the load's cascode gates, and RLOAD
-    # joins it to the load's mirror gates on two tracks low on the load
-    lassign [place::pin load IN] - - in_y1 - in_y2
-    set fa_y [expr {5 * (($in_y1 + $in_y2) / 10)}]
+    # Both branches cross to the load above the sinks' three bias tracks, which
+    # reach out to wherever the resistors stand and so may pass under the load
+    lassign [place::pin sink VC] - - vc_y1
+    set sc_y [expr {$vc_y1 + 2740}]
+    set fa_y [expr {$sc_y + 5600}]
     set out_y [expr {$fa_y + 1400}]
     if {$diode eq "A"} {
         place::net $fa_y {{sink OUT1} {load VC}}
@@ -83,26 +68,12 @@ proc amplifier::fold {input diode rfold} {
         place::net $fa_y {{sink OUT2} {load VC}}
         set out_track [place::net $out_y {{sink OUT1} {load OUT1}}]
     }
-    set lg_y [expr {$in_y1 + 4000}]
-    place::net $lg_y {{load IN} {rload A}}
-    place::net [expr {$lg_y + 1400}] {{load VC} {rload B}}
-
-    # CASCODE BIASES OF THE SINKS
-    # ISINK enters at the sinks' VC and leaves through RCAS to SC, the
-    # reference's cascode gate, and on through rfold to SG, the mirror gates
-    lassign [place::pin sink VC] - - vc_y1
-    set sc_y [expr {$vc_y1 + 2740}]
-    place::net $sc_y {{rfold A} {sink VCR} {rcas B}}
-    place::net [expr {$sc_y + 1400}] {{rfold B} {sink IN}}
-    set isink_y [expr {$sc_y + 2800}]
-    set isink_track [place::net $isink_y {{sink VC} {rcas A}}]
 
     # SUPPLIES
     # The sinks' ring is fed at its four corners, where each output branch has one
     # unit on each side, so that neither a left-right nor a top-bottom drop along
     # the ring favours one branch. VSS comes down the input stage's trunk to two
-    # tracks along the ring's bottom and top, and on down to one track across the
-    # resistors' rings, which carry no current. The load's ring is fed on both
+    # tracks along the ring's bottom and top. The load's ring is fed on both
     # sides alike from a via on its axis, on a trunk from the input stage's VDD
     # track.
     lassign [place::pin input VSS] - vss_x1 vss_y1 vss_x2
@@ -114,25 +85,93 @@ proc amplifier::fold {input diode rfold} {
     foreach y $corners {
         place::net $y [list $ring_left $ring_right] [list $vss_x]
     }
-    lassign [place::bbox rfold] - - - y1
-    lassign [place::bbox rload] - y0
-    set vss_y [expr {5 * (($y0 + $y1) / 10)}]
-    place::net $vss_y [list [place::ring_side rfold VSS left] [place::ring_side rcas VSS left] \
-                           [place::ring_side rload VSS left]] [list $vss_x]
-    place::trunk $vss_x $vss_y $vss_y1 [list $vss_y {*}$corners]
+    place::trunk $vss_x [lindex $corners 0] $vss_y1 $corners
 
     lassign [place::pin load IN] - in_x1
     lassign [place::pin load VC] - - - vc_right
     set load_axis [expr {5 * (($in_x1 + $vc_right) / 10)}]
+    lassign [place::pin input VDD] - vdd_x1 y1 vdd_x2 y2
+    if {$load_axis < $vdd_x1 || $load_axis > $vdd_x2} {
+        error "the load's axis at [expr {$load_axis / 1000.0}] um is off the input stage's VDD track"
+    }
     set load_row [expr {$out_y + 3000}]
     place::net $load_row [list [place::ring_side load VDD left] [place::ring_side load VDD right]] [list $load_axis]
-    lassign [place::pin input VDD] - - y1 - y2
     set vdd_top [expr {($y1 + $y2) / 2}]
     place::trunk $load_axis $load_row $vdd_top [list $load_row $vdd_top]
 
-    return [dict create out_y $out_y out_track $out_track fold_y $fold_y \
-                isink_y $isink_y isink_track $isink_track vss_x $vss_x vss_y $vss_y vss_top $vss_y1 \
-                load_axis $load_axis load_row $load_row]
+    set fold [dict create out_y $out_y out_track $out_track fold_y $fold_y sc_y $sc_y \
+                  vss_x $vss_x vss_low [lindex $corners 0] vss_top $vss_y1 \
+                  load_axis $load_axis load_row $load_row]
+    if {$resistors eq "row"} {
+        set fold [amplifier::bias $fold]
+    }
+    return $fold
+}
+
+# CASCODE BIASES
+# Wires the placed instances rfold, rcas and rload of a folded cascode and
+# returns its shapes with the ISINK track and the resistors' VSS track added.
+# Each resistor's bars reach their tracks by metal3 stubs from the middle of
+# the bar, which must stay clear of the sinks' and the load's risers.
+proc amplifier::bias {fold} {
+    set resistors {rfold rcas rload}
+
+    # A bar kept 1.5 um from the labelled risers keeps its stub over 1.9 um from
+    # the reference's X0 riser too, one pitch left of IN
+    set clear 1500
+    foreach {instance first last} {sink IN VCR load IN VC} {
+        lassign [place::pin $instance $first] - risers_x1
+        lassign [place::pin $instance $last] - - - risers_x2
+        foreach resistor $resistors {
+            foreach port {A B} {
+                lassign [place::pin $resistor $port] - x1 - x2
+                if {$x2 + $clear > $risers_x1 && $x1 - $clear < $risers_x2} {
+                    error "the stub of $resistor $port, at [expr {$x1 / 1000.0}] um, comes within\
+                        [expr {$clear / 1000.0}] um of the risers of the $instance"
+                }
+            }
+        }
+    }
+
+    # SINKS
+    # ISINK enters at the sinks' VC and leaves through RCAS to SC, the
+    # reference's cascode gate, and on through rfold to SG, the mirror gates
+    set sc_y [dict get $fold sc_y]
+    place::net $sc_y {{rfold A} {sink VCR} {rcas B}}
+    place::net [expr {$sc_y + 1400}] {{rfold B} {sink IN}}
+    set isink_y [expr {$sc_y + 2800}]
+    set isink_track [place::net $isink_y {{sink VC} {rcas A}}]
+
+    # LOAD
+    # RLOAD joins the load's mirror gates to the diode-side folding node, which
+    # holds the load's cascode gates. Both tracks run at the foot of the load's
+    # risers, the signal node's the lower, so that its stub from RLOAD is short.
+    lassign [place::pin load IN] - - in_y1
+    set node_y [expr {$in_y1 + 1000}]
+    place::net $node_y {{load VC} {rload B}}
+    place::net [expr {$node_y + 1400}] {{load IN} {rload A}}
+
+    # RINGS
+    # The resistors' rings carry no current and share one track, at a height
+    # that crosses all three, on the VSS trunk carried down to it
+    set bottoms {}
+    set tops {}
+    set sides {}
+    foreach resistor $resistors {
+        lassign [place::bbox $resistor] - y0 - y1
+        lappend bottoms $y0
+        lappend tops $y1
+        lappend sides [place::ring_side $resistor VSS left]
+    }
+    set vss_y [expr {5 * (([tcl::mathfunc::max {*}$bottoms] + [tcl::mathfunc::min {*}$tops]) / 10)}]
+    set vss_x [dict get $fold vss_x]
+    place::net $vss_y $sides [list $vss_x]
+    place::trunk $vss_x $vss_y [dict get $fold vss_low] [list $vss_y]
+
+    dict set fold isink_y $isink_y
+    dict set fold isink_track $isink_track
+    dict set fold vss_y $vss_y
+    return $fold
 }
 
 # PORTS OF THE FOLDED CASCODE
