@@ -694,9 +694,18 @@ right of the middle of 2R, whichever bar lies higher. The auxiliary pair sits ov
 its mirrors and its tail along the top.
 
 In the nulling amplifier the folding sinks and the cascode load sit side by side
-under the input stage. The load's bias diode stands under the load with its riser
-on the load's VC riser, joined by a metal3 bridge, and the sinks' bias diode sits
-over it, still under the load.
+under the input stage, their tops in line. The three bias resistors stand in a row
+under the sinks: rfold at the left, RCAS, and RLOAD at the right, next to the
+load. The row is wider than the sinks, so the load is moved right to clear it.
+The load is taller than the sinks but not as tall as the sinks over the row, and
+the row sets the cell's height. RCAS and RLOAD are both resarray_cas, so both are
+labelled Rcas in the picture, and RLOAD is the one beside the load.
+
+The sinks' bias tracks (SC, SG and ISINK) run low on the sinks, and both folded
+branches cross to the load above them, because the bias tracks reach out to the
+resistors wherever these stand. RLOAD reaches the load's IN and VC risers on two
+tracks at the foot of the risers, with the diode-side node (FA) on the lower one,
+so that its metal3 stub from RLOAD stays short.
 
 Wiring
 ~~~~~~
@@ -715,8 +724,9 @@ load's ring are fed on both sides alike from a via on the cell's axis. The sinks
 ring is fed at its four corners, where each output branch has one unit on each
 side, so that neither a left-right nor a top-bottom drop favours one branch (the
 feed was chosen by the runs in design review C12). The other rings are tied at one
-point each: the pair's and 2R's carry no DC current, and the auxiliary mirrors,
-the auxiliary tail and the bias diodes carry 25 uA at most.
+point each: the pair's and 2R's carry no DC current, and the auxiliary mirrors
+and the auxiliary tail carry 25 uA at most. The bias resistors' rings carry no
+current and share one track.
 
 Cells are 2.5 um apart, beyond the 2.0 um that the kit asks between two 5 V
 n-wells. Each primitive keeps its own ring, so every device stays inside a closed
@@ -725,8 +735,8 @@ ring of its own type.
 Area
 ~~~~
 
-From ``signoff run signoff/azamp.toml`` on commit 2fdafce (the figure
-CELL.area_um2 of the lvs check):
+From ``signoff run signoff/azamp.toml --only drc,lvs`` on commit 00bcc01 (the
+figure CELL.area_um2 of the lvs check, with the sizes from ``make pictures``):
 
 .. list-table::
    :header-rows: 1
@@ -737,22 +747,23 @@ CELL.area_um2 of the lvs check):
      - Primitives' boxes (um2)
      - Budget (um2)
    * - azamp_input
-     - 125.3 x 51.6
-     - 6,468
-     - 4,896
+     - 125.4 x 53.3
+     - 6,685
+     - 4,858
      -
    * - azamp_null
-     - 129.8 x 91.8
-     - 11,920
-     - 9,018
+     - 148.5 x 138.9
+     - 20,627
+     - 14,994
      - 10,000
 
-The nulling amplifier is 19 % over the plan's budget. Its primitives' own boxes,
-rings and wells included, already take 9,018 um2, which leaves 982 um2 for the
-2.5 um gaps and the wiring. The budget can only be met with rings shared between
-cells of one type and with the auxiliary column packed closer, which this layout
-does not do. The locked area row is on the whole amplifier (0.3 mm2), far from
-this.
+The nulling amplifier is about twice the plan's budget. Its primitives' own
+boxes, rings and wells included, already take 14,994 um2, of which the cascode
+load (65.4 x 70.4 um, sized for its mismatch) takes 4,603 um2 and the three bias
+resistors 3,155 um2. The primitives alone are over the budget, so no packing of
+this layout meets it. The budget is to be restated from the measured blocks when
+the whole amplifier is laid out (design review C15), and the locked area row is
+on the whole amplifier (0.3 mm2), far from this.
 
 Layout checks
 ~~~~~~~~~~~~~
@@ -931,9 +942,10 @@ Layout of the main amplifier
    :alt: azamp_main floorplan
 
 The main amplifier places the same input stage cell as the nulling amplifier, and
-its folding sinks, cascode load and bias diodes are drawn by the same procedure,
-``amplifier::fold`` in ``lib/amplifier.tcl``. The only difference is the side of
-the load's diode: in the nulling amplifier it takes side A (FA), in the main
+its folding sinks and cascode load are drawn by the same procedure,
+``amplifier::fold`` in ``lib/amplifier.tcl``, which leaves the bias resistors to
+the caller here and wires them through ``amplifier::bias``. The side of the
+load's diode differs: in the nulling amplifier it takes side A (FA), in the main
 amplifier side B (FB), and the load's output is then O1 on side A. The output
 stage and the compensation are new primitives: the driver ``mirror_pdrv`` (two
 10/1 um fingers, gate on a port of its own), the output sink ``mirror_nout`` (1:8
@@ -947,8 +959,13 @@ Floorplan
 The nulling resistor stands upright in a column right of the load, over the
 driver. C_C fills the right of the cell with its top edge level with the input
 stage's, so that the top plate's bus lies at the height of the resistor's far
-bar, and the output sink sits under C_C beside the driver. Each of the three
-nodes of the compensation loop then takes one short route:
+bar. The output sink and the three bias resistors stand in the space under C_C,
+the resistors' feet in line with the load's, so that the cell is only as tall as
+the input stage over the load. RLOAD stands at the foot of the column next to the
+load, the output sink beside it, and rfold and RCAS, which carry bias only,
+beyond the sink. FB reaches RLOAD on one track along the foot of the load, and
+the sinks' three bias tracks run out under the load and the output sink to rfold
+and RCAS. Each of the three nodes of the compensation loop takes one short route:
 
 - O1 leaves the load's OUT1 riser on one metal4 track at 32.4 um, which meets the
   resistor's near bar on its centre line and the driver's gate riser, carried up
@@ -978,8 +995,9 @@ feeds are those of the nulling amplifier.
 Area
 ~~~~
 
-From ``signoff run signoff/azamp.toml`` on commit 17d5a3e (the lvs figure
-CELL.area_um2) and ``signoff run signoff/primitives.toml`` for C_C:
+From ``signoff run signoff/azamp.toml --only drc,lvs`` on commit 00bcc01 (the lvs
+figure CELL.area_um2) and ``signoff run signoff/primitives.toml`` on commit
+17d5a3e for C_C, which has not changed since:
 
 .. list-table::
    :header-rows: 1
@@ -989,21 +1007,20 @@ CELL.area_um2) and ``signoff run signoff/primitives.toml`` for C_C:
      - Area (um2)
      - Budget (um2)
    * - azamp_main
-     - 333.5 x 91.8
-     - 30,709
+     - 333.9 x 126.5
+     - 42,248
      - 12,000, and C_C in the 18,000 of the compensation and VREF decoupling
    * - of which C_C (mimarray_comp, 36 units)
      - 186.9 x 68.2
      - 12,879
      - within the 18,000, leaving 5,100 for the VREF decoupling
 
-Without C_C the main amplifier takes 17,830 um2 of its box, against 12,000 um2.
-The folded cascode is the nulling amplifier's (11,920 um2, itself 19 % over its
-budget), and the output column and the strip under C_C add the rest, of which
-about 3,400 um2 under C_C right of the output sink is empty. The plan's budget
-assumed the rings of one type shared between cells, which this layout does not
-do. The whole amplifier's area row (0.3 mm2) is far from this, and the budget is
-to be restated when the whole amplifier is laid out (design review C15).
+Without C_C the main amplifier takes 29,369 um2 of its box, against 12,000 um2.
+Its primitives other than C_C take 15,788 um2 of that. The cell's width is set
+by C_C and its height by the input stage over the load, and about 5,900 um2 under
+C_C right of RCAS is empty. The whole amplifier's area row (0.3 mm2) is far from
+this, and the budget is to be restated when the whole amplifier is laid out
+(design review C15).
 
 Layout checks
 ~~~~~~~~~~~~~
