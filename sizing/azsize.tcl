@@ -397,6 +397,7 @@ namespace eval azsize {
         ss_150c_rlow  {ss 4.5 150 low low}
     }
     variable corners {tt ss_hot ff_cold}
+    variable hot ss_150c_rlow
     variable crossings {ss_cold ff_hot_low ss_hot_rlow ff_cold_rhigh sf_hot fs_cold}
 
     # First cut. Currents are those at tt, and every mirrored branch follows the core.
@@ -418,14 +419,17 @@ namespace eval azsize {
     dict set design core_ratio 8
     dict set design core_pw 10
     dict set design core_pl 4
-    dict set design vcn_stretch 16          ;# cascode gate diodes are a finger narrowed by this
-    dict set design vcp_stretch 6
     dict set design aux_drop 1.2            ;# Vsg of the PMOS diodes on the auxiliary drains
     dict set design swing 0.375             ;# held swing about VREF, 1.25 alpha_m 10 mV at alpha_m 30
-    dict set design bias_branches 60e-6     ;# cascode gates and mirror references not in the deck
+    # Bias branches outside the deck. The first cut's 60 uA held the cascode gate
+    # currents ICN and ICP (12.5 and 10 uA main, 9.375 and 10 uA nulling), which
+    # the self-biased cascodes no longer draw, so 18.125 uA remain.
+    dict set design bias_branches 18.125e-6
     dict set design divider 13e-6           ;# VREF divider at 5 V
     dict set design clock 10e-6             ;# clock generator at 20 kHz
     dict set design offset_max 10e-3        ;# inherent offset of each amplifier, V_os max of (9)
+    dict set design margin_target 0.1       ;# Vds - Vdsat of every built device, corners and crossings
+    dict set design margin_hot 0            ;# and above this at 150 C
     dict set design load_c 20e-12
     dict set design load_r 10e3
     dict set design comp_units 36            ;# MiM units of C_C
@@ -553,7 +557,7 @@ proc azsize::simulate {folder deck lines from} {
 
 namespace eval azsize {
     variable cells {ccpair_pin mirror_nfold mirror_pload mirror_ptail resarray_2r resarray_bias
-        mimarray_hold mimarray_comp holdsw}
+        resarray_cas resarray_fold_main resarray_fold_null mimarray_hold mimarray_comp holdsw}
 }
 
 proc azsize::cell_path {root cell} {
@@ -608,6 +612,202 @@ proc azsize::pair_body {kit root} {
         surface [surface_potential $doping [expr {$nominal + 273.15}]]]
 }
 
+# BUILT AMPLIFIERS
+
+namespace eval azsize {
+    # Label, cell and deck instance of each amplifier
+    variable amplifiers {main azamp_main xamain null azamp_null xanull}
+    variable mos_models {sky130_fd_pr__nfet_g5v0d10v5 nfet sky130_fd_pr__pfet_g5v0d10v5 pfet}
+    variable passive_models {sky130_fd_pr__res_high_po_2p85 sky130_fd_pr__cap_mim_m3_1}
+
+    # Class of a finger by the cell that holds it and its instance name. A finger
+    # that no pattern takes is judged under its cell's name.
+    variable classes {
+        "input pair" ccpair_pin {^x[ab][0-9]+$}
+        "tail" mirror_ptail {^x[rab][0-9]+$}
+        "aux pair" ccpair_naux {^x[ab][0-9]+$}
+        "aux tail" mirror_ntaux {^x[ra][0-9]+$}
+        "aux mirrors" mirror_paux {^x[ra][0-9]+$}
+        "folding sink" mirror_nfold {^x[ab][0-9]+$}
+        "folding cascode" mirror_nfold {^x[ab]c[0-9]+$}
+        "reference and its cascode" mirror_nfold {^xrc?[0-9]+$}
+        "load" mirror_pload {^x[ra][0-9]+$}
+        "load cascode" mirror_pload {^xac[0-9]+$}
+        "diode-side cascode" mirror_pload {^xrc[0-9]+$}
+        "output driver" mirror_pdrv {^xr[0-9]+$}
+        "output sink" mirror_nout {^x[ra][0-9]+$}
+    }
+}
+
+# MOS fingers placed under CELL, whose ports take the nets BINDING, each with
+# its instance path and its four nets named from the top. Nets inside a cell
+# are named with the path of the instance that holds them.
+proc azsize::placed {root cell prefix binding {used {}}} {
+    variable mos_models
+    variable passive_models
+    if {[string tolower $cell] in $used} {
+        runlog::fail "$cell places itself"
+    }
+    lappend used [string tolower $cell]
+    set path [cell_path $root $cell]
+    set body [runlog::netlist $path netlist $cell]
+    set ports [lmap port [runlog::ports $body] {string tolower $port}]
+    if {$binding eq ""} {
+        set binding $ports
+    }
+    if {[llength $ports] != [llength $binding]} {
+        runlog::fail "$path: $cell has [llength $ports] ports, but [string trimright $prefix .] connects [llength $binding] nets"
+    }
+    set map [dict create 0 0]
+    foreach port $ports net $binding {
+        dict set map $port $net
+    }
+
+    set found {}
+    foreach device [runlog::devices $body] {
+        set name [string tolower [dict get $device name]]
+        set model [dict get $device model]
+        set nets {}
+        foreach net [dict get $device nets] {
+            set net [string tolower $net]
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
+        }
+        if {[dict exists $mos_models $model]} {
+            runlog::terminals $path $device
+            lappend found [dict create path $prefix$name name $name cell [string tolower $cell] \
+                model $model nets $nets w [runlog::parameter $path $device w ""] \
+                l [runlog::parameter $path $device l ""]]
+        } elseif {$model ni $passive_models} {
+            lappend found {*}[placed $root $model "$prefix$name." $nets $used]
+        }
+    }
+    return $found
+}
+
+# CELL and every cell it places, each once
+proc azsize::placed_cells {root cell {used {}}} {
+    variable mos_models
+    variable passive_models
+    set cell [string tolower $cell]
+    if {$cell in $used} {
+        runlog::fail "$cell places itself"
+    }
+    set found [list $cell]
+    foreach device [runlog::devices [runlog::netlist [cell_path $root $cell] netlist $cell]] {
+        set model [dict get $device model]
+        if {![dict exists $mos_models $model] && $model ni $passive_models} {
+            foreach name [placed_cells $root $model [concat $used $cell]] {
+                if {$name ni $found} {
+                    lappend found $name
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc azsize::device_class {device} {
+    variable classes
+    foreach {class cell pattern} $classes {
+        if {[dict get $device cell] eq $cell && [regexp $pattern [dict get $device name]]} {
+            return $class
+        }
+    }
+    return [dict get $device cell]
+}
+
+# One finger of every group of fingers that share their nets and size in each
+# amplifier, dummies (drain, gate and source on one net) left out
+proc azsize::margin_devices {root} {
+    variable amplifiers
+    variable mos_models
+    set listed {}
+    foreach {label cell instance} $amplifiers {
+        set groups {}
+        foreach device [placed $root $cell "" ""] {
+            lassign [dict get $device nets] drain gate source
+            if {$drain eq $gate && $gate eq $source} {
+                continue
+            }
+            set key [list [dict get $device model] [dict get $device w] [dict get $device l] {*}[dict get $device nets]]
+            if {![dict exists $groups $key]} {
+                dict set groups $key [dict create amplifier $label path [dict get $device path] \
+                    deck $instance.[dict get $device path] kind [dict get $mos_models [dict get $device model]] \
+                    class [device_class $device]]
+            }
+        }
+        if {[dict size $groups] == 0} {
+            runlog::fail "$cell places no MOS device"
+        }
+        lappend listed {*}[dict values $groups]
+    }
+    return $listed
+}
+
+# Control lines that hand the deck its fingers
+proc azsize::margin_lines {devices} {
+    set lines {.control}
+    foreach kind {nfet pfet} {
+        set names {}
+        foreach device $devices {
+            if {[dict get $device kind] eq $kind} {
+                lappend names [dict get $device deck]
+            }
+        }
+        lappend lines "set sat_$kind = ( [join $names] )"
+    }
+    lappend lines .endc
+    return $lines
+}
+
+# Vds - Vdsat of each listed finger in a run's output, by deck path
+proc azsize::margins {path devices} {
+    set margins {}
+    foreach device $devices {
+        set name [dict get $device deck]
+        set vds [runlog::figure $path vds_$name]
+        set vdsat [runlog::figure $path vdsat_$name]
+        dict set margins $name [expr {$vds - $vdsat}]
+    }
+    return $margins
+}
+
+proc azsize::device_label {device} {
+    return "[dict get $device amplifier] [dict get $device path]"
+}
+
+# Classes in the order of the list, then any others as they come
+proc azsize::class_names {devices} {
+    variable classes
+    set present [lmap device $devices {dict get $device class}]
+    set ordered {}
+    foreach {class cell pattern} $classes {
+        if {$class in $present && $class ni $ordered} {
+            lappend ordered $class
+        }
+    }
+    foreach device $devices {
+        set class [dict get $device class]
+        if {$class ni $ordered} {
+            lappend ordered $class
+        }
+    }
+    return $ordered
+}
+
+# Least margin of each class, with the finger that holds it
+proc azsize::class_margins {devices margins} {
+    set pairs {}
+    foreach device $devices {
+        dict lappend pairs [dict get $device class] [device_label $device] [dict get $margins [dict get $device deck]]
+    }
+    set least {}
+    foreach class [class_names $devices] {
+        dict set least $class [worst min [dict get $pairs $class]]
+    }
+    return $least
+}
+
 # DECKS
 
 proc azsize::deck_parameters {names} {
@@ -618,20 +818,30 @@ proc azsize::deck_parameters {names} {
     return ".param [join $words]"
 }
 
-proc azsize::point_lines {kit root point current} {
+proc azsize::point_lines {kit root point current devices} {
     variable points
     variable cells
+    variable amplifiers
     lassign [dict get $points $point] process supply celsius resistor capacitor
     set lines [kit_includes $kit $process $resistor $capacitor]
     lappend lines ".temp $celsius" ".param vdd=$supply icore_tt=$current"
     lappend lines [deck_parameters {main_tail null_tail aux_tail main_sink null_sink out_current}]
     lappend lines [deck_parameters {out_w out_l out_fingers aux_w aux_l}]
     lappend lines [deck_parameters {core_w core_l core_unit core_ratio core_pw core_pl}]
-    lappend lines [deck_parameters {vcn_stretch vcp_stretch aux_drop swing}]
+    lappend lines [deck_parameters {aux_drop swing}]
     lappend lines [deck_parameters {comp_units load_c load_r}]
-    foreach cell $cells {
+    set included $cells
+    foreach {label cell instance} $amplifiers {
+        foreach name [placed_cells $root $cell] {
+            if {$name ni $included} {
+                lappend included $name
+            }
+        }
+    }
+    foreach cell $included {
         lappend lines ".include [spice_path [cell_path $root $cell]]"
     }
+    lappend lines {*}[margin_lines $devices]
     return $lines
 }
 
@@ -731,13 +941,6 @@ proc azsize::stage_values {figures stage counts body resistance} {
     set range [correction_range $eta $resistance [expr {[setting aux_tail] * $scale}]]
     set range_simulated [expr {abs([{*}$get ${stage}_steer_ua]) * 1e-6 / [positive "$stage transconductance" $gm_simulated]}]
 
-    # Least margin of saturation over the stage's devices
-    set margins {}
-    foreach role {pair tail aux sink sinkc load loadc} {
-        lappend margins $role [expr {abs([{*}$get ${stage}_${role}_vds]) - abs([{*}$get ${stage}_${role}_vdsat])}]
-    }
-    lassign [worst min $margins] margin_device margin
-
     # Folding node, device capacitances without overlaps
     set fold [expr {[dict get $counts sinkc] * ([{*}$get ${stage}_sinkc_css] + [{*}$get ${stage}_sinkc_capbs])
         + [dict get $counts sink] * [{*}$get ${stage}_sink_capbd] + [dict get $counts pair] * [{*}$get ${stage}_pair_capbd]}]
@@ -746,7 +949,7 @@ proc azsize::stage_values {figures stage counts body resistance} {
         gm_effective $gm_effective gm_simulated $gm_simulated output $output output_devices $output_devices \
         gain $gain gain_simulated [expr {$gm_simulated * $output}] alpha $alpha \
         alpha_simulated [expr {$gm_simulated / $gm_aux_simulated}] range $range range_simulated $range_simulated \
-        margin $margin margin_device $margin_device fold_capacitance $fold \
+        fold_capacitance $fold \
         fold_pole [expr {(${sinkc.gm} + ${sinkc.gmbs}) / (2 * acos(-1) * $fold)}]]
 }
 
@@ -887,9 +1090,10 @@ proc azsize::evaluate {root kit work from} {
     set counts [counts $root]
     set body [pair_body $kit $root]
     set wanted [point_wanted]
+    set devices [margin_devices $root]
 
     # Core current at tt, which every mirrored branch is scaled to
-    set output [simulate [file join $work tt_trial] $deck [point_lines $kit $root tt 10e-6] $from]
+    set output [simulate [file join $work tt_trial] $deck [point_lines $kit $root tt 10e-6 $devices] $from]
     set nominal [expr {[dict get [figures $output {core_ua}] core_ua] * 1e-6}]
     positive "core current at tt" $nominal
 
@@ -903,15 +1107,21 @@ proc azsize::evaluate {root kit work from} {
         dict set checks $celsius [list $predicted [spread $predicted [dict get $junctions $celsius]]]
     }
 
-    set results [dict create counts $counts body $body nominal $nominal junctions $junctions fit $fit fit_checks $checks]
+    set results [dict create counts $counts body $body nominal $nominal junctions $junctions fit $fit \
+        fit_checks $checks devices $devices]
     set all {}
+    set margins {}
     foreach point [dict keys $points] {
-        set output [simulate [file join $work $point] $deck [point_lines $kit $root $point $nominal] $from]
+        set output [simulate [file join $work $point] $deck [point_lines $kit $root $point $nominal $devices] $from]
         dict set all $point [figures $output $wanted]
+        dict set margins $point [margins $output $devices]
     }
     set nominal_bias [dict get $all tt rbias_ohm]
     foreach point [dict keys $points] {
-        dict set results points $point [point_values $point [dict get $all $point] $counts $body $fit $nominal_bias]
+        set values [point_values $point [dict get $all $point] $counts $body $fit $nominal_bias]
+        dict set values margins [dict get $margins $point]
+        dict set values classes [class_margins $devices [dict get $margins $point]]
+        dict set results points $point $values
     }
 
     # Auxiliary length, from alpha_m of each length tried at tt
@@ -974,7 +1184,9 @@ proc azsize::evaluate {root kit work from} {
         set margin [expr {[phase_margin $unity [dict get $values pole]]
             - [pole_phase $unity [dict get $values main fold_pole]]
             + [zero_phase $unity $comp [dict get $values nulling] [dict get $values gm_out]]}]
-        lassign [gain_window $unity [dict get $values pole] [dict get $values main alpha] $hold $comp] lower upper
+        # The lower end of (21) takes the AC reading of w_o (design review C18)
+        lassign [gain_window [dict get $values loop_unity] [dict get $values pole] [dict get $values main alpha] \
+            $hold $comp] lower upper
         dict set values compensation $comp
         dict set values unity $unity
         dict set values phase_margin $margin
@@ -1019,6 +1231,7 @@ proc azsize::targets {results} {
     variable corners
     variable crossings
     variable alpha_window
+    variable hot
     set judged [concat $corners $crossings]
     set rows {}
     set tt [dict get $results points tt]
@@ -1036,6 +1249,9 @@ proc azsize::targets {results} {
         foreach stage {main null} {
             lappend rows [list "$stage correction range" $point [expr {[dict get $values $stage range] * 1e3}] 14 40 mV]
         }
+        if {$point eq $hot} {
+            lappend rows {*}[margin_rows $results $point [setting margin_hot] above]
+        }
         if {$point ni $judged} {
             continue
         }
@@ -1047,9 +1263,7 @@ proc azsize::targets {results} {
         lappend rows [list "offset of (9)" $point [expr {[dict get $values offset_drawn] * 1e6}] "" 50 uV]
         lappend rows [list "unity-gain frequency" $point [expr {[dict get $values loop_unity] * 1e-6}] 2 "" MHz]
         lappend rows [list "phase margin" $point [dict get $values loop_margin] 50 "" deg]
-        foreach stage {main null} {
-            lappend rows [list "$stage saturation margin" $point [dict get $values $stage margin] 0 "" V]
-        }
+        lappend rows {*}[margin_rows $results $point [setting margin_target] ""]
         if {$point in $corners} {
             lappend rows [list "slew rate" $point [dict get $values slew] [setting slew_target] "" V/us stretch]
         }
@@ -1079,13 +1293,42 @@ proc azsize::targets {results} {
     return $rows
 }
 
+# Rows of one point on the built amplifiers' saturation margins, one a class.
+# Each names the fingers that miss, least first, or the least one where none does.
+proc azsize::margin_rows {results point low kind} {
+    set values [dict get $results points $point]
+    set devices [dict get $results devices]
+    set rows {}
+    foreach class [class_names $devices] {
+        set short {}
+        foreach device $devices {
+            set margin [dict get $values margins [dict get $device deck]]
+            if {[dict get $device class] eq $class && ![meets $margin $low "" $kind]} {
+                lappend short [list [device_label $device] $margin]
+            }
+        }
+        lassign [dict get $values classes $class] least value
+        set named [list $least]
+        if {[llength $short]} {
+            set named [lmap pair [lsort -real -index 1 $short] {lindex $pair 0}]
+        }
+        lappend rows [list "saturation margin, $class" $point $value $low "" V $kind [join $named {, }]]
+    }
+    return $rows
+}
+
+# 1 when VALUE meets LOW and HIGH, and lies above LOW where KIND is "above"
+proc azsize::meets {value low high kind} {
+    return [expr {[inside $value $low $high] && !($kind eq "above" && $value == $low)}]
+}
+
 proc azsize::judge {rows} {
     set misses {}
     set judged {}
     foreach row $rows {
-        lassign $row name point value low high unit kind
-        set passed [inside $value $low $high]
-        lappend judged [list $name $point $value $low $high $unit $passed $kind]
+        lassign $row name point value low high unit kind detail
+        set passed [meets $value $low $high $kind]
+        lappend judged [list $name $point $value $low $high $unit $passed $kind $detail]
         if {!$passed && $kind ne "stretch"} {
             lappend misses $row
         }
@@ -1093,8 +1336,11 @@ proc azsize::judge {rows} {
     return [list $judged $misses]
 }
 
-proc azsize::bound {low high unit} {
+proc azsize::bound {low high unit {kind ""}} {
     set unit [expr {$unit eq "" ? "" : " $unit"}]
+    if {$kind eq "above" && $high eq ""} {
+        return "above $low$unit"
+    }
     if {$low ne "" && $low eq $high} {
         return "exactly $low$unit"
     }
@@ -1105,6 +1351,24 @@ proc azsize::bound {low high unit} {
         return "at least $low$unit"
     }
     return "at most $high$unit"
+}
+
+# A missed row as NAME at POINT, with the fingers it names and, where FIGURES
+# is 1, its value against its bound
+proc azsize::miss_text {row figures} {
+    lassign $row name point value low high unit kind detail
+    set text "$name at $point"
+    set within {}
+    if {$figures} {
+        lappend within [format "%.4g against %s" $value [bound $low $high $unit $kind]]
+    }
+    if {$detail ne ""} {
+        lappend within $detail
+    }
+    if {[llength $within]} {
+        append text " ([join $within {, }])"
+    }
+    return $text
 }
 
 # TABLES
@@ -1150,10 +1414,9 @@ proc azsize::rows {results} {
         {"Folding node pole" MHz {format %.0f [expr {[dict get $v main fold_pole] * 1e-6}]}}
         {"Phase margin, estimate (AC)" deg {format "%.1f (%.1f)" [dict get $v phase_margin] [dict get $v loop_margin]}}
         {"Slew rate of the follower, rise and fall" V/us {format "%.2f, %.2f" [dict get $v rise] [dict get $v fall]}}
-        {"Window of (21), w_o/w_hm to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
+        {"Window of (21), w_o/w_hm by AC to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
         {"Output driver Vsg, with OUT 1 V below VREF" V {format "%.3f, %.3f" [dict get $v out_vsg] [dict get $v out_vsg_low]}}
-        {"Least saturation margin, main" V {format "%.2f (%s)" [dict get $v main margin] [dict get $v main margin_device]}}
-        {"Least saturation margin, nulling" V {format "%.2f (%s)" [dict get $v null margin] [dict get $v null margin_device]}}
+        {"Least saturation margin of the built cells" V {format "%.3f (%s)" {*}[lreverse [least_margin $v]]}}
         {"Load margin with OUT 1 V below VREF" V {format %.2f [dict get $v swing_margin]}}
         {"Held swing for the injection" V {format %.3f [dict get $v swing]}}
     }
@@ -1167,6 +1430,47 @@ proc azsize::rows {results} {
         lappend table [list $label $unit $cells]
     }
     return $table
+}
+
+# Least margin of each class over the corners and crossings with its point and
+# finger, then at the hot point with its finger
+proc azsize::class_rows {results} {
+    variable corners
+    variable crossings
+    variable hot
+    set rows {}
+    foreach class [class_names [dict get $results devices]] {
+        set pairs {}
+        set fingers {}
+        foreach point [concat $corners $crossings] {
+            lassign [dict get $results points $point classes $class] finger value
+            lappend pairs $point $value
+            dict set fingers $point $finger
+        }
+        lassign [worst min $pairs] point value
+        lassign [dict get $results points $hot classes $class] hot_finger hot_value
+        lappend rows [list $class [format %.3f $value] $point [dict get $fingers $point] \
+            [format %.3f $hot_value] $hot_finger]
+    }
+    return $rows
+}
+
+proc azsize::stability_rows {results} {
+    variable corners
+    variable crossings
+    set rows {}
+    foreach point [concat $corners $crossings] {
+        set values [dict get $results points $point]
+        lappend rows [list $point [format %.2f [expr {[dict get $values loop_unity] * 1e-6}]] \
+            [format %.2f [expr {[dict get $values pole] * 1e-6}]] [format %.3f [lindex [dict get $values window] 0]] \
+            [format %.1f [dict get $values loop_margin]]]
+    }
+    return $rows
+}
+
+# Finger and value of the least margin at one point
+proc azsize::least_margin {values} {
+    return [worst min [concat {*}[dict values [dict get $values classes]]]]
 }
 
 proc azsize::droop_rows {results} {
@@ -1187,6 +1491,7 @@ proc azsize::droop_rows {results} {
 
 proc azsize::print_report {results judged} {
     variable points
+    variable hot
     set width 44
     puts [format "%-${width}s %-5s %s" "" "" [join [lmap point [dict keys $points] {format %-17s $point}] ""]]
     foreach row [rows $results] {
@@ -1220,11 +1525,31 @@ proc azsize::print_report {results judged} {
     puts [format "offset of (9) at A_on = 1e4, tt: %.2f uV at the optimum, %.2f uV at the drawn alphas" \
         [expr {[dict get $tt offset_optimum_1e4] * 1e6}] [expr {[dict get $tt offset_drawn_1e4] * 1e6}]]
     puts ""
+    puts [format "%-26s %-9s %-14s %-20s %-16s %s" class least point finger "at $hot" finger]
+    foreach row [class_rows $results] {
+        puts [format "%-26s %-9s %-14s %-20s %-16s %s" {*}$row]
+    }
+    puts ""
+    puts [format "%-14s %-9s %-9s %-9s %s" point "w_o MHz" "w_hm MHz" w_o/w_hm "PM deg"]
+    foreach row [stability_rows $results] {
+        puts [format "%-14s %-9s %-9s %-9s %s" {*}$row]
+    }
+    puts ""
+    puts "margins of the built cells (V)"
+    puts [format "%-28s %s" "" [join [lmap point [dict keys $points] {format %-14s $point}] ""]]
+    foreach device [dict get $results devices] {
+        set cells [lmap point [dict keys $points] {format %-14.3f [dict get $results points $point margins [dict get $device deck]]}]
+        puts [format "%-28s %s" [device_label $device] [join $cells ""]]
+    }
+    puts ""
     foreach row $judged {
-        lassign $row name point value low high unit passed kind
-        set target [bound $low $high $unit]
+        lassign $row name point value low high unit passed kind detail
+        set target [bound $low $high $unit $kind]
         if {$kind eq "stretch"} {
             append target ", stretch row"
+        }
+        if {$detail ne ""} {
+            append target " ($detail)"
         }
         puts [format "%-4s %-40s %-14s %-12.6g %s" [expr {$passed ? "MET" : "MISS"}] $name $point $value $target]
     }
@@ -1264,8 +1589,8 @@ proc azsize::devices_table {root results} {
     set null [expr {([setting null_tail] + [setting aux_tail] / 2) * 1e6}]
     lset rows 0 end "[lindex $rows 0 end], [format %g $main] uA (main) and [format %g $null] uA (nulling)"
     lset rows 1 end "[lindex $rows 1 end], [format %g [expr {[setting main_tail] * 1e6}]] uA and [format %g [expr {[setting null_tail] * 1e6}]] uA"
-    lset rows 2 end "[lindex $rows 2 end], [format %g [expr {[setting main_sink] * 1e6}]] uA and [format %g [expr {[setting null_sink] * 1e6}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcn_stretch]}]]/4 diode at a finger's current"
-    lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gate from a [format %.3g [expr {10.0 / [setting vcp_stretch]}]]/6 diode at a finger's current"
+    lset rows 2 end "[lindex $rows 2 end], [format %g [expr {[setting main_sink] * 1e6}]] uA and [format %g [expr {[setting null_sink] * 1e6}]] uA, cascode gates biased by the reference current through resarray_cas and resarray_fold_main or resarray_fold_null"
+    lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gates on the diode-side folding node, mirror gates a resarray_cas drop below them"
     lappend rows [list "Auxiliary pair, a side" ccpair_naux "4 x [setting aux_w]/[setting aux_l]" \
         "nfet_g5v0d10v5, [format %g [expr {[setting aux_tail] * 1e6}]] uA tail, drains at VDD - [setting aux_drop] V"]
     lappend rows [list "Output driver" "not drawn" "[setting out_fingers] x [setting out_w]/[setting out_l]" \
@@ -1280,6 +1605,7 @@ proc azsize::devices_table {root results} {
 
 proc azsize::note {root results judged misses run} {
     variable points
+    variable hot
     set lines {"Sizing of the auto-zeroed amplifier" "===================================" ""}
     lappend lines "This note is generated by ``tclsh sizing/azsize.tcl -rst doc/sizing.rst`` and must" \
         "not be edited by hand. ``make test`` regenerates it and fails if it differs." "" \
@@ -1303,6 +1629,26 @@ proc azsize::note {root results judged misses run} {
         lappend rows [concat [list $label $unit] $cells]
     }
     lappend lines {*}[list_table $header $rows]
+
+    lappend lines "Saturation margins" "------------------" ""
+    lappend lines \
+        "Both amplifiers are read as built (\`\`cells/azamp_null.spice\`\`, \`\`cells/azamp_main.spice\`\` and" \
+        "the cells they place), each a follower of VREF with its auxiliary inputs at VREF and its" \
+        "port currents those of the budget, scaled with the core. The script lists one finger of" \
+        "every group of fingers that share their nets, dummies left out, from the netlists, which" \
+        "gives [llength [dict get $results devices]] fingers. The margin is Vds - Vdsat, which must be at least" \
+        "[setting margin_target] V at the corners and crossings and above [setting margin_hot] V at $hot. The replica above is" \
+        "not read for this, because its auxiliary mirrors are ideal." ""
+    lappend lines {*}[list_table [list Class "Least (V)" Point Finger "At $hot (V)" Finger] [class_rows $results]]
+
+    lappend lines "Follower stability" "------------------" ""
+    lappend lines \
+        "The lower end of the window of (21) is w_o/w_hm, with w_o the unity-gain frequency read by AC" \
+        "on the main amplifier's follower loop and w_hm the output pole. It must not exceed 1 for the" \
+        "follower. This two-pole bound leaves out the nulling resistor's zero, so the phase margin" \
+        "rows, not this bound, hold the follower." ""
+    lappend lines {*}[list_table {Point "w_o / 2 pi by AC (MHz)" "w_hm / 2 pi (MHz)" "w_o / w_hm" "Phase margin by AC (deg)"} \
+        [stability_rows $results]]
 
     lappend lines "Leakage and droop" "-----------------" ""
     lassign [dict get $results fit] a b
@@ -1331,7 +1677,7 @@ proc azsize::note {root results judged misses run} {
     if {[llength $misses] == 0} {
         lappend lines "Every target above is met." ""
     } else {
-        lappend lines "Missed: [join [lmap row $misses {format "%s at %s (%.4g against %s)" [lindex $row 0] [lindex $row 1] [lindex $row 2] [bound {*}[lrange $row 3 5]]}] {, }]." ""
+        lappend lines "Missed: [join [lmap row $misses {miss_text $row 1}] {, }]." ""
     }
     lappend lines {*}[notes $results]
     return "[join $lines \n]"
@@ -1384,7 +1730,11 @@ proc azsize::notes {results} {
         "  current at [format %.3f [expr {$supply_most * 1e3}]] mA at most ($supply_point) against 1.3 mA. The load and its cascode share the" \
         "  output driver's Vsg as headroom ([format %.2f [dict get $crossing out_vsg]] V at ss_hot_rlow). With 125 uA sinks, 65 uA in" \
         "  each load, a trial of this deck (not kept) found the load's cascode out of saturation" \
-        "  there. With 40 uA the least margin at OUT = VREF is [format %.2f [dict get $crossing main margin]] V." \
+        "  there. With 40 uA the built cells' least margin at OUT = VREF there is [format %.3f [lindex [least_margin $crossing] 1]] V" \
+        "  ([lindex [least_margin $crossing] 0])." \
+        "- The supply current counts [format %g [expr {[setting bias_branches] * 1e6}]] uA at tt, scaled with the core, for the bias" \
+        "  block's branches outside the deck. The cascode gate currents ICN and ICP of the first" \
+        "  cut are no longer drawn, because the cascodes bias themselves from ISINK and the load current." \
         "- With OUT 1 V below VREF the driver carries 100 uA less and its Vsg falls, so the load's" \
         "  cascode leaves saturation at the hot points with R low, worst at $swing_point ([format %.2f $swing_least] V). The main" \
         "  amplifier's open-loop gain at 100 Hz stays at [format %.1f [lindex [worst min [point_values_of $results loop_gain_db]] 1]] dB or more at VREF, but this margin is not" \
@@ -1404,7 +1754,8 @@ proc azsize::notes {results} {
         "  [format %.3g [expr {[dict get $cold main output_devices] * 1e-6}]] MOhm from the devices' gds. The NMOS cascode holds about 3 V there and" \
         "  the kit's impact-ionisation current to the substrate sets r_o, so (17) takes r_o by AC." \
         "- At 150 C the droop over half a 1 kHz period is [format %.0f [expr {[dict get $hot droop] * 1e6}]] uV, and the offset of (9) at the" \
-        "  drawn alphas is [format %.0f [expr {[dict get $hot offset_drawn] * 1e6}]] uV. Only the correction range is judged at 150 C." \
+        "  drawn alphas is [format %.0f [expr {[dict get $hot offset_drawn] * 1e6}]] uV. Only the correction range and the" \
+        "  saturation margins are judged at 150 C." \
         "- The core's hand value takes the slope factor and body effect from the wide device's own" \
         "  gm/Id and gmbs/gm, so it holds the weak-inversion relation, not the temperature law." ""
     return $lines
@@ -1437,7 +1788,7 @@ proc azsize::summary {judged} {
     set groups {}
     foreach row $judged {
         lassign $row name point value low high unit passed kind
-        set target [bound $low $high $unit]
+        set target [bound $low $high $unit $kind]
         if {$kind eq "stretch"} {
             append target ", stretch row that does not bind"
         }
@@ -1510,7 +1861,7 @@ proc azsize::main {arguments} {
         file rename -force $temporary $path
     }
     if {[llength $misses] > 0} {
-        puts "azsize: MISS ([llength $misses] of [llength $judged] targets: [join [lmap row $misses {string cat [lindex $row 0] " at " [lindex $row 1]}] {, }])"
+        puts "azsize: MISS ([llength $misses] of [llength $judged] targets: [join [lmap row $misses {miss_text $row 0}] {, }])"
         return 1
     }
     set short {}

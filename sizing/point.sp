@@ -18,22 +18,22 @@ bscale s 0 v={i(vcore)/icore_tt}
 
 * INPUT STAGE
 * Split-source PMOS pair with 2R, the auxiliary NMOS pair mirrored into both
-* sources, folding sinks and cascode load. Each cascode gate comes from a narrow
-* diode at one finger's current, so that it tracks the finger's saturation
-* voltage over the corners.
-.subckt stage vdd s xo1 vinp vinn vap van
+* sources, folding sinks and cascode load, self-biased as in the amplifiers.
+* The sinks' reference current enters at the output cascodes' gates and flows
+* through resarray_cas to the reference cascode's gate (SC), then through the
+* fold resistor to the mirror gates (SG). The fold resistor differs between the
+* amplifiers, so the caller places it between SC and SG.
+.subckt stage vdd s xo1 vinp vinn vap van sc sg
 + tail=50u aux=20u sink=125u
 btail tin 0 i={tail/4*v(s)}
 xtail tin sa sb vdd mirror_ptail
 xpair da db vinp vinn sa sb vdd ccpair_pin
 x2r sa m sb 0 resarray_2r
-bsink vdd fin i={sink/4*v(s)}
-xsink fin xo2 xo1 vcn da db 0 mirror_nfold
-bcn vdd vcn i={sink/8*v(s)}
-xcn vcn vcn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={10/vcn_stretch} l=4
-xload xo2 xo1 vcp lx vdd mirror_pload
-bcp vcp 0 i={(sink-tail-aux/2)/4*v(s)}
-xcp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={10/vcp_stretch} l=6
+bsink vdd vc i={sink/4*v(s)}
+xsink sg xo2 xo1 vc sc da db 0 mirror_nfold
+xrcas vc sc 0 resarray_cas
+xload lg xo1 xo2 lx vdd mirror_pload
+xrload lg xo2 0 resarray_cas
 xaa1 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa2 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa3 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
@@ -93,8 +93,10 @@ vlm lmd lm dc 0 ac 0
 vln lnd 0 dc {vref} ac 0
 vom lmd om 0
 von lnd on 0
-xmain vddm s om vip vin vap van stage tail={main_tail} aux={aux_tail} sink={main_sink}
-xnull vddn s on vip vin vap van stage tail={null_tail} aux={aux_tail} sink={null_sink}
+xmain vddm s om vip vin vap van msc msg stage tail={main_tail} aux={aux_tail} sink={main_sink}
+xfoldm msc msg 0 resarray_fold_main
+xnull vddn s on vip vin vap van nsc nsg stage tail={null_tail} aux={aux_tail} sink={null_sink}
+xfoldn nsc nsg 0 resarray_fold_null
 vip vip 0 dc {vref} ac 0.5
 vin vin 0 dc {vref} ac -0.5
 vap vap 0 dc {vref} ac 0
@@ -105,7 +107,8 @@ van van 0 dc {vref} ac 0
 * the MiM unit, one 2R unit as the nulling resistor, and CL and RL to VREF. The
 * inductor closes the follower at DC only, so that AC reads the open-loop gain.
 .subckt amplifier vdd s out inp inn vap van
-xstage vdd s o1 inn inp vap van stage tail={main_tail} aux={aux_tail} sink={main_sink}
+xstage vdd s o1 inn inp vap van sc sg stage tail={main_tail} aux={aux_tail} sink={main_sink}
+xfold sc sg 0 resarray_fold_main
 xdriver out o1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={out_w} l={out_l} m={out_fingers}
 bsink out 0 i={out_current*v(s)}
 xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35 m={comp_units}
@@ -124,6 +127,25 @@ valp alp 0 dc {vref} ac 0
 vdf vddf 0 {vdd}
 xfollow vddf s fo fin fo vap van amplifier
 vfin fin 0 pulse({vref-0.5} {vref+0.5} 0.2u 1n 1n 1.4u 10u)
+
+* BUILT AMPLIFIERS
+* Both cells as drawn, each a follower of VREF with its aux inputs at VREF and
+* its own supply. The port currents are those of benches/corebias.spice, taken
+* from the budget and scaled by node s like every other branch.
+vbn vddbn 0 {vdd}
+vbm vddbm 0 {vdd}
+vbr bref 0 {vref}
+bnt ntail 0 i={null_tail/4*v(s)}
+bns vddbn nsink i={null_sink/4*v(s)}
+bna vddbn naux i={aux_tail/4*v(s)}
+xanull bref bnout bnout bref bref bnsa bnsb ntail nsink naux vddbn 0 azamp_null
+bmt mtail 0 i={main_tail/4*v(s)}
+bms vddbm msink i={main_sink/4*v(s)}
+bma vddbm maux i={aux_tail/4*v(s)}
+bmo vddbm mout i={out_current/8*v(s)}
+xamain bref bmout bmout bref bref bmsa bmsb mtail msink maux mout vddbm 0 azamp_main
+cbm bmout 0 {load_c}
+rbm bmout bref {load_r}
 
 * PASSIVES
 * 2R and the bias resistor by a test current, the capacitors by one AC point.
@@ -172,6 +194,21 @@ let main_fold_v = v(xmain.da)
 let null_fold_v = v(xnull.da)
 print core_ua scale r2_ohm rbias_ohm core_supply_ua main_supply_ua null_supply_ua
 print out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg out_vsg_low loop_out_v main_vsb null_vsb main_fold_v null_fold_v
+
+* SATURATION OF THE BUILT AMPLIFIERS
+* The script lists one finger of each group in sat_nfet and sat_pfet.
+foreach dev $sat_nfet
+  let vds = abs(@m.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
+  let vdsat = abs(@m.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+  echo vds_$dev = $&vds
+  echo vdsat_$dev = $&vdsat
+end
+foreach dev $sat_pfet
+  let vds = abs(@m.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds])
+  let vdsat = abs(@m.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  echo vds_$dev = $&vds
+  echo vdsat_$dev = $&vdsat
+end
 foreach key gm gmbs gds vth id vds vdsat css capbs capbd
   let out_{$key} = @m.xout.msky130_fd_pr__pfet_g5v0d10v5[{$key}]
   let core_{$key} = @m.xn2.msky130_fd_pr__nfet_g5v0d10v5[{$key}]
