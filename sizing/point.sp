@@ -196,7 +196,9 @@ print core_ua scale r2_ohm rbias_ohm core_supply_ua main_supply_ua null_supply_u
 print out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg out_vsg_low loop_out_v main_vsb null_vsb main_fold_v null_fold_v
 
 * SATURATION OF THE BUILT AMPLIFIERS
-* The script lists one finger of each group in sat_nfet and sat_pfet.
+* The script lists one finger of each group in sat_nfet and sat_pfet. A finger
+* that ngspice cannot find leaves the last reading in vds and vdsat, and only the
+* error it prints voids the run.
 foreach dev $sat_nfet
   let vds = abs(@m.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds])
   let vdsat = abs(@m.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
