@@ -1693,9 +1693,9 @@ proc azsize::notes {results} {
     set built [dict get $results counts comp]
     lassign [worst min [point_values_of $results swing_margin]] swing_point swing_least
     if {$swing_least < 0} {
-        set swing_text "The replica's load cascode then leaves saturation, worst at $swing_point ([format %.2f $swing_least] V)."
+        set swing_text "The replica's load cascode leaves saturation there, worst at $swing_point ([format %.2f $swing_least] V)."
     } else {
-        set swing_text "The replica's load and its cascode then keep [format %.2f $swing_least] V of margin at least ($swing_point)."
+        set swing_text "The replica's load and its cascode keep [format %.2f $swing_least] V of margin there, the least at $swing_point."
     }
     set supplies {}
     foreach point [concat {tt ss_hot ff_cold} $crossings] {
@@ -1740,7 +1740,8 @@ proc azsize::notes {results} {
         "- The supply current counts [format %g [expr {[setting bias_branches] * 1e6}]] uA at tt, scaled with the core, for the bias" \
         "  block's branches outside the deck. The cascode gate currents ICN and ICP of the first" \
         "  cut are no longer drawn, because the cascodes bias themselves from ISINK and the load current." \
-        "- With OUT 1 V below VREF the driver carries 100 uA less and its Vsg falls. $swing_text" \
+        "- With OUT 1 V below VREF the driver carries 100 uA less and its Vsg falls." \
+        "  $swing_text" \
         "  The main amplifier's open-loop gain at 100 Hz stays at [format %.1f [lindex [worst min [point_values_of $results loop_gain_db]] 1]] dB or more at VREF, but this" \
         "  margin is not judged, and the output swing benches must read it." \
         "- The unity-gain frequency takes A2/(1 + A2) of gm_eff/C_C, A2 being the output stage's" \
