@@ -8,7 +8,7 @@ Auto-zeroed signal path at a gain of 10, residual offset and supply current
 vsup vdd 0 {vdd}
 vref vref 0 {vref}
 vinp inp 0 {vref}
-xdut vdd 0 inp inn out vref phi1n phi2n mtail msink maux mout ntail nsink naux azamp_core
+xdut vdd 0 inp inn out vref phi1n phi2n mtail msink mcp maux mout ntail nsink ncp naux azamp_core
 rfb out inn 90k
 rgnd inn vref 10k
 rload out mid 10k

@@ -1,7 +1,7 @@
 vsup vdd 0 {vdd}
 vref vref 0 {vref}
 vinp inp 0 {vref}
-xdut vdd 0 inp inn out vref phi1n phi2n mtail msink maux mout ntail nsink naux azamp_core
+xdut vdd 0 inp inn out vref phi1n phi2n mtail msink mcp maux mout ntail nsink ncp naux azamp_core
 rload out mid 10k
 cload out 0 20p
 vmid mid 0 {vref}

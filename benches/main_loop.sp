@@ -7,9 +7,10 @@ vsup vdd 0 {vdd}
 vref vref 0 {vref}
 bitail itail 0 i={12.5u*v(s)}
 bisink vdd isink i={25u*v(s)}
+bicp icp 0 i={10u*v(s)}
 biaux vdd iaux i={5u*v(s)}
 biout vdd iout i={35u*v(s)}
-xdut inp inn out ap an sa sb itail isink iaux iout vdd 0 azamp_main
+xdut inp inn out ap an sa sb itail isink icp iaux iout vdd 0 azamp_main
 vinp inp 0 {vref}
 cload out 0 20p
 rload out mid 10k

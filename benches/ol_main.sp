@@ -6,9 +6,10 @@ Main amplifier open-loop gains, offset and correction range, into CL and RL
 vsup vdd 0 {vdd}
 bitail itail 0 i={12.5u*v(s)}
 bisink vdd isink i={25u*v(s)}
+bicp icp 0 i={10u*v(s)}
 biaux vdd iaux i={5u*v(s)}
 biout vdd iout i={35u*v(s)}
-xdut inp inn out ap an sa sb itail isink iaux iout vdd 0 azamp_main
+xdut inp inn out ap an sa sb itail isink icp iaux iout vdd 0 azamp_main
 vinp inp 0 dc {vref} ac 1
 vap ap 0 dc {vref} ac 0
 van an 0 dc {vref} ac 0

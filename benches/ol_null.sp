@@ -6,8 +6,9 @@ Nulling amplifier open-loop gains, offset and correction range
 vsup vdd 0 {vdd}
 bitail itail 0 i={6.25u*v(s)}
 bisink vdd isink i={18.75u*v(s)}
+bicp icp 0 i={10u*v(s)}
 biaux vdd iaux i={5u*v(s)}
-xdut inp inn out ap an sa sb itail isink iaux vdd 0 azamp_null
+xdut inp inn out ap an sa sb itail isink icp iaux vdd 0 azamp_null
 vinp inp 0 dc {vref} ac 1
 vap ap 0 dc {vref} ac 0
 van an 0 dc {vref} ac 0

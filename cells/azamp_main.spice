@@ -2,16 +2,16 @@
 * INP is side A of the pair. The load's diode sits on side B and the output
 * driver inverts, so OUT follows INP, and AN, whose aux current enters SA, is
 * the inverting auxiliary input.
-.subckt azamp_main INP INN OUT AP AN SA SB ITAIL ISINK IAUX IOUT VDD VSS
+.subckt azamp_main INP INN OUT AP AN SA SB ITAIL ISINK ICP IAUX IOUT VDD VSS
 XIN INP INN DA DB AP AN SA SB ITAIL IAUX VDD VSS azamp_input
 
 * FOLDING SINKS AND CASCODE LOAD
-* Self-biased as in the nulling amplifier, with the load's input on FB
+* The sinks are self-biased as in the nulling amplifier, and the load's input is FB.
 XSINK SG O1 FB ISINK SC DA DB VSS mirror_nfold
 XRCAS ISINK SC VSS resarray_cas
 XRFOLD SC SG VSS resarray_fold_main
-XLOAD LG O1 FB LX VDD mirror_pload
-XRLOAD LG FB VSS resarray_cas
+XLOAD FB O1 ICP LX VDD mirror_pload
+XCP ICP VDD diode_pcp
 
 * OUTPUT STAGE
 XDRV O1 OUT VDD mirror_pdrv

@@ -8,7 +8,7 @@ vphi2 phi2n 0 0
 vsup vdd 0 {vdd}
 vref vref 0 {vref}
 vinp inp 0 {vref}
-xdut vdd 0 inp out out vref phi1n phi2n mtail msink maux mout ntail nsink naux azamp_core
+xdut vdd 0 inp out out vref phi1n phi2n mtail msink mcp maux mout ntail nsink ncp naux azamp_core
 rload out mid 10k
 cload out 0 20p
 vmid mid 0 {vref}
@@ -66,13 +66,13 @@ end
 let main_vc = v(msink)
 let main_vcr = v(xdut.xmain.sc)
 let main_sg = v(xdut.xmain.sg)
-let main_load_in = v(vdd) - v(xdut.xmain.lg)
-let main_load_vc = v(vdd) - v(xdut.xmain.fb)
+let main_load_in = v(vdd) - v(xdut.xmain.fb)
+let main_load_vc = v(vdd) - v(mcp)
 let null_vc = v(nsink)
 let null_vcr = v(xdut.xnull.sc)
 let null_sg = v(xdut.xnull.sg)
-let null_load_in = v(vdd) - v(xdut.xnull.lg)
-let null_load_vc = v(vdd) - v(xdut.xnull.fa)
+let null_load_in = v(vdd) - v(xdut.xnull.fa)
+let null_load_vc = v(vdd) - v(ncp)
 let scale = v(s)
 print scale main_vc main_vcr main_sg main_load_in main_load_vc null_vc null_vcr null_sg null_load_in null_load_vc
 .endc

@@ -10,7 +10,7 @@ Auto-zeroed signal path at a gain of 10 from power-up, supply ramped from 0 V in
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref vref 0 pwl(0 0 10u {vref})
 vinp inp 0 pwl(0 0 10u {vref})
-xdut vdd 0 inp inn out vref phi1n phi2n mtail msink maux mout ntail nsink naux azamp_core
+xdut vdd 0 inp inn out vref phi1n phi2n mtail msink mcp maux mout ntail nsink ncp naux azamp_core
 rfb out inn 90k
 rgnd inn vref 10k
 rload out mid 10k
