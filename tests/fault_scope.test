@@ -65,7 +65,7 @@ case fault_scope.shared_primitive_main {
 
 # XNULL2 begins with the nulling amplifier's instance name but is another instance
 case fault_scope.instance_name_prefix {
-    expect_fail [scope [case_patch second_null.patch] azamp_null] {199 of 199 outside XNULL: XNULL2/}
+    expect_fail [scope [case_patch second_null.patch] azamp_null] {196 of 196 outside XNULL: XNULL2/}
 }
 
 case fault_scope.one_failure_among_passes {
