@@ -33,9 +33,9 @@ build/layout/%.mag: layout/%.tcl $(LIB) flow/draw.tcl
 build/layout/azamp_input.mag: $(addprefix build/layout/,ccpair_pin.mag resarray_2r.mag mirror_ptail.mag \
 	ccpair_naux.mag mirror_ntaux.mag mirror_paux.mag)
 build/layout/azamp_null.mag: $(addprefix build/layout/,azamp_input.mag mirror_nfold.mag mirror_pload.mag \
-	resarray_cas.mag resarray_fold_null.mag)
+	diode_pcp.mag resarray_cas.mag resarray_fold_null.mag)
 build/layout/azamp_main.mag: $(addprefix build/layout/,azamp_input.mag mirror_nfold.mag mirror_pload.mag \
-	resarray_cas.mag resarray_fold_main.mag mirror_pdrv.mag mirror_nout.mag resarray_rz.mag mimarray_comp.mag)
+	diode_pcp.mag resarray_cas.mag resarray_fold_main.mag mirror_pdrv.mag mirror_nout.mag resarray_rz.mag mimarray_comp.mag)
 
 build/flat/%.ext: build/layout/%.mag flow/flatten.tcl
 	@mkdir -p build/log
@@ -119,10 +119,11 @@ check-sizing: build/sizing/sizing.rst
 # The committed floorplan picture, from the layout that signoff extracts
 pictures: build/extracted/azamp_null.spice build/extracted/azamp_main.spice
 	$(PYTHON_EXE) doc/floorplan.py build/extracted/azamp_null.gds azamp_null doc/azamp_null.png --width 1000 \
-		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input resarray_cas=Rcas resarray_fold_null=Rfold
+		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input resarray_cas=Rcas resarray_fold_null=Rfold \
+		diode_pcp=pcp
 	$(PYTHON_EXE) doc/floorplan.py build/extracted/azamp_main.gds azamp_main doc/azamp_main.png --width 1200 \
 		--labels mirror_nfold=sinks mirror_pload=load azamp_input=input resarray_cas=Rcas resarray_fold_main=Rfold \
-		mirror_pdrv=driver mirror_nout=sink resarray_rz=Rz mimarray_comp=C_C
+		mirror_pdrv=driver mirror_nout=sink resarray_rz=Rz mimarray_comp=C_C diode_pcp=pcp
 
 build/extracted/azamp_null.spice build/extracted/azamp_main.spice: build/extracted/%.spice: build/layout/%.mag signoff/azamp.toml
 	@mkdir -p build/log

@@ -3,11 +3,13 @@
 # B. The nulling resistor stands over the driver in a column right of the load,
 # so that O1 reaches both on one short track, and C_C fills the right with its
 # top plate's bus at the height of the resistor's far end. The output sink and
-# the three bias resistors fill the space under C_C, the resistors' feet in line
+# the two bias resistors fill the space under C_C, the resistors' feet in line
 # with the load's, so that the cell is no taller than the input stage over the
-# load. RLOAD stands at the foot of the column, next to the load, and the output
-# sink beside it, so that OUT joins the driver, the sink and C_C's bottom plate
-# on one short track. rfold and RCAS carry bias only and go beyond the sink.
+# load. The cascode bias diode lies at the foot of the column, in line with the
+# load's foot, so that ICP reaches it on one track. The output sink stands over
+# the diode just right of C_C's bottom-plate riser, so that OUT joins the
+# driver, the sink and C_C's bottom plate on one short track. rfold and RCAS
+# carry bias only and go beyond the sink and the diode.
 set fold [amplifier::fold azamp_input B resarray_fold_main caller]
 set gap 2500
 lassign [place::bbox load] - load_y load_x1
@@ -26,17 +28,19 @@ set cc_x [expr {max($rz_x1, $drv_x1) + $gap}]
 set cc_y [expr {$core_top - ($cc_y1 - $cc_y0)}]
 lassign [place::cell cc mimarray_comp $cc_x $cc_y] - - cc_x1
 
-lassign [place::cell rload resarray_cas $column $load_y] - - rload_x1 rload_y1
-if {$rload_y1 + $gap > $drv_y} {
-    error "RLOAD reaches [expr {$rload_y1 / 1000.0}] um, under the driver at [expr {$drv_y / 1000.0}] um"
+lassign [place::cell xcp diode_pcp $column $load_y] - - xcp_x1 xcp_y1
+lassign [place::pin cc B] - - - b_x2
+lassign [place::cell out_sink mirror_nout [expr {$b_x2 + $gap}] 0] - out_sink_y out_sink_x1
+if {$xcp_y1 + $gap > min($drv_y, $out_sink_y)} {
+    error "the diode reaches [expr {$xcp_y1 / 1000.0}] um, under the output stage at\
+        [expr {min($drv_y, $out_sink_y) / 1000.0}] um"
 }
-lassign [place::cell out_sink mirror_nout [expr {max($rload_x1 + $gap, $cc_x)}] 0] - - out_sink_x1
-set x [expr {$out_sink_x1 + $gap}]
+set x [expr {max($xcp_x1, $out_sink_x1) + $gap}]
 foreach {instance primitive} {rfold resarray_fold_main rcas resarray_cas} {
     lassign [place::cell $instance $primitive $x $load_y] - - x1
     set x [expr {$x1 + $gap}]
 }
-foreach instance {rload out_sink rfold rcas} {
+foreach instance {xcp out_sink rfold rcas} {
     lassign [place::bbox $instance] - - x1 y1
     if {$y1 + $gap > $cc_y || $x1 > $cc_x1} {
         error "$instance reaches [expr {$x1 / 1000.0}], [expr {$y1 / 1000.0}] um, out of the space under C_C"
@@ -106,7 +110,7 @@ place::via 4 $vss_x $ring_y
 
 # PORTS
 set index 1
-foreach net {INP INN OUT AP AN SA SB ITAIL ISINK IAUX IOUT VDD VSS} {
+foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICP IAUX IOUT VDD VSS} {
     switch -- $net {
         OUT {
             lassign $out_track x1 x2

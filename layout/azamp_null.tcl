@@ -3,7 +3,7 @@ dict with fold {}
 
 # PORTS
 set index 1
-foreach net {INP INN OUT AP AN SA SB ITAIL ISINK IAUX VDD VSS} {
+foreach net {INP INN OUT AP AN SA SB ITAIL ISINK ICP IAUX VDD VSS} {
     switch -- $net {
         OUT {
             lassign $out_track x1 x2

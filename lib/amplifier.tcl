@@ -2,13 +2,13 @@ namespace eval amplifier {}
 
 # FOLDED CASCODE
 # The input stage over the folding sinks and the cascode load, with the load's
-# diode on side A or B of the folding nodes, and the resistors that self-bias
-# both cascodes: RCAS and rfold, the amplifier's own, from ISINK down to the
-# sinks' mirror gates, and RLOAD from the load's mirror gates to its diode side.
-# With resistors "row" the three stand in a row under the sinks and are wired
-# here. With "caller" the caller places instances rfold, rcas and rload where
-# they fit and wires them through amplifier::bias. Returns the shapes that the
-# caller labels or wires on.
+# diode on side A or B of the folding nodes. RCAS and rfold, the amplifier's
+# own, self-bias the sinks from ISINK down to their mirror gates, and the diode
+# xcp (diode_pcp) sets the load's cascode gates on ICP. With resistors "row" the
+# two resistors stand in a row under the sinks, the diode stands under the load,
+# and all three are wired here. With "caller" the caller places instances rfold,
+# rcas and xcp where they fit and wires them through amplifier::bias. Returns
+# the shapes that the caller labels or wires on.
 proc amplifier::fold {input diode rfold {resistors row}} {
     if {$diode ni {A B}} {
         error "the load's diode sits on side A or B, not '$diode'"
@@ -20,14 +20,15 @@ proc amplifier::fold {input diode rfold {resistors row}} {
     # FLOORPLAN
     # The folding sinks and the cascode load sit side by side under the input
     # stage, their tops in line. In a row under the sinks rfold stands at the
-    # left and RLOAD at the right, next to the load, which moves right to clear
-    # the row.
+    # left and RCAS at the right, and the load moves right if the row is wider
+    # than the sinks. The diode stands under the load with its IN riser in line
+    # with the load's VC riser, so that a metal3 bridge joins the two.
     set gap 2500
     lassign [place::cell sink mirror_nfold 0 0] - sink_y0 sink_x1 sink_y1
     set load_x [expr {$sink_x1 + $gap}]
     if {$resistors eq "row"} {
         set x 0
-        foreach {instance cell} [list rfold $rfold rcas resarray_cas rload resarray_cas] {
+        foreach {instance cell} [list rfold $rfold rcas resarray_cas] {
             lassign [place::extent $cell] - y0 - y1
             lassign [place::cell $instance $cell $x [expr {$sink_y0 - $gap - ($y1 - $y0)}]] - - x1
             set x [expr {$x1 + $gap}]
@@ -35,7 +36,14 @@ proc amplifier::fold {input diode rfold {resistors row}} {
         set load_x [expr {max($load_x, $x)}]
     }
     lassign [place::extent mirror_pload] - load_y0 - load_y1
-    lassign [place::cell load mirror_pload $load_x [expr {$sink_y1 - ($load_y1 - $load_y0)}]] - - - load_top
+    set load_y [expr {$sink_y1 - ($load_y1 - $load_y0)}]
+    lassign [place::cell load mirror_pload $load_x $load_y] - - - load_top
+    if {$resistors eq "row"} {
+        lassign [place::pin load VC] - vc_x1 - vc_x2
+        lassign [place::port_offset diode_pcp IN] in_dx
+        lassign [place::extent diode_pcp] - y0 - y1
+        place::cell xcp diode_pcp [expr {($vc_x1 + $vc_x2) / 2 - $in_dx}] [expr {$load_y - $gap - ($y1 - $y0)}]
+    }
     place::cell input $input 0 [expr {max($sink_y1, $load_top) + $gap}]
 
     # FOLDING NODES
@@ -62,10 +70,10 @@ proc amplifier::fold {input diode rfold {resistors row}} {
     set fa_y [expr {$sc_y + 5600}]
     set out_y [expr {$fa_y + 1400}]
     if {$diode eq "A"} {
-        place::net $fa_y {{sink OUT1} {load VC}}
+        place::net $fa_y {{sink OUT1} {load IN}}
         set out_track [place::net $out_y {{sink OUT2} {load OUT1}}]
     } else {
-        place::net $fa_y {{sink OUT2} {load VC}}
+        place::net $fa_y {{sink OUT2} {load IN}}
         set out_track [place::net $out_y {{sink OUT1} {load OUT1}}]
     }
 
@@ -109,12 +117,12 @@ proc amplifier::fold {input diode rfold {resistors row}} {
 }
 
 # CASCODE BIASES
-# Wires the placed instances rfold, rcas and rload of a folded cascode and
-# returns its shapes with the ISINK track and the resistors' VSS track added.
-# Each resistor's bars reach their tracks by metal3 stubs from the middle of
-# the bar, which must stay clear of the sinks' and the load's risers.
+# Wires the placed instances rfold, rcas and xcp of a folded cascode and
+# returns its shapes with the ISINK and ICP tracks and the resistors' VSS track
+# added. Each resistor's bars reach their tracks by metal3 stubs from the middle
+# of the bar, which must stay clear of the sinks' and the load's risers.
 proc amplifier::bias {fold} {
-    set resistors {rfold rcas rload}
+    set resistors {rfold rcas}
 
     # A bar kept 1.5 um from the labelled risers keeps its stub over 1.9 um from
     # the reference's X0 riser too, one pitch left of IN
@@ -142,14 +150,31 @@ proc amplifier::bias {fold} {
     set isink_y [expr {$sc_y + 2800}]
     set isink_track [place::net $isink_y {{sink VC} {rcas A}}]
 
-    # LOAD
-    # RLOAD joins the load's mirror gates to the diode-side folding node, which
-    # holds the load's cascode gates. Both tracks run at the foot of the load's
-    # risers, the signal node's the lower, so that its stub from RLOAD is short.
-    lassign [place::pin load IN] - - in_y1
-    set node_y [expr {$in_y1 + 1000}]
-    place::net $node_y {{load VC} {rload B}}
-    place::net [expr {$node_y + 1400}] {{load IN} {rload A}}
+    # LOAD CASCODE BIAS
+    # ICP runs at the middle of the diode's IN riser. Beside the load the track
+    # meets the load's VC riser. Under the load the diode's riser is carried up
+    # to the VC riser in line, and the track reaches out 10 um for the label.
+    lassign [place::pin xcp IN] - in_x1 in_y1 in_x2 in_y2
+    lassign [place::pin load VC] - vc_x1 vc_y1 vc_x2
+    set icp_y [expr {5 * (($in_y1 + $in_y2) / 10)}]
+    if {$in_y2 < $vc_y1} {
+        if {$in_x1 != $vc_x1 || $in_x2 != $vc_x2} {
+            error "the diode's IN riser at [expr {$in_x1 / 1000.0}] um is not in line with\
+                the load's VC riser at [expr {$vc_x1 / 1000.0}] um"
+        }
+        rect metal3 $in_x1 $in_y2 $in_x2 $vc_y1
+        set icp_track [place::net $icp_y {{xcp IN}} [list [expr {$in_x2 + 10000}]]]
+    } else {
+        set icp_track [place::net $icp_y {{load VC} {xcp IN}}]
+    }
+
+    # The diode's ring is tied once, to the load's VDD trunk carried down to it,
+    # so that the diode's Vsg is taken from the same supply as the load's
+    set load_axis [dict get $fold load_axis]
+    set load_row [dict get $fold load_row]
+    set diode_row [expr {$icp_y - 1400}]
+    place::net $diode_row [list [place::ring_side xcp VDD left]] [list $load_axis]
+    place::trunk $load_axis $diode_row $load_row [list $diode_row]
 
     # RINGS
     # The resistors' rings carry no current and share one track, at a height
@@ -170,6 +195,8 @@ proc amplifier::bias {fold} {
 
     dict set fold isink_y $isink_y
     dict set fold isink_track $isink_track
+    dict set fold icp_y $icp_y
+    dict set fold icp_track $icp_track
     dict set fold vss_y $vss_y
     return $fold
 }
@@ -183,6 +210,11 @@ proc amplifier::label {fold net index} {
             set y [dict get $fold isink_y]
             lassign [dict get $fold isink_track] x1 x2
             port_label ISINK metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
+        }
+        ICP {
+            set y [dict get $fold icp_y]
+            lassign [dict get $fold icp_track] x1 x2
+            port_label ICP metal4 $x1 [expr {$y - 200}] $x2 [expr {$y + 200}] $index
         }
         default {
             lassign [place::pin input $net] layer x1 y1 x2 y2
