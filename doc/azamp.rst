@@ -1065,18 +1065,21 @@ right of the middle of 2R, whichever bar lies higher. The auxiliary pair sits ov
 its mirrors and its tail along the top.
 
 In the nulling amplifier the folding sinks and the cascode load sit side by side
-under the input stage, their tops in line. The three bias resistors stand in a row
-under the sinks: rfold at the left, RCAS, and RLOAD at the right, next to the
-load. The row is wider than the sinks, so the load is moved right to clear it.
-The load is taller than the sinks but not as tall as the sinks over the row, and
-the row sets the cell's height. RCAS and RLOAD are both resarray_cas, so both are
-labelled Rcas in the picture, and RLOAD is the one beside the load.
+under the input stage, their tops in line. The two bias resistors stand in a row
+under the sinks, rfold at the left and RCAS at the right. The row is narrower
+than the sinks, so the load stands 2.5 um right of the sinks, and the sinks and
+the load set the cell's width. The load's bias diode (diode_pcp, pcp in the
+picture) stands under the load with its IN riser in line with the load's VC
+riser, and a metal3 bridge joins the two risers. The load over the diode is
+still not as tall as the sinks over the row, so the row sets the cell's height.
 
 The sinks' bias tracks (SC, SG and ISINK) run low on the sinks, and both folded
 branches cross to the load above them, because the bias tracks reach out to the
-resistors wherever these stand. RLOAD reaches the load's IN and VC risers on two
-tracks at the foot of the risers, with the diode-side node (FA) on the lower one,
-so that its metal3 stub from RLOAD stays short.
+resistors wherever these stand. The diode-side node (FA) takes the lower branch
+track to the load's IN riser. ICP is labelled on a metal4 track that leaves the
+diode's IN riser at its middle and runs 10 um to the right. The diode's ring is
+tied at one point, to the load's VDD trunk carried down over the load, so that
+the diode's Vsg is taken from the load's own feed.
 
 Wiring
 ~~~~~~
@@ -1106,7 +1109,7 @@ ring of its own type.
 Area
 ~~~~
 
-From ``signoff run signoff/azamp.toml --only drc,lvs`` on commit 00bcc01 (the
+From ``signoff run signoff/azamp.toml --only drc,lvs`` on commit e76a410 (the
 figure CELL.area_um2 of the lvs check, with the sizes from ``make pictures``):
 
 .. list-table::
@@ -1123,18 +1126,18 @@ figure CELL.area_um2 of the lvs check, with the sizes from ``make pictures``):
      - 4,858
      -
    * - azamp_null
-     - 148.5 x 138.9
-     - 20,627
-     - 14,994
+     - 129.9 x 138.9
+     - 18,054
+     - 14,405
      - 10,000
 
-The nulling amplifier is about twice the plan's budget. Its primitives' own
-boxes, rings and wells included, already take 14,994 um2, of which the cascode
-load (65.4 x 70.4 um, sized for its mismatch) takes 4,603 um2 and the three bias
-resistors 3,155 um2. The primitives alone are over the budget, so no packing of
-this layout meets it. The budget is to be restated from the measured blocks when
-the whole amplifier is laid out (design review C15), and the locked area row is
-on the whole amplifier (0.3 mm2), far from this.
+The nulling amplifier is 1.8 times the plan's budget. Its primitives' own boxes,
+rings and wells included, already take 14,405 um2, of which the cascode load
+(65.4 x 70.4 um, sized for its mismatch) takes 4,603 um2, the two bias resistors
+2,243 um2 and the load's bias diode 323 um2. The primitives alone are over the
+budget, so no packing of this layout meets it. The budget is to be restated from
+the measured blocks when the whole amplifier is laid out (design review C15), and
+the locked area row is on the whole amplifier (0.3 mm2), far from this.
 
 Layout checks
 ~~~~~~~~~~~~~
@@ -1330,13 +1333,17 @@ Floorplan
 The nulling resistor stands upright in a column right of the load, over the
 driver. C_C fills the right of the cell with its top edge level with the input
 stage's, so that the top plate's bus lies at the height of the resistor's far
-bar. The output sink and the three bias resistors stand in the space under C_C,
+bar. The output sink and the two bias resistors stand in the space under C_C,
 the resistors' feet in line with the load's, so that the cell is only as tall as
-the input stage over the load. RLOAD stands at the foot of the column next to the
-load, the output sink beside it, and rfold and RCAS, which carry bias only,
-beyond the sink. FB reaches RLOAD on one track along the foot of the load, and
-the sinks' three bias tracks run out under the load and the output sink to rfold
-and RCAS. Each of the three nodes of the compensation loop takes one short route:
+the input stage over the load. The load's bias diode (pcp in the picture) lies at
+the foot of the column, its foot in line with the load's, and ICP joins the
+load's VC riser to the diode's IN riser on one metal4 track along the foot of the
+load. The diode's ring is tied to the load's VDD trunk, carried down to a track
+1.4 um under ICP. The output sink stands over the diode, 2.5 um right of C_C's
+bottom-plate riser, and rfold and RCAS, which carry bias only, stand beyond the
+diode. The sinks' three bias tracks run out under the load and the output sink to
+rfold and RCAS. Each of the three nodes of the compensation loop takes one short
+route:
 
 - O1 leaves the load's OUT1 riser on one metal4 track at 32.4 um, which meets the
   resistor's near bar on its centre line and the driver's gate riser, carried up
@@ -1366,9 +1373,9 @@ feeds are those of the nulling amplifier.
 Area
 ~~~~
 
-From ``signoff run signoff/azamp.toml --only drc,lvs`` on commit 00bcc01 (the lvs
-figure CELL.area_um2) and ``signoff run signoff/primitives.toml`` on commit
-17d5a3e for C_C, which has not changed since:
+From ``signoff run signoff/azamp.toml --only drc,lvs`` and ``signoff run
+signoff/primitives.toml --only drc,lvs`` on commit e76a410 (the lvs figure
+CELL.area_um2):
 
 .. list-table::
    :header-rows: 1
@@ -1387,8 +1394,8 @@ figure CELL.area_um2) and ``signoff run signoff/primitives.toml`` on commit
      - within the 18,000, leaving 5,100 for the VREF decoupling
 
 Without C_C the main amplifier takes 29,369 um2 of its box, against 12,000 um2.
-Its primitives other than C_C take 15,788 um2 of that. The cell's width is set
-by C_C and its height by the input stage over the load, and about 5,900 um2 under
+Its primitives other than C_C take 15,199 um2 of that. The cell's width is set
+by C_C and its height by the input stage over the load, and about 5,600 um2 under
 C_C right of RCAS is empty. The whole amplifier's area row (0.3 mm2) is far from
 this, and the budget is to be restated when the whole amplifier is laid out
 (design review C15).
