@@ -1,4 +1,4 @@
-* Compensation capacitor, 11.25 pF of 36 units, top plate T and bottom plate B
+* Compensation capacitor, 12.19 pF of 39 units, top plate T and bottom plate B
 * Top plate first. One instance a unit, so that every unit draws its own mismatch
 .subckt mimarray_comp T B VSS
 XC1 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -37,6 +37,9 @@ XC33 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC34 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC35 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC36 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC37 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC38 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC39 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD1 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD2 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD3 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -71,4 +74,6 @@ XD31 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD32 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD33 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD34 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD35 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD36 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 .ends

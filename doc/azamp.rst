@@ -265,8 +265,8 @@ cascode gates are biased by ``resarray_cas`` and ``resarray_fold_main`` (see
 Cascode bias). The output driver is ``mirror_pdrv`` and the output sink
 ``mirror_nout``, whose 10/2 um units are each two 5/2 um fingers.
 
-C_C is ``mimarray_comp``, 36 units (11.25 pF of units, 11.90 pF with its wiring at tt
-in the MiM array's note, doc/mimarray.rst), with its bottom plate on OUT. The
+C_C is ``mimarray_comp``, 39 units (12.19 pF of units, see the MiM array's note,
+doc/mimarray.rst), with its bottom plate on OUT. The
 nulling resistor is ``resarray_rz``, one unit of 2R (2.85/33.8 um, about 4 kOhm),
 between the first stage's output and C_C's top plate.
 

@@ -45,9 +45,12 @@ for the hold pair and 19,672 um2 for the compensation capacitor (area figures of
 smaller unit thins the dummy ring relative to the active area. The
 compensation capacitor was first drawn with 51 units in three rows of 17
 columns, because 17 rows of three took more area (17,425 um2, ``signoff run
---only drc,lvs`` on the working tree before ea84bae). It is now 36 units in
-three rows of 12 columns, so that the main amplifier's follower slews 5 V/us at
-every corner (design review C8).
+--only drc,lvs`` on the working tree before ea84bae). It was then cut to 36
+units in three rows of 12 columns, so that the main amplifier's follower slews
+5 V/us at every corner (design review C8). With the self-biased folding sinks the
+follower slews faster, and the sizing's rule (the most whole rows that keep
+3 MHz at tt and 5 V/us at the corners) gives 39 units in three rows of 13, which
+it now is (doc/azamp.rst, Cascode bias).
 
 .. list-table::
    :header-rows: 1
@@ -67,17 +70,17 @@ every corner (design review C8).
      - CN, CRN, B, VSS
      - 32,347
    * - mimarray_comp
-     - T, 11.25 pF
-     - 36
-     - 3, 12 columns
-     - 70 (14 x 5)
+     - T, 12.19 pF
+     - 39
+     - 3, 13 columns
+     - 75 (15 x 5)
      - T, B, VSS
-     - 12,879
+     - 13,785
 
 Against the architecture's area budget, four hold capacitors take two
 mimarray_hold cells, 64,694 um2 of the 68,000 um2 budgeted. The compensation
-capacitor takes 12,879 um2 of the 18,000 um2 budgeted for it with the VREF
-decoupling, which leaves 5,121 um2 for the decoupling. The decoupling capacitor
+capacitor takes 13,785 um2 of the 18,000 um2 budgeted for it with the VREF
+decoupling, which leaves 4,215 um2 for the decoupling. The decoupling capacitor
 is not drawn yet.
 
 The kit's model gives each unit ca (w + dw)(l + dw) with ca = 2 fF/um2 and

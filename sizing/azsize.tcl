@@ -120,6 +120,14 @@ proc azsize::effective_gm {gm1 gmb1 resistance} {
     return [primary_gain $gm1 $gmb1 $resistance 1.0]
 }
 
+# Gain of a drain's signal current over its channel's when impact ionisation
+# sends SUBSTRATE of the channel's DRAIN current into the well
+proc azsize::drain_multiplication {drain substrate} {
+    set drain [positive "drain current" [expr {abs([number "drain current" $drain])}]]
+    set substrate [expr {abs([number "substrate current" $substrate])}]
+    return [finite "drain multiplication" [expr {1 + $substrate / $drain}]]
+}
+
 # Resistance looking into a cascode whose source sees BELOW
 proc azsize::cascode_resistance {gm gmb gds below} {
     set gm [positive gm $gm]
@@ -421,10 +429,11 @@ namespace eval azsize {
     dict set design core_pl 4
     dict set design aux_drop 1.2            ;# Vsg of the PMOS diodes on the auxiliary drains
     dict set design swing 0.375             ;# held swing about VREF, 1.25 alpha_m 10 mV at alpha_m 30
-    # Bias branches outside the deck. The first cut's 60 uA held the cascode gate
-    # currents ICN and ICP (12.5 and 10 uA main, 9.375 and 10 uA nulling), which
-    # the self-biased cascodes no longer draw, so 18.125 uA remain.
-    dict set design bias_branches 18.125e-6
+    # Mirror references that the deck leaves ideal: both aux tails' (5 uA each)
+    # and the output sink's (35 uA). The cascode bias currents run inside the
+    # stages' own supplies.
+    dict set design bias_branches 45e-6
+    dict set design load_cascode 10e-6      ;# ICP, the load's cascode diode
     dict set design divider 13e-6           ;# VREF divider at 5 V
     dict set design clock 10e-6             ;# clock generator at 20 kHz
     dict set design offset_max 10e-3        ;# inherent offset of each amplifier, V_os max of (9)
@@ -432,7 +441,7 @@ namespace eval azsize {
     dict set design margin_hot 0            ;# and above this at 150 C
     dict set design load_c 20e-12
     dict set design load_r 10e3
-    dict set design comp_units 36            ;# MiM units of C_C
+    dict set design comp_units 39            ;# MiM units of C_C
     dict set design comp_rows 3              ;# rows of mimarray_comp
     dict set design comp_wiring 1.06         ;# extracted C_C over its units, 11.90 over 11.25 pF at tt
     dict set design unity_target 3e6
@@ -557,7 +566,7 @@ proc azsize::simulate {folder deck lines from} {
 
 namespace eval azsize {
     variable cells {ccpair_pin mirror_nfold mirror_pload mirror_ptail resarray_2r resarray_bias
-        resarray_cas resarray_fold_main resarray_fold_null mimarray_hold mimarray_comp holdsw}
+        resarray_cas resarray_fold_main resarray_fold_null diode_pcp mimarray_hold mimarray_comp holdsw}
 }
 
 proc azsize::cell_path {root cell} {
@@ -828,7 +837,7 @@ proc azsize::point_lines {kit root point current devices} {
     lappend lines [deck_parameters {main_tail null_tail aux_tail main_sink null_sink out_current}]
     lappend lines [deck_parameters {out_w out_l out_fingers aux_w aux_l}]
     lappend lines [deck_parameters {core_w core_l core_unit core_ratio core_pw core_pl}]
-    lappend lines [deck_parameters {aux_drop swing}]
+    lappend lines [deck_parameters {aux_drop swing load_cascode}]
     lappend lines [deck_parameters {comp_units load_c load_r}]
     set included $cells
     foreach {label cell instance} $amplifiers {
@@ -890,7 +899,7 @@ proc azsize::point_wanted {} {
     set wanted {core_ua scale r2_ohm rbias_ohm core_supply_ua main_supply_ua null_supply_ua
         out_supply_ua main_aux_supply_ua null_aux_supply_ua out_vsg main_vsb null_vsb
         main_fold_v null_fold_v main_steer_ua null_steer_ua main_gm_us null_gm_us
-        main_gm_aux_us null_gm_aux_us main_rout_mohm null_rout_mohm hold_pf comp_pf
+        main_gm_aux_us null_gm_aux_us main_rout_mohm null_rout_mohm main_pair_isub null_pair_isub hold_pf comp_pf
         charge_low_fc charge_mid_fc charge_high_fc out_vsg_low loop_out_v loop_ugb_mhz
         loop_pm_deg loop_gain_db rise_vus fall_vus}
     foreach key $keys {
@@ -931,8 +940,12 @@ proc azsize::stage_values {figures stage counts body resistance} {
     set up [cascode_resistance ${loadc.gm} ${loadc.gmbs} ${loadc.gds} [expr {1 / ${load.gds}}]]
     set output_devices [parallel $up $down]
     set output [positive "$stage output resistance" [expr {[{*}$get ${stage}_rout_mohm] * 1e6}]]
-    set gain [primary_gain ${pair.gm} $gmb1 $resistance $output]
-    set gm_effective [effective_gm ${pair.gm} $gmb1 $resistance]
+    # At ss the pair's drains carry up to 14 % more signal than their channels
+    # (ss_cold), the part that impact ionisation adds, and the degeneration
+    # of 2R sees the channel alone
+    set multiplication [drain_multiplication [{*}$get ${stage}_pair_id] [{*}$get ${stage}_pair_isub]]
+    set gain [expr {$multiplication * [primary_gain ${pair.gm} $gmb1 $resistance $output]}]
+    set gm_effective [expr {$multiplication * [effective_gm ${pair.gm} $gmb1 $resistance]}]
     set alpha [gain_ratio ${aux.gm} $resistance $eta]
 
     set gm_simulated [expr {abs([{*}$get ${stage}_gm_us]) * 1e-6}]
@@ -945,7 +958,7 @@ proc azsize::stage_values {figures stage counts body resistance} {
     set fold [expr {[dict get $counts sinkc] * ([{*}$get ${stage}_sinkc_css] + [{*}$get ${stage}_sinkc_capbs])
         + [dict get $counts sink] * [{*}$get ${stage}_sink_capbd] + [dict get $counts pair] * [{*}$get ${stage}_pair_capbd]}]
 
-    return [dict create vsb $vsb eta $eta eta_simulated $eta_simulated gm1 ${pair.gm} gm11 ${aux.gm} \
+    return [dict create vsb $vsb eta $eta eta_simulated $eta_simulated multiplication $multiplication gm1 ${pair.gm} gm11 ${aux.gm} \
         gm_effective $gm_effective gm_simulated $gm_simulated output $output output_devices $output_devices \
         gain $gain gain_simulated [expr {$gm_simulated * $output}] alpha $alpha \
         alpha_simulated [expr {$gm_simulated / $gm_aux_simulated}] range $range range_simulated $range_simulated \

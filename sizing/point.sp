@@ -18,11 +18,12 @@ bscale s 0 v={i(vcore)/icore_tt}
 
 * INPUT STAGE
 * Split-source PMOS pair with 2R, the auxiliary NMOS pair mirrored into both
-* sources, folding sinks and cascode load, self-biased as in the amplifiers.
-* The sinks' reference current enters at the output cascodes' gates and flows
+* sources, folding sinks and cascode load, biased as in the amplifiers. The
+* sinks' reference current enters at the output cascodes' gates and flows
 * through resarray_cas to the reference cascode's gate (SC), then through the
 * fold resistor to the mirror gates (SG). The fold resistor differs between the
-* amplifiers, so the caller places it between SC and SG.
+* amplifiers, so the caller places it between SC and SG. The load's cascodes
+* take their gate from diode_pcp.
 .subckt stage vdd s xo1 vinp vinn vap van sc sg
 + tail=50u aux=20u sink=125u
 btail tin 0 i={tail/4*v(s)}
@@ -32,8 +33,9 @@ x2r sa m sb 0 resarray_2r
 bsink vdd vc i={sink/4*v(s)}
 xsink sg xo2 xo1 vc sc da db 0 mirror_nfold
 xrcas vc sc 0 resarray_cas
-xload lg xo1 xo2 lx vdd mirror_pload
-xrload lg xo2 0 resarray_cas
+xload xo2 xo1 vcp lx vdd mirror_pload
+bcp vcp 0 i={load_cascode*v(s)}
+xcp vcp vdd diode_pcp
 xaa1 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa2 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
 xaa3 ada vap as 0 sky130_fd_pr__nfet_g5v0d10v5 w={aux_w} l={aux_l}
@@ -137,13 +139,15 @@ vbm vddbm 0 {vdd}
 vbr bref 0 {vref}
 bnt ntail 0 i={null_tail/4*v(s)}
 bns vddbn nsink i={null_sink/4*v(s)}
+bnc ncp 0 i={load_cascode*v(s)}
 bna vddbn naux i={aux_tail/4*v(s)}
-xanull bref bnout bnout bref bref bnsa bnsb ntail nsink naux vddbn 0 azamp_null
+xanull bref bnout bnout bref bref bnsa bnsb ntail nsink ncp naux vddbn 0 azamp_null
 bmt mtail 0 i={main_tail/4*v(s)}
 bms vddbm msink i={main_sink/4*v(s)}
+bmc mcp 0 i={load_cascode*v(s)}
 bma vddbm maux i={aux_tail/4*v(s)}
 bmo vddbm mout i={out_current/8*v(s)}
-xamain bref bmout bmout bref bref bmsa bmsb mtail msink maux mout vddbm 0 azamp_main
+xamain bref bmout bmout bref bref bmsa bmsb mtail msink mcp maux mout vddbm 0 azamp_main
 cbm bmout 0 {load_c}
 rbm bmout bref {load_r}
 
@@ -234,6 +238,12 @@ end
 let main_idc_ua = 1e6*i(vom)
 let null_idc_ua = 1e6*i(von)
 print main_idc_ua null_idc_ua
+
+* Current the pair's drains send into their well by impact ionisation, which
+* the kit models at ss and which adds to the drains' signal current
+let main_pair_isub = abs(@m.xmain.xpair.xa1.msky130_fd_pr__pfet_g5v0d10v5[isub])
+let null_pair_isub = abs(@m.xnull.xpair.xa1.msky130_fd_pr__pfet_g5v0d10v5[isub])
+print main_pair_isub null_pair_isub
 
 * STEERED AUXILIARY PAIR
 * Fully steered, the output current moves by the range times the stage's Gm.

@@ -14,7 +14,6 @@ set attempts {
     base {}
     sink_tail {deck {
         "bisink vdd isink i={25u*v(s)}" "bisink vdd isink i={30u*v(s)}"
-        "bicn vdd icn i={12.5u*v(s)}" "bicn vdd icn i={15u*v(s)}"
         "bicp icp 0 i={10u*v(s)}" "bicp icp 0 i={15u*v(s)}"}}
     comp_38 {units 38}
     comp_51 {units 51}
@@ -22,7 +21,7 @@ set attempts {
 }
 
 # Units of mimarray_comp as committed
-set comp_units 36
+set comp_units 39
 
 # Ammeters put into azamp_main at the ports of its instances, each pattern
 # matching one instance line

@@ -59,7 +59,7 @@ and are never edited here.
 | resarray_fold_main | main amplifier's folding reference bias, six 2.85/31.5 um units in series, a dummy at each end | 1 |
 | resarray_fold_null | nulling amplifier's folding reference bias, seven 2.85/33.8 um units in series, a dummy at each end | 1 |
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
-| mimarray_comp | compensation capacitor, 11.25 pF of 36 such units, in a ring of dummy units | 3 |
+| mimarray_comp | compensation capacitor, 12.19 pF of 39 such units, in a ring of dummy units | 3 |
 
 Every pair and mirror has a dummy finger at each row end (gate, source and
 drain on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
