@@ -43,9 +43,15 @@ proc sizing_edited {name edits} {
     return $folder
 }
 
-# The last line must name exactly MISSES of the recorded run's judged rows
+# The last line must name exactly MISSES of the recorded run's judged rows, or
+# with none the run must pass
 proc expect_misses {result misses} {
     global sizing_total
+    if {[llength $misses] == 0} {
+        expect_pass $result
+        expect_match $result "(?n)^azsize: PASS \\($sizing_total targets met at 10 points\\)$"
+        return
+    }
     set line "azsize: MISS ([llength $misses] of $sizing_total targets: [join $misses {, }])"
     if {[dict get $result status] == 0 || [lindex [split [string trimright [dict get $result output]] \n] end] ne $line} {
         error "expected the last line \"$line\", got exit [dict get $result status], output:\n[dict get $result output]"
@@ -63,47 +69,45 @@ proc judged_value {result name point} {
 
 # RECORDED RUNS
 # tests/cases/sizing/runs holds out.txt and err.txt of every run that
-# `tclsh sizing/azsize.tcl -work` made at commit 0319a3d, the first with the
-# self-biased cascodes and the built amplifiers' margins.
-# That run misses three second readings, and sizing_recorded_pass is listed in
-# tests/misses for them. A case that edits one figure expects them as they are.
-set sizing_total 335
-set sizing_misses {{phase margin estimate over AC at ff_cold} {null gm_eff over AC at ss_cold}
-    {phase margin estimate over AC at fs_cold}}
+# `tclsh sizing/azsize.tcl -work` made at commit d40ac33, with the self-biased
+# folding sinks, the load's cascode diode and C_C of 39 units. That run meets
+# every target, so a case that edits one figure expects no other miss.
+set sizing_total 345
+set sizing_misses {}
 
 case sizing_recorded_pass {
     set result [sizing $sizing_runs]
     expect_pass $result
-    expect_match $result {(?n)^azsize: PASS \(335 targets met at 10 points\)$}
-    expect_match $result {(?n)^MET  slew rate +ss_hot +5\.41893 +at least 5 V/us, stretch row$}
-    expect_match $result {(?n)^MET  alpha_m +tt +27\.994 +25 to 30$}
+    expect_match $result {(?n)^azsize: PASS \(345 targets met at 10 points\)$}
+    expect_match $result {(?n)^MET  slew rate +ss_hot +5\.65328 +at least 5 V/us, stretch row$}
+    expect_match $result {(?n)^MET  alpha_m +tt +27\.9945 +25 to 30$}
     expect_match $result {(?n)^MET  auxiliary length for alpha_m at tt +tt +4 +exactly 4 um$}
-    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +36 +exactly 36$}
+    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +39 +exactly 39$}
 }
 
 # COMPENSATION
-# Units go in whole rows of three, and the slew read with the 36 drawn is scaled
-# as 1/C_C with 1.06 for the extracted wiring. At ss_hot 36 units need 5 x 1.06 =
-# 5.3 V/us, and 39 units need 5.3 x 39 / 36 = 5.7417 V/us at every corner.
+# Units go in whole rows of three, and the slew read with the 39 drawn is scaled
+# as 1/C_C with 1.06 for the extracted wiring. At ss_hot 39 units need 5 x 1.06 =
+# 5.3 V/us, and 42 units need 5.3 x 42 / 39 = 5.7077 V/us at every corner.
 # The falling edge is the slower one at ss_hot.
 case sizing_compensation_slew_just_short {
-    set folder [sizing_edited comp_short {{ss_hot out.txt "fall_vus = 5.418928e+00" "fall_vus = 5.299900e+00"}}]
+    set folder [sizing_edited comp_short {{ss_hot out.txt "fall_vus = 5.653284e+00" "fall_vus = 5.299900e+00"}}]
     set result [sizing $folder]
     expect_misses $result [linsert $sizing_misses 0 "C_C units for 3 MHz and 5 V/us at tt"]
-    expect_match $result {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +33 +exactly 36$}
+    expect_match $result {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +36 +exactly 39$}
 }
 
 case sizing_compensation_slew_just_enough {
-    set folder [sizing_edited comp_enough {{ss_hot out.txt "fall_vus = 5.418928e+00" "fall_vus = 5.300100e+00"}}]
+    set folder [sizing_edited comp_enough {{ss_hot out.txt "fall_vus = 5.653284e+00" "fall_vus = 5.300100e+00"}}]
     set result [sizing $folder]
     expect_misses $result $sizing_misses
-    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +36 +exactly 36$}
+    expect_match $result {(?n)^MET  C_C units for 3 MHz and 5 V/us +tt +39 +exactly 39$}
 }
 
 case sizing_compensation_next_row {
-    set folder [sizing_edited comp_next {{ss_hot out.txt "rise_vus = 6.288926e+00" "rise_vus = 5.750000e+00"}
-        {ss_hot out.txt "fall_vus = 5.418928e+00" "fall_vus = 5.750000e+00"}}]
-    expect_match [sizing $folder] {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +39 +exactly 36$}
+    set folder [sizing_edited comp_next {{ss_hot out.txt "rise_vus = 5.889721e+00" "rise_vus = 5.750000e+00"}
+        {ss_hot out.txt "fall_vus = 5.653284e+00" "fall_vus = 5.750000e+00"}}]
+    expect_match [sizing $folder] {(?n)^MISS C_C units for 3 MHz and 5 V/us +tt +42 +exactly 39$}
 }
 
 # (19) from the recorded tt figures, worked apart from the script: gm11 is four
@@ -128,7 +132,6 @@ case sizing_writes_note {
     set text [read $channel]
     close $channel
     foreach pattern {{(?n)^Made by the run of the recorded runs\.$}
-            {(?n)^Missed: phase margin estimate over AC at ff_cold \(1\.253 against 0\.8 to 1\.25\), }
             {(?n)^   \* - Input pair, a side$} {(?n)^   \* - reference and its cascode$}
             {(?n)^The lower end of the window of \(21\) is w_o/w_hm, with w_o the unity-gain frequency read by AC$}} {
         if {![regexp $pattern $text]} {
@@ -138,7 +141,7 @@ case sizing_writes_note {
 }
 
 # LIMITS
-# The supply current at ss_hot_rlow is 1.1291 mA. The output branch is moved so
+# The supply current at ss_hot_rlow is 1.1954 mA. The output branch is moved so
 # that the total lands 0.1 uA past 1.3 mA, then 0.1 uA inside it.
 case sizing_supply_just_past {
     set old 3.986289e+02
@@ -190,13 +193,13 @@ case sizing_injection_low_step {
     expect_match [sizing $folder] {(?n)^Injection difference +uV +50\.5 }
 }
 
-# The slew rate is the lesser of the two edges: 7.4737 V/us rising and 6.3888
+# The slew rate is the lesser of the two edges: 7.1152 V/us rising and 6.1156
 # falling at tt. With the rising edge at 6.00 it is taken instead.
 case sizing_slew_lesser_edge {
     set falling [judged_value [sizing $sizing_runs] "slew rate" tt]
-    set folder [sizing_edited slew_rise {{tt out.txt "rise_vus = 7.473655e+00" "rise_vus = 6.000000e+00"}}]
+    set folder [sizing_edited slew_rise {{tt out.txt "rise_vus = 7.115226e+00" "rise_vus = 6.000000e+00"}}]
     set rising [judged_value [sizing $folder] "slew rate" tt]
-    if {$falling != 6.38882 || $rising != 6} {
+    if {$falling != 6.11559 || $rising != 6} {
         error "slew rate $falling with the recorded edges, $rising with the rising edge at 6.00"
     }
 }
@@ -405,7 +408,7 @@ proc refused_input {script pattern} {
 
 case sizing_finger_counts {
     set counts [azsize::counts $ROOT]
-    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 4 loadc 4 comp 36} {
+    foreach {role count} {aux 4 pair 20 sink 8 sinkc 8 load 8 loadc 8 comp 39} {
         if {[dict get $counts $role] != $count} {
             error "$role has [dict get $counts $role] fingers, expected $count"
         }
@@ -469,8 +472,8 @@ case sizing_margin_fingers {
     foreach device $devices {
         dict incr counts [dict get $device amplifier]
     }
-    if {$counts ne {main 26 null 23}} {
-        error "fingers listed: $counts, expected 26 main and 23 nulling"
+    if {$counts ne {main 27 null 24}} {
+        error "fingers listed: $counts, expected 27 main and 24 nulling"
     }
     foreach device $devices {
         if {[string match *.xd [dict get $device path]]} {
