@@ -120,30 +120,30 @@ proc unit_lines {text} {
 }
 
 case slew_study.units_more {
-    set text [study::with_units [runlog::read_text [study_case comp.spice] netlist] 38]
+    set text [study::with_units [runlog::read_text [study_case comp.spice] netlist] 41]
     set units [unit_lines $text]
-    if {[llength $units] != 38 || [lsearch -exact [split $text \n] ".ends"] < 0} {
-        error "[llength $units] units, 38 expected"
+    if {[llength $units] != 41 || [lsearch -exact [split $text \n] ".ends"] < 0} {
+        error "[llength $units] units, 41 expected"
     }
-    has_line $text "XC37 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35"
-    has_line $text "XC38 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35"
-    if {[llength [lsearch -all -regexp [split $text \n] {^XD\d+ B B }]] != 34} {
+    has_line $text "XC40 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35"
+    has_line $text "XC41 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35"
+    if {[llength [lsearch -all -regexp [split $text \n] {^XD\d+ B B }]] != 36} {
         error "the dummies did not stay:\n$text"
     }
 }
 
 case slew_study.units_fewer {
-    set text [study::with_units [runlog::read_text [study_case comp.spice] netlist] 35]
+    set text [study::with_units [runlog::read_text [study_case comp.spice] netlist] 38]
     set units [unit_lines $text]
-    if {[llength $units] != 35 || [lsearch -regexp $units {^XC36 }] >= 0} {
-        error "[llength $units] units or XC36 kept, 35 expected"
+    if {[llength $units] != 38 || [lsearch -regexp $units {^XC39 }] >= 0} {
+        error "[llength $units] units or XC39 kept, 38 expected"
     }
 }
 
 case slew_study.units_same {
     set text [runlog::read_text [study_case comp.spice] netlist]
-    if {[study::with_units $text 36] ne $text} {
-        error "36 units changed the netlist"
+    if {[study::with_units $text 39] ne $text} {
+        error "39 units changed the netlist"
     }
 }
 
@@ -164,12 +164,12 @@ case slew_study.units_garbled {
 
 case slew_study.units_short {
     rejected {study::with_units [runlog::read_text [study_case comp_short.spice] netlist] 38} \
-        {35 units between T and B, expected 36}
+        {38 units between T and B, expected 39}
 }
 
 case slew_study.units_name_taken {
-    set text [string map {"XD1 B B" "XC37 B B"} [runlog::read_text [study_case comp.spice] netlist]]
-    rejected {study::with_units $text 38} {XC37 is taken}
+    set text [string map {"XD1 B B" "XC40 B B"} [runlog::read_text [study_case comp.spice] netlist]]
+    rejected {study::with_units $text 41} {XC40 is taken}
 }
 
 case slew_study.units_missing {

@@ -36,6 +36,9 @@ XC32 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC33 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC34 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XC35 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC36 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC37 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XC38 T B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD1 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD2 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD3 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
@@ -70,4 +73,6 @@ XD31 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD32 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD33 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 XD34 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD35 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
+XD36 B B sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
 .ends
