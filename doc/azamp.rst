@@ -29,8 +29,8 @@ Cells
        mirror_paux
    * - azamp_null
      - folded-cascode nulling amplifier with its auxiliary input
-     - azamp_input, mirror_nfold, mirror_pload, two resarray_cas,
-       resarray_fold_null
+     - azamp_input, mirror_nfold, mirror_pload, resarray_cas,
+       resarray_fold_null, diode_pcp
    * - azamp_main
      - the same input stage, a class-A output stage, Miller compensation with a
        nulling resistor
@@ -94,6 +94,9 @@ switches conduct.
      - 25 uA, 18.75 uA in
      - folding mirror reference, 1:4 to each folding node, entering at the
        output cascodes' gates (see Cascode bias)
+   * - MCP, NCP
+     - 10 uA out
+     - the load's cascode bias diode, two 3.9/11.16 um fingers
    * - MAUX, NAUX
      - 5 uA in
      - auxiliary pair tail reference, 1:4
@@ -107,7 +110,7 @@ Devices
 Currents, transconductances and saturation margins (the magnitude of Vds less
 that of Vdsat) are read at tt with the clock held in phase 2, the amplifier as a
 follower and the held nodes tied to VREF through 1 GOhm, by the bench ``core_op``
-of ``tclsh study/crossings/run.tcl`` on the schematic of commit bab1bb0. The bench
+of ``tclsh study/crossings/run.tcl`` on the schematic of commit 900a7c1. The bench
 prints its devices but no figure line, so the study takes them from its logs.
 Currents and gm are those of all the fingers of the line together, and the
 margin that of one finger.
@@ -150,8 +153,8 @@ Main amplifier
      - nfet
      - 0.5/4
      - 4
-     - 9.97
-     - 29.3
+     - 9.9
+     - 29.2
      - 2.36
    * - auxiliary tail
      - nfet
@@ -171,15 +174,15 @@ Main amplifier
      - pfet
      - 2.5/2
      - 4
-     - 9.91
-     - 56.7
+     - 9.84
+     - 56.5
      - 1.02
    * - auxiliary mirror output, a side
      - pfet
      - 2.5/2
      - 4
-     - 9.81
-     - 56.2
+     - 9.74
+     - 56
      - 0.76
    * - folding sink, a side
      - nfet
@@ -214,29 +217,36 @@ Main amplifier
      - 15/6
      - 8
      - 42.7
-     - 235
-     - 0.22
+     - 234
+     - 0.18
    * - load cascode, output side
      - pfet
      - 15/6
      - 8
      - 42.7
      - 232
-     - 0.99
+     - 1.03
    * - load, diode side
      - pfet
      - 15/6
      - 8
      - 42.7
-     - 235
-     - 0.22
+     - 234
+     - 0.18
    * - load cascode, diode side
      - pfet
      - 15/6
      - 8
      - 42.7
      - 232
-     - 0.52
+     - 0.56
+   * - load cascode bias diode
+     - pfet
+     - 3.9/11.16
+     - 2
+     - 10
+     - 18.5
+     - 1.20
    * - output driver
      - pfet
      - 10/1
@@ -261,8 +271,8 @@ Main amplifier
 
 The input stage is ``azamp_input``, the folding sinks and their cascodes
 ``mirror_nfold`` and the load ``mirror_pload``, as in the nulling amplifier. The
-cascode gates are biased by ``resarray_cas`` and ``resarray_fold_main`` (see
-Cascode bias). The output driver is ``mirror_pdrv`` and the output sink
+sinks' cascode gates are biased by ``resarray_cas`` and ``resarray_fold_main``,
+the load's by ``diode_pcp`` (see Cascode bias). The output driver is ``mirror_pdrv`` and the output sink
 ``mirror_nout``, whose 10/2 um units are each two 5/2 um fingers.
 
 C_C is ``mimarray_comp``, 39 units (12.19 pF of units, see the MiM array's note,
@@ -351,8 +361,8 @@ Nulling amplifier
      - 10/4
      - 8
      - 41.7
-     - 399
-     - 2.12
+     - 400
+     - 2.79
    * - folding reference
      - nfet
      - 10/4
@@ -373,28 +383,35 @@ Nulling amplifier
      - 8
      - 41.7
      - 232
-     - 0.21
+     - 0.19
    * - load cascode, output side
      - pfet
      - 15/6
      - 8
      - 41.7
      - 230
-     - 1.67
+     - 1.69
    * - load, diode side
      - pfet
      - 15/6
      - 8
      - 41.7
      - 232
-     - 0.21
+     - 0.18
    * - load cascode, diode side
      - pfet
      - 15/6
      - 8
      - 41.7
      - 229
-     - 0.53
+     - 0.56
+   * - load cascode bias diode
+     - pfet
+     - 3.9/11.16
+     - 2
+     - 10
+     - 18.5
+     - 1.20
 
 The nulling amplifier's folding reference takes ``resarray_fold_null``, seven
 units of 2R, because its reference current is 18.75 uA against the main
@@ -411,39 +428,37 @@ hold capacitor is one side of ``mimarray_hold``, 64 units (20.0 pF at tt).
 Cascode bias
 ------------
 
-Both amplifiers bias their cascodes from their own currents through resistors of
-the bias core's kind (res_high_po, 2.85 um wide, the unit of 2R), so that each
-cascode gate sits a fixed number of resistor drops away from the mirror gate it
-serves.
+The folding sinks bias their cascodes from their own reference current through
+resistors of the bias core's kind (res_high_po, 2.85 um wide, the unit of 2R), and
+the load's cascodes take their gate from a diode.
 
-- The folding sinks' reference current (ISINK, 25 uA in the main amplifier and
-  18.75 uA in the nulling amplifier at tt) enters at the output cascodes' gates
-  (VC of mirror_nfold). It flows through RCAS (resarray_cas, four 4 kOhm units) to
-  the reference's own cascode gate (VCR, net SC), and through RFOLD
+- The sinks' reference current (ISINK, 25 uA in the main amplifier and 18.75 uA in
+  the nulling amplifier at tt) enters at the output cascodes' gates (VC of
+  mirror_nfold). It flows through RCAS (resarray_cas, four 4 kOhm units) to the
+  reference's own cascode gate (VCR, net SC), and through RFOLD
   (resarray_fold_main, six 2.85/31.5 um units, or resarray_fold_null, seven
   2.85/33.8 um units) to the mirror gates (IN, net SG).
-- The load's input current (about 42 uA at tt) leaves the load's mirror gates (IN,
-  net LG) through RLOAD (resarray_cas) to the diode-side folding node (FA in the
-  nulling amplifier, FB in the main amplifier), which holds every load cascode's
-  gate.
+- The load's cascode gates (VC of mirror_pload) sit on ``diode_pcp``, two
+  3.9/11.16 um pfet fingers fed 10 uA by ICP. The load's mirror devices are eight
+  15/6 um fingers a branch, a W/L of 5, twice that of the old 10/6 um fingers a
+  branch of four.
 
-The reference's drain then sits I RFOLD above its cascode's Vgs, the sinks' drains
-I RCAS higher, and the load's drains I RLOAD below its cascodes' Vsg. The core's
-current goes as T/R and the resistors as R, so each drop is proportional to
-absolute temperature and free of the resistor corner, as the drain voltage that
-keeps a device in saturation roughly is. The folding reference's cascode takes a
-gate of its own because its window is the narrow one: the reference is diode
-connected through its cascode, so the reference's drain must stay above its
-Vdsat and below Vgs less the cascode's Vdsat, about 0.32 V wide at sf_hot. The
+The reference's drain sits I RFOLD above its cascode's Vgs and the sinks' drains
+I RCAS higher. The core's current goes as T/R and the resistors as R, so each drop
+is proportional to absolute temperature and free of the resistor corner, as the
+drain voltage that keeps a device in saturation roughly is. The reference's
+cascode takes a gate of its own because its window is the narrow one: the
+reference is diode-connected through its cascode, so its drain must stay above
+its Vdsat and below Vgs less the cascode's Vdsat, about 0.32 V wide at sf_hot. The
 sinks' outputs do not share that window, and the higher gate keeps their drains
 0.3 V further into saturation, which is worth 4 to 6 dB of open-loop gain. The
-load's two sides must keep equal drain voltages, because the diode side is one of
-the signal's two sides, so its cascodes share one gate.
+load keeps one cascode gate for both sides, because the diode side is one of the
+signal's two sides and both must keep equal drain voltages.
 
-The ports MCN, MCP, NCN and NCP and the diodes diode_ncn and diode_pcp are gone
-(design review C17). The old diodes, 0.62/7.9 um and 1.58/11.16 um fingers in
-strong inversion, gave a cascode gate that rose with temperature far faster than
-the window. The main amplifier's folding cascode gate ran from 1.78 V at
+The ports MCN and NCN and the diode diode_ncn are gone (design review C17), and
+diode_pcp is redrawn. The old diodes, 0.62/7.9 um and 1.58/11.16 um fingers in
+strong inversion, gave cascode gates that moved with temperature far faster than
+the windows. The main amplifier's folding cascode gate ran from 1.78 V at
 ff_cold_rhigh to 2.87 V at ss_hot_rlow, so the reference's cascode fell to
 -0.58 V of margin there and -0.71 V at 150 C, and the load's diode-side cascode to
 -0.23 V.
@@ -452,9 +467,9 @@ Attempts
 ~~~~~~~~
 
 Each attempt was read with ``core_op`` at the nine points of the corners and
-crossings and at 150 C, and with ``signoff sim --schematic`` of ol_null, ol_main
-and main_loop, on working copies of commits 247ee84 and c3712fa with the change in
-place. The copies were not kept.
+crossings and at 150 C, and with ``signoff sim --schematic`` of ol_null, ol_main,
+main_loop and main_slew, on working copies of commits 247ee84 to bab1bb0 with the
+change in place. The copies were not kept.
 
 - **The diodes' geometry alone.** With the load's 10/6 um fingers no diode works:
   at ff_hot_low the load's reference and its cascode together have 0.09 V of
@@ -464,20 +479,29 @@ place. The copies were not kept.
   cascode at ff_hot_low. A diode stacked on a device with its gate on the diode did
   no better (0.090 V). A strong-inversion diode's Vgs tracks the cascode's Vgs with
   twice its temperature slope.
-- **Self-biased cascodes with one gate for all the sinks' cascodes.** The least
-  margin was 0.121 V, but the sinks' drains came down from about 0.9 V to 0.5 V,
-  and ol_null fell to 88.4 dB at tt and 82.5 dB at ff_cold. The sizing's offset of
-  (9) read 57.6 uV at ss_hot_rlow against its 50 uV target.
-- **Adopted: the reference's cascode on its own tap.** The sinks' output cascodes
-  sit four units above the reference's, and ol_null is back to 94.1 dB at tt on
-  the schematic. The load's fingers set gain, phase
-  margin and mismatch against each other at the W/L of 5 that the window needs:
-  20/4 um fingers gave 60.1 deg at ss_hot_rlow but 84.8 dB, 30/6 um 52.6 deg and
-  87.6 dB, 25/5 um 56.1 deg and 86.7 dB. 25/5 um was drawn first, and its
-  extracted sigma of 0.505 % missed load_budget_sigma (0.5 %) because the fingers
-  sit in moderate inversion at the amplifier's 42.5 uA. The load is now eight
-  15/6 um fingers a branch in four rows, the area of four 30/6 um fingers, since a
-  30 um finger breaks LU.3, with a sigma of 0.358 % extracted.
+- **Self-biased sinks with one gate for all their cascodes.** The least margin was
+  0.121 V, but the sinks' drains came down from about 0.9 V to 0.5 V, and ol_null
+  fell to 88.4 dB at tt and 82.5 dB at ff_cold. The sizing's offset of (9) read
+  57.6 uV at ss_hot_rlow against its 50 uV target.
+- **The reference's cascode on its own tap, and a self-biased load.** A resistor
+  of four units from the load's mirror gates to the diode-side folding node
+  tracked best (0.138 V least margin on the load), and ol_null came back to
+  94.1 dB at tt. The load's W/L must be 5 for its window. With 25/5 um fingers the
+  extracted sigma was 0.505 % against load_budget_sigma's 0.5 %, because the
+  fingers sit in moderate inversion at the amplifier's 42.5 uA, so the load took
+  eight 15/6 um fingers a branch (0.358 % extracted). A 30 um finger would break
+  LU.3. The self-biased load puts all sixteen cascode gates on the folding node,
+  and the main amplifier's phase margin fell to 52.6 deg at ss_hot_rlow (60.1 deg
+  with the diode-biased load before). Its slew at ss_hot, 5.28 V/us, fell short
+  of the 5.3 V/us that the sizing's compensation rule needs for 36 units with
+  the extracted wiring.
+- **Adopted: the load's cascodes on a diode again.** With the W/L of 5 the diode
+  fits the window: the least margin is 0.119 V (the load's diode side at
+  ff_cold_rhigh). The phase margin is 60.5 deg at ss_hot_rlow with 36 units, and
+  the follower slews 5.95 V/us at ss_hot, so the compensation rule now gives 39
+  units, three rows of 13. With them the phase margin is 63.4 deg at ss_hot_rlow
+  and the unity-gain frequency 3.66 MHz at tt (``signoff sim --schematic`` on
+  commit d40ac33).
 
 The aux tail mirror_ntaux went from 2.5/4 to 5/2 um fingers, the same gate area,
 because its drain (VREF less the aux pair's Vgs) kept only 0.04 V of margin at
@@ -488,7 +512,7 @@ Margins over the range
 
 The least margin of each device class over tt, ss_hot, ff_cold and the six
 crossings, and at 150 C (ss, 4.5 V, R and C low), from ``tclsh
-study/crossings/run.tcl`` on the schematic of commit bab1bb0. The held nodes are
+study/crossings/run.tcl`` on the schematic of commit 900a7c1. The held nodes are
 tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
 0.1 V up to 125 C and 0 V at 150 C in CI.
 
@@ -536,7 +560,7 @@ tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
      - 0.81, ff_hot_low
      - 0.85
    * - auxiliary mirror outputs
-     - 0.49, ss_hot_rlow
+     - 0.48, ss_hot_rlow
      - 0.49
      - 0.54, ss_hot_rlow
      - 0.54
@@ -546,8 +570,8 @@ tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
      - 0.35, fs_cold
      - 0.56
    * - folding cascodes
-     - 0.98, sf_hot
-     - 0.87
+     - 1.06, ss_hot_rlow
+     - 0.93
      - 1.10, ff_hot_low
      - 1.03
    * - folding reference
@@ -561,25 +585,30 @@ tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
      - 0.15, sf_hot
      - 0.19
    * - load, output side
-     - 0.14, ss_cold
-     - 0.22
-     - 0.15, ss_cold
-     - 0.21
+     - 0.12, ff_cold_rhigh
+     - 0.34
+     - 0.13, ff_cold_rhigh
+     - 0.34
    * - load cascode, output side
-     - 0.85, ff_hot_low
-     - 1.01
-     - 1.14, ff_hot_low
-     - 1.13
+     - 0.83, ff_hot_low
+     - 0.88
+     - 1.07, ss_hot_rlow
+     - 0.99
    * - load, diode side
-     - 0.14, ss_cold
-     - 0.22
-     - 0.15, ss_cold
-     - 0.21
+     - 0.12, ff_cold_rhigh
+     - 0.33
+     - 0.12, ff_cold_rhigh
+     - 0.34
    * - load cascode, diode side
-     - 0.15, ff_hot_low
-     - 0.21
-     - 0.17, ff_hot_low
-     - 0.22
+     - 0.14, ff_hot_low
+     - 0.09
+     - 0.13, ff_hot_low
+     - 0.09
+   * - load cascode bias diode
+     - 1.05, ff_hot_low
+     - 1.13
+     - 1.05, ff_hot_low
+     - 1.13
    * - output driver
      - 1.32, ss_hot_rlow
      - 1.26
@@ -602,7 +631,7 @@ Port currents
 Every remaining port keeps the current it had, so the bias block delivers the
 currents with which both amplifiers were proven (``benches/corebias.spice``). The
 table gives them in uA at every point as the benches' replica of the core scales
-them (node s, read by ``core_op`` of the same run), beside the four ports that
+them (node s, read by ``core_op`` of the same run), beside the two ports that
 are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
 
 .. list-table::
@@ -644,6 +673,18 @@ are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
      - 26.75
      - 24.28
      - 36.82
+   * - MCP (out)
+     - kept
+     - 10.00
+     - 10.68
+     - 9.74
+     - 7.06
+     - 14.18
+     - 14.15
+     - 7.36
+     - 10.70
+     - 9.71
+     - 14.73
    * - MAUX (in)
      - kept
      - 5.00
@@ -692,6 +733,18 @@ are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
      - 20.06
      - 18.21
      - 27.62
+   * - NCP (out)
+     - kept
+     - 10.00
+     - 10.68
+     - 9.74
+     - 7.06
+     - 14.18
+     - 14.15
+     - 7.36
+     - 10.70
+     - 9.71
+     - 14.73
    * - NAUX (in)
      - kept
      - 5.00
@@ -716,18 +769,6 @@ are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
      - 13.37
      - 12.14
      - 18.41
-   * - MCP (out)
-     - removed
-     - 10.00
-     - 10.68
-     - 9.74
-     - 7.06
-     - 14.18
-     - 14.15
-     - 7.36
-     - 10.70
-     - 9.71
-     - 14.73
    * - NCN (in)
      - removed
      - 9.38
@@ -740,44 +781,32 @@ are gone. A current into the port is delivered from VDD, out of it sunk to VSS.
      - 10.03
      - 9.10
      - 13.81
-   * - NCP (out)
-     - removed
-     - 10.00
-     - 10.68
-     - 9.74
-     - 7.06
-     - 14.18
-     - 14.15
-     - 7.36
-     - 10.70
-     - 9.71
-     - 14.73
    * - all ports
      - kept
-     - 107.5
-     - 114.8
-     - 104.7
-     - 75.9
-     - 152.5
-     - 152.2
-     - 79.1
-     - 115.0
-     - 104.4
-     - 158.3
+     - 127.5
+     - 136.1
+     - 124.1
+     - 90.0
+     - 180.8
+     - 180.5
+     - 93.8
+     - 136.4
+     - 123.8
+     - 187.8
    * - all ports
      - removed
-     - 41.9
-     - 44.7
-     - 40.8
-     - 29.5
-     - 59.4
-     - 59.3
-     - 30.8
-     - 44.8
-     - 40.7
-     - 61.7
+     - 21.9
+     - 23.4
+     - 21.3
+     - 15.4
+     - 31.0
+     - 31.0
+     - 16.1
+     - 23.4
+     - 21.2
+     - 32.2
 
-The four removed ports took 41.9 uA at tt, which the supply of the whole
+The two removed ports took 21.9 uA at tt, which the supply of the whole
 amplifier no longer carries.
 
 Benches

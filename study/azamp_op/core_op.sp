@@ -25,7 +25,7 @@ rrm xdut.ref_m vref 1e9
 .control
 op
 * One finger of every group of fingers that share their nets, dummies left out
-set pmos = ( xin.xpair.xa1 xin.xpair.xb1 xin.xtail.xr1 xin.xtail.xa1 xin.xtail.xb1 xin.xma.xr1 xin.xma.xa1 xin.xmb.xr1 xin.xmb.xa1 xload.xr1 xload.xrc1 xload.xa1 xload.xac1 )
+set pmos = ( xin.xpair.xa1 xin.xpair.xb1 xin.xtail.xr1 xin.xtail.xa1 xin.xtail.xb1 xin.xma.xr1 xin.xma.xa1 xin.xmb.xr1 xin.xmb.xa1 xload.xr1 xload.xrc1 xload.xa1 xload.xac1 xcp.xr1 )
 set nmos = ( xin.xaux.xa1 xin.xaux.xb1 xin.xtaux.xr1 xin.xtaux.xa1 xsink.xr1 xsink.xrc1 xsink.xa1 xsink.xac1 xsink.xb1 xsink.xbc1 )
 foreach amp xmain xnull
   foreach dev $pmos
