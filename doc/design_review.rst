@@ -442,7 +442,9 @@ that reviewer's own decks. G4 is closed by the cascode repair.
        the main amplifier's folding reference cascode keeps 0.029 V at tt and
        0.344 V at ss_cold, the sizing's own margin.
      - ``core_op`` of ``study/crossings`` and ``tclsh study/diodes/run.tcl``, by
-       hand. The main amplifier's rows on its extracted cell in CI.
+       hand. The main amplifier's rows on its extracted cell in CI. The diodes
+       matched to the old devices' Vgs were since replaced by the cascode repair
+       of C17.
    * - C14
      - low
      - Raised by the same review. Our centroid, dummy and ring checks read one
@@ -512,13 +514,19 @@ that reviewer's own decks. G4 is closed by the cascode repair.
        the diode-side cascode sits on a low-impedance node, and ol_main keeps
        99.6 dB at ss_hot on the extracted cell (design note, figures after
        extraction).
-     - The sizing's margin target takes the folding reference's cascode and the
-       load's diode-side cascode. The cascode gate bias is derived again so that
-       both keep margin from ss_cold to 150 C, or the design note states that they
-       run in triode when hot and which figures show that no row depends on it.
-     - ``core_op`` of ``study/crossings`` at every corner and crossing, by hand,
-       and ``sizing/azsize.tcl`` once its margin list is extended.
-       ``study:crossings``
+     - The sizing's margin list takes every device of both amplifiers as built,
+       at least 0.1 V at every corner and crossing and above 0 V at 150 C. The
+       folding sinks are self-biased through resistors of the bias core's kind,
+       with the reference's cascode on a gate of its own (mirror_nfold
+       ``-split``), and diode_ncn with its ports MCN and NCN is gone. The load has
+       fingers of W/L 5 (eight 15/6 um a branch) and diode_pcp is redrawn, and the
+       aux tail has 5/2 um fingers. The least margin is now 0.119 V (the load's
+       diode side at ff_cold_rhigh) and 0.086 V at 150 C (design note, Cascode
+       bias, on commit 900a7c1).
+     - Closed. ``sizing/azsize.tcl`` judges every device's margin at the ten
+       points in CI (``make check-sizing``), with cases just inside and past both
+       bounds in ``tests/sizing.test``. ``core_op`` of ``study/crossings`` prints
+       every device's least margin by hand.
    * - C18
      - low
      - Raised by the same review. The lower end of the window of (21), 0.92 at
@@ -537,9 +545,12 @@ that reviewer's own decks. G4 is closed by the cascode repair.
      - The sizing judges the lower end with its AC reading of the unity-gain
        frequency, and the sizing note says that the phase margin rows, not this
        bound, hold the follower.
-     - ``sizing/azsize.tcl`` once changed. ``core_pm_phi1``, ``core_pm_phi2`` and
-       ``main_pm`` in CI at the corners. ``azamp:spec:pm_phi*`` in
-       ``signoff/pending`` and ``study:crossings``
+     - Closed. ``sizing/azsize.tcl`` judges the lower end by its AC reading at
+       every corner and crossing in CI and prints the follower's phase margin
+       beside it (0.94 at ss_hot_rlow at most, with C_C of 39 units, sizing note
+       of commit d40ac33). ``core_pm_phi1``, ``core_pm_phi2`` and ``main_pm`` in CI
+       at the corners. ``azamp:spec:pm_phi*`` in ``signoff/pending`` for the whole
+       amplifier.
    * - G1
      - medium-high
      - From the review of the whole amplifier's plan. CI time: about 28 min of

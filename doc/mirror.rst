@@ -6,7 +6,7 @@ mirror of 5 V devices with one reference branch and one or more output branches,
 in one or more rows, with dummy fingers at each row end and a guard ring. It takes
 the finger strip, gate contacts, ring and routing of the pair generator. The
 amplifier's folding sinks, cascode loads and tail sources come from it, and so do
-the auxiliary pair's tail and mirror, the two cascode bias diodes and the main
+the auxiliary pair's tail and mirror, the load's cascode bias diode and the main
 amplifier's class-A output stage (mirror_nout and mirror_pdrv).
 
 Structure
@@ -44,15 +44,15 @@ share their drain, so each branch faces left as often as right.
   at the middle of the array, which also carries its port label.
 - A finger narrower than its stack of buses has its column metal1 and gate
   endcaps carried past the diffusion, and the gate bars move out with them, as in
-  the pair generator. diode_ncn is the only cell drawn this way.
+  the pair generator.
 - When the middle of the array would lie 15 um or more from the ring's contacts
   (LU.2 and LU.3), a tap strip is drawn between every two rows and joined to the
   ring's sides. Of the cells below only mirror_nfold needs them.
 
 A ratio of one part (``-ratio {1}``) draws the reference alone. The fingers are
 diode-connected between dummies inside the ring, and the ports are IN and the
-supply. diode_ncn and diode_pcp set the gate voltages of the folding cascode and
-of the load's cascode from the bias currents (see Bias diodes below).
+supply. diode_pcp sets the gate voltage of the load's cascode from its bias
+current (see Bias diodes below).
 
 ``-gate 1`` draws branch 0 as a plain device rather than a diode: its drain is
 the port D, and the gates (the mirror gates with cascodes) are joined by their
@@ -62,102 +62,27 @@ part this is a plain device array, which mirror_pdrv, the main amplifier's outpu
 driver, uses. Any value but 0 or 1 is refused. With ``-gate 0``, the default, every
 cell draws as before the option existed.
 
+``-split 1`` takes the reference's cascode gates to a port VCR of their own, while
+the outputs' cascode gates stay on VC, so that the folding sinks can hold their
+drains higher than the reference's window allows (doc/azamp.rst, Cascode bias).
+The ports are then IN, OUT1, OUT2, VC, VCR, X1, X2 and the supply. In each row the
+VC bar is drawn in pieces around the reference's unit and joined by a metal1
+strap over its gates, and the reference's cascode gates run on down to a VCR bar
+one poly space lower. Every row moves 0.54 um further apart for it, so the rows
+keep one pitch and the common centroid. It needs ``-cascode 1``, and any value but
+0 or 1 is refused. With ``-split 0``, the default, every cell draws as before.
+
 Bias diodes
 -----------
 
-The folding cascode's diode was one 0.625/4 um device (XCN) and the load
-cascode's one 1.67/6 um device (XCP), both off the 10 nm grid. They were first
-drawn as two 0.5/6.4 um and two 0.84/6 um fingers, the same W/L, but the kit's
-models do not scale with W/L alone: the finger width moves the threshold, and a
-0.84 um pfet finger falls in another model bin than 1.67 um. The first diode_ncn gave
-up to 52 mV more Vgs than XCN and the first diode_pcp up to 58 mV less Vsg than
-XCP (design review C13), and the main amplifier's folding reference cascode has
-only 0.03 V of margin at tt. ``tclsh study/diodes/run.tcl`` reads Vgs of the old
-devices and of finger shapes in ``study/diodes/diodes.spice`` on the kit's
-models: nfet_g5v0d10v5 at 9.375 uA (the nulling amplifier's bias) and 12.5 uA
-(the main amplifier's), pfet_g5v0d10v5 at 10 uA, at tt (27 C, 5 V), ss_hot
-(ss, 125 C, 4.5 V), ff_cold (ff, -40 C, 5.5 V) and tt_150c (tt, 150 C, 5 V). The
-shapes kept there were chosen from a sweep of finger width in 10 nm steps with
-the length in 10 nm steps about the one that matches at tt; fingers keep the
-old device's width (0.62 and 1.58 um against 0.625 and 1.67) and roughly twice its
-length, in pairs that share a drain. Four fingers match worse (8.9 and 18.4 mV).
-
-The table is from ``tclsh study/diodes/run.tcl`` on commit 6fde1fa (ngspice-45),
-Vgs of the old device in V and of the others less the old device's in mV.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Diode, current
-     - Shape (W/L, um)
-     - tt
-     - ss_hot
-     - ff_cold
-     - tt_150c
-   * - ncn, 9.375 uA
-     - old: 1 x 0.625/4
-     - 1.9784 V
-     - 2.2538 V
-     - 1.7854 V
-     - 2.1961 V
-   * - 
-     - first: 2 x 0.5/6.4
-     - +20.5
-     - +45.2
-     - +6.1
-     - +23.2
-   * - 
-     - chosen: 2 x 0.62/7.9
-     - +0.3
-     - +0.1
-     - +0.5
-     - +2.4
-   * - ncn, 12.5 uA
-     - old: 1 x 0.625/4
-     - 2.1716 V
-     - 2.5110 V
-     - 1.9371 V
-     - 2.4546 V
-   * - 
-     - first: 2 x 0.5/6.4
-     - +21.9
-     - +52.0
-     - +5.0
-     - +26.4
-   * - 
-     - chosen: 2 x 0.62/7.9
-     - -3.0
-     - -2.8
-     - -3.0
-     - -0.5
-   * - pcp, 10 uA
-     - old: 1 x 1.67/6
-     - 2.6140 V
-     - 2.8359 V
-     - 2.4174 V
-     - 2.8053 V
-   * - 
-     - first: 2 x 0.84/6
-     - -40.7
-     - -5.8
-     - -58.5
-     - -37.5
-   * - 
-     - chosen: 2 x 1.58/11.16
-     - +1.9
-     - +2.0
-     - +0.1
-     - -2.2
-
-The chosen shapes stay within 3.0 mV (ncn) and 2.2 mV (pcp) of the old devices
-at every point. The ncn diode's remaining error has the two currents on either
-side of zero (its Vgs rises a little more slowly with current than XCN's), so a
-longer finger would help one current and hurt the other. The neighbours in the
-deck, 0.61/7.77 and 0.63/8.05 (3.3 and 3.6 mV), and for pcp 1.56/11.02 and
-1.60/11.30 (2.3 and 2.6 mV), do about as well. The diodes are wider than before
-(34.6 and 48.3 um against 28.6 and 27.7 um), and in azamp_null the sinks' diode
-now stands 0.94 um left of the load's edge, 1.56 um from the sinks' ring, so that
-it stays clear of the load's VC riser (``layout/azamp_null.tcl``).
+diode_pcp biases the load's cascodes: two 3.9/11.16 um fingers at 10 uA, which
+hold the load's mirror devices 0.12 V or more above their saturation voltage from
+ss_cold to 125 C, with the load's fingers at a W/L of 5. The folding cascode's
+diode_ncn is gone, because the sinks' cascodes are now biased by resistors. The
+earlier shapes of both diodes, chosen to match the single 0.625/4 and 1.67/6 um
+devices they replaced (design review C13), are kept in ``study/diodes``, which
+reads them as it did on commit 6fde1fa. The cascode bias and its margins are in
+the signal path's note (doc/azamp.rst, Cascode bias).
 
 The centroid and dummy checks read a mirror as they read a pair. The centroid
 check groups fingers by their drain and source nets, so a cascoded branch is two
@@ -176,9 +101,7 @@ set by (gm/Id) sqrt(2) A_VT / sqrt(W L n), with A_VT of 8.2 mV um for
 nfet_g5v0d10v5 and 12 mV um for pfet_g5v0d10v5, and each cell is drawn to about
 0.3 % sigma against the own rows' 0.5 %. The PMOS cells use long gates, because a
 lower gm/Id buys matching without more area. Areas are those of the sign-off run
-named under Figures, but for diode_ncn, diode_pcp, mirror_nout and mirror_pdrv,
-whose areas are from ``signoff run signoff/primitives.toml --only drc,lvs,pex``
-on commit 6fde1fa.
+named under Figures.
 
 .. list-table::
    :header-rows: 1
@@ -195,18 +118,18 @@ on commit 6fde1fa.
      - nfet_g5v0d10v5
      - 2 + 8 + 8 (10/4)
      - 1:4:4
-     - yes
+     - yes, the reference's on VCR
      - 3 (BCC, BAB, CCB), tap strips between
      - 31.25 in, 125 each out
-     - 2349
+     - 2423
    * - mirror_pload
      - pfet_g5v0d10v5
-     - 4 + 4 (10/6)
+     - 8 + 8 (15/6)
      - 1:1
      - yes
-     - 2 (AB, BA)
-     - 65 in, 65 out
-     - 1625
+     - 4 (AB, BA, AB, BA), tap strips between
+     - 42.5 in, 42.5 out
+     - 4603
    * - mirror_ptail
      - pfet_g5v0d10v5
      - 2 + 8 + 8 (6/6)
@@ -219,9 +142,9 @@ on commit 6fde1fa.
 With cascodes every finger count doubles, because each mirror finger has a
 cascode finger of the same size. The centroid check needs one finger size a cell.
 
-The cells of the nulling amplifier's auxiliary path take the total sizes of the
-devices they replace in azamp_null, and the cascode bias diodes the old devices'
-Vgs (see Bias diodes). mirror_nout and mirror_pdrv are the main amplifier's
+The cells of the nulling amplifier's auxiliary path took the total sizes of the
+devices they replaced in azamp_null. The aux tail was since redrawn in 5/2 um
+fingers of the same gate area, for the margin of its drain at ss_hot_rlow. mirror_nout and mirror_pdrv are the main amplifier's
 output sink and driver, for its layout. No bench of their own measures them.
 
 .. list-table::
@@ -236,11 +159,11 @@ output sink and driver, for its layout. No bench of their own measures them.
      - Area (um2)
    * - mirror_ntaux
      - nfet_g5v0d10v5
-     - 2 + 8 (2.5/4)
+     - 2 + 8 (5/2)
      - 1:4
      - 1 (BBABB)
-     - XTR1, XTA1 to XTA4 (5/4 each)
-     - 268
+     - XTR1, XTA1 to XTA4 (5/4 each), by gate area
+     - 222
    * - mirror_paux
      - pfet_g5v0d10v5
      - 4 + 4 (2.5/2)
@@ -248,20 +171,13 @@ output sink and driver, for its layout. No bench of their own measures them.
      - 1 (ABBA)
      - XDA1, XDA2, XOA1, XOA2 or the B side's (5/2 each)
      - 134
-   * - diode_ncn
-     - nfet_g5v0d10v5
-     - 2 (0.62/7.9)
-     - 1
-     - 1
-     - XCN (0.625/4), by Vgs
-     - 117
    * - diode_pcp
      - pfet_g5v0d10v5
-     - 2 (1.58/11.16)
+     - 2 (3.9/11.16)
      - 1
      - 1
-     - XCP (1.67/6), by Vsg
-     - 211
+     - XCP (1.67/6), redrawn for the load of W/L 5
+     - 323
    * - mirror_nout
      - nfet_g5v0d10v5
      - 2 + 16 (5/2)
@@ -283,7 +199,7 @@ output sink and driver, for its layout. No bench of their own measures them.
    * - Cell
      - Ports
    * - mirror_nfold
-     - IN, OUT1, OUT2, VC, X1, X2, VSS
+     - IN, OUT1, OUT2, VC, VCR, X1, X2, VSS
    * - mirror_pload
      - IN, OUT1, VC, X1, VDD
    * - mirror_ptail
@@ -292,8 +208,6 @@ output sink and driver, for its layout. No bench of their own measures them.
      - IN, OUT1, VSS
    * - mirror_paux
      - IN, OUT1, VDD
-   * - diode_ncn
-     - IN, VSS
    * - diode_pcp
      - IN, VDD
    * - mirror_nout
@@ -319,22 +233,24 @@ error moves only the bias and is printed beside it as ``ref_error_pct``.
      - Cascode gate
    * - mirror
      - VDD/2
-     - 1.8 V
+     - 2.1 V (VC), 1.7 V (VCR)
    * - load
      - VDD/2
-     - VDD - 2.8 V
+     - VDD - 2.05 V
    * - tail
      - VDD - 1 V, near the input pair's sources
      - none
 
 The output resistance is read from two operating points 0.1 V either side of the
-held output voltage.
+held output voltage. The cascode gates and the load's 42.5 uA are those of the
+amplifiers at tt (``core_op`` of ``study/crossings``), while the mirror bench keeps
+its reference at 31.25 uA.
 
 Figures
 -------
 
 The figures below come from ``signoff run signoff/primitives.toml`` on commit
-fd00ce1 (2026-12-23), with mirror_nfold and mirror_ptail in three rows, on the
+900a7c1 (SIGNOFF PASS), on the
 extracted netlists with wiring resistance. The sigma rows use the 30 fixed-seed
 samples at tt. The layout rows are mirror_error_layout (locked) and our own
 load_error_layout and tail_error_layout, all at most 0.2 %. The sigma rows are
@@ -350,36 +266,36 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - ff_cold
    * - mirror: sink-to-sink error, no mismatch (%)
      - 0.030
-     - 0.023
-     - 0.037
+     - 0.024
+     - 0.036
    * - mirror: reference-to-sink error (%)
-     - 0.13
-     - 0.14
-     - 0.15
+     - 2.60
+     - 4.07
+     - 1.97
    * - mirror: sink current (uA)
-     - 125.2
-     - 125.2
-     - 125.2
+     - 128.3
+     - 130.1
+     - 127.5
    * - mirror: X, the mirror devices' drain (V)
-     - 0.487
-     - 0.496
-     - 0.486
+     - 0.713
+     - 0.718
+     - 0.715
    * - mirror: output resistance (MOhm)
-     - 75.8
-     - 37.1
-     - 53.0
+     - 444
+     - 109
+     - 242
    * - load: output-to-input error, no mismatch (%)
-     - 0.014
-     - 0.056
-     - 0.007
+     - 0.009
+     - 0.010
+     - 0.010
    * - load: source-drain voltage of the mirror devices (V)
-     - 0.774
-     - 0.756
-     - 0.808
+     - 0.530
+     - 0.581
+     - 0.508
    * - load: output resistance (MOhm)
-     - 97.2
-     - 16.3
-     - 238.5
+     - 309
+     - 274
+     - 336
    * - tail: tail-to-tail error, no mismatch (%)
      - 0.030
      - 0.025
@@ -405,8 +321,8 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - 0.35
      - 1 and 0.5
    * - load_budget_sigma
-     - 0.236
-     - 0.26
+     - 0.358
+     - 0.35
      - 0.5
    * - tail_budget_sigma
      - 0.253
@@ -414,15 +330,15 @@ load_budget_sigma and tail_budget_sigma (0.5 %, design review C3).
      - 0.5
 
 The hand estimates take gm/Id from a one-device operating point at tt in a deck
-that was not kept (5.4 /V for the sinks, 2.4 /V for the load, 2.7 /V for the
-tails).
-
-The load's mirror devices sit only about 0.1 V above their saturation voltage at
-ss_hot with the bench's cascode gate. The amplifier's cascode bias must keep at
-least that margin.
+that was not kept (5.4 /V for the sinks, 2.7 /V for the tails). The load's
+estimate takes gm/Id from ``core_op`` at tt (235 uS over 42.7 uA, 5.5 /V) with
+A_VT of 12 mV um over eight 90 um2 fingers a side. Its lower overdrive, which the
+load needs for its saturation window, costs the matching that the larger area
+buys back.
 
 ``checks/mirror_ratio.tcl`` holds the current ratio at tt against the drawn width
-ratio of 4, within 5 %, for mirror_nfold (X1 against the reference's X, 4.005)
+ratio of 4, within 5 %, for mirror_nfold (X1 against the reference's X, 4.10,
+because the reference's drain now sits lower than the sinks', see ``-split``)
 and mirror_ptail (OUT1 against IN, 3.971). The tails read 0.7 % low because the
 reference's source-drain voltage is its gate voltage, 1.69 V, and the tails' is
 1 V.

@@ -46,7 +46,12 @@ The unit is 2.85/33.8 um, about 4 kOhm at tt. The 2R value is the architecture's
 starting value, and the bias resistor is two units in series until the sizing
 script sets the bias core. Areas are those of the sign-off run named under
 Figures, but resarray_rz's, which is from ``signoff run signoff/primitives.toml
---only drc,lvs,pex`` on commit 6fde1fa.
+--only drc,lvs,pex`` on commit 6fde1fa, and those of the three cascode bias
+resistors, which are from ``signoff run signoff/primitives.toml`` on commit
+900a7c1. These carry the folding sinks' reference current, which follows the
+bias core as T/R, so their drops follow T and not the resistor corner
+(doc/azamp.rst, Cascode bias). Their values are not benched on their own, since
+no row bounds them and the amplifiers' margins read their effect.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +80,24 @@ Figures, but resarray_rz's, which is from ``signoff run signoff/primitives.toml
      - DAD
      - A, B, VSS
      - 522
+   * - resarray_cas
+     - A-B, 16 kOhm, between the folding sinks' output and reference cascode gates (XRCAS)
+     - 4 in series
+     - DAAAAD
+     - A, B, VSS
+     - 945
+   * - resarray_fold_main
+     - A-B, about 22 kOhm of 2.85/31.5 um units, from the main amplifier's reference cascode gate to its mirror gates (XRFOLD)
+     - 6 in series
+     - DAAAAAAD
+     - A, B, VSS
+     - 1161
+   * - resarray_fold_null
+     - A-B, 28 kOhm, the same in the nulling amplifier
+     - 7 in series
+     - DAAAAAAAD
+     - A, B, VSS
+     - 1368
 
 The unit's value follows from the kit's model. At tt the head is
 345.83 Ohm / (W_eff + 0.1558 um) = 115 Ohm and the body

@@ -45,12 +45,13 @@ and are never edited here.
 | ccpair_naux | NMOS auxiliary pair, common source, 4 fingers of 0.5/4 um a side | 2, cross-coupled |
 | ccpair_p1row | PMOS pair, split sources, 8 fingers of 5/1 um a side, two dummies at each end | 1 |
 | mirror_nfold | NMOS folding mirror with cascodes, 1:4:4, 10/4 um fingers, tap strips between the rows, the reference's cascode gate on VCR | 3, reference in the centre |
-| mirror_pload | PMOS cascode load, 1:1, 30/6 um fingers | 2, cross-coupled |
+| mirror_pload | PMOS cascode load, 1:1, eight 15/6 um fingers a branch | 4, cross-coupled |
 | mirror_ptail | PMOS tail mirror, 1:4:4, 6/6 um fingers | 3, reference in the centre |
 | mirror_ntaux | NMOS tail of the auxiliary pair, 1:4, 5/2 um fingers | 1 |
 | mirror_paux | PMOS mirror of the auxiliary pair, 1:1, 2.5/2 um fingers | 1 |
 | mirror_nout | NMOS output sink of the main amplifier, 1:8, 5/2 um fingers, two a 10/2 um unit | 3, reference in the centre |
 | mirror_pdrv | PMOS output driver of the main amplifier, two 10/1 um fingers, gate on its own port G | 1 |
+| diode_pcp | PMOS bias diode of the load cascode, two 3.9/11.16 um fingers | 1 |
 | holdsw | PMOS hold switch, two 2/0.5 um fingers around one minimum held diffusion | 1 |
 | resarray_2r | 2R, two 1 kOhm halves A-M and B-M, each four 2.85/33.8 um res_high_po units in parallel, a dummy at each end | 1 |
 | resarray_bias | bias resistor, two of the same units in series, a dummy at each end | 1 |
@@ -61,7 +62,7 @@ and are never edited here.
 | mimarray_hold | hold capacitor CN and reference CRN, 20 pF each of 64 cap_mim_m3_1 units of 12.35 um, in a ring of dummy units | 8 |
 | mimarray_comp | compensation capacitor, 12.19 pF of 39 such units, in a ring of dummy units | 3 |
 
-Every pair and mirror has a dummy finger at each row end (gate, source and
+Every pair, mirror and diode has a dummy finger at each row end (gate, source and
 drain on the supply) and a guard ring: n-tap in the n-well (VDD) around PMOS, p-tap
 (VSS) around NMOS. Ports are labelled on metal3 risers, the supply on the ring's
 metal1. The hold switch has its ring and its ports on metal1. The resistor and
