@@ -625,6 +625,105 @@ tied to VREF through 1 GOhm. ``sizing/azsize.tcl`` holds the same list to
      - 
      - 
 
+Figures after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is the extracted amplifiers of commit 17d5a3e (C_C of 36 units, the old
+diodes) from ``signoff run signoff/azamp.toml`` there, with the nulling
+amplifier's figures of commit 2fdafce and idd_ma on the schematic core of 2fdafce.
+After is ``signoff run signoff/azamp.toml`` on commit 900a7c1 (SIGNOFF OPEN, every
+open item on ``signoff/pending``, every own row met), extracted with "rc", and
+idd_ma on the schematic core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - ss_hot, before / after
+     - ff_cold, before / after
+   * - main_gain (dB)
+     - 103.60 / 100.80
+     - 99.60 / 102.44
+     - 83.59 / 82.56
+   * - null_gain (dB)
+     - 94.95 / 93.38
+     - 89.14 / 90.04
+     - 89.40 / 88.39
+   * - main_range (mV)
+     - 24.63 / 24.58
+     - 32.03 / 32.07
+     - 19.69 / 19.63
+   * - null_range (mV)
+     - 24.64 / 24.59
+     - 31.97 / 32.00
+     - 19.72 / 19.66
+   * - main_offset_layout (mV)
+     - 0.012 / 0.041
+     - 0.016 / 0.008
+     - 0.064 / 0.279
+   * - null_offset_layout (mV)
+     - 0.065 / 0.161
+     - 0.072 / 0.054
+     - 0.385 / 0.739
+   * - main_ugb (MHz)
+     - 3.64 / 3.42
+     - 2.89 / 2.76
+     - 4.71 / 4.44
+   * - main_pm (deg)
+     - 75.5 / 75.2
+     - 79.4 / 80.2
+     - 69.5 / 68.7
+   * - main_slew (V/us)
+     - 6.04 / 5.87
+     - 5.31 / 5.44
+     - 6.70 / 6.39
+   * - core_az idd_ma, schematic
+     - 0.822 / 0.807
+     - 0.878 / 0.860
+     - 0.802 / 0.788
+
+- The supply falls by the two removed ports, 12.5 and 9.375 uA at tt, and
+  little else.
+- The ranges hold within 0.3 %. At 150 C they read 33.9 to 35.0 mV (main) and
+  33.9 to 35.0 mV (nulling), under 40 mV.
+- The 30-sample 3 sigma at tt is 4.24 mV (main) and 4.71 mV (nulling), against
+  8.3 mV.
+- The drawn offset grows at ff_cold, where the nulling amplifier reads 0.739 mV
+  against the 1 mV row. The schematic reads 0.715 mV there (``signoff sim
+  signoff/azamp.toml ol_null --corner ff_cold --schematic`` on commit a317604), so
+  it belongs to the circuit, not the wiring. Its cause has not been separated by
+  a run. A likely one is that the load's two sides now differ more in drain
+  voltage than they did, since the diode side sits about 1 V below VDD and the
+  output side at VREF.
+- The slew at ss_hot rises, because C_C has 39 units where it had 36 and the
+  load is larger. The crossings stay short of 5 V/us on the schematic, 4.25 at
+  ss_cold and 4.52 at ff_cold_rhigh (``signoff sim --schematic`` on commit
+  d40ac33).
+
+At ss_hot_rlow, on the extracted cells (``signoff sim
+study/crossings/crossings.toml BENCH --corner ss_hot_rlow --samples 0`` on commit
+a317604), and at 150 C there (``--at temp=150``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_rlow
+     - ss_hot_rlow, 150 C
+   * - main_gain (dB)
+     - 100.51
+     - 98.43
+   * - null_gain (dB)
+     - 88.80
+     - 87.60
+   * - main_range, null_range (mV)
+     - 31.70, 31.68
+     - 33.55, 33.57
+   * - main_ugb (MHz), main_pm (deg)
+     - 3.69, 62.2
+     - 3.58, 61.9
+
 Port currents
 ~~~~~~~~~~~~~
 
@@ -901,6 +1000,9 @@ netlist, on a flat one with split nets and on Magic's own extraction of
 
 Figures at the corners
 ----------------------
+
+The figures of this section and of the layout sections below predate the
+cascode repair. Those of the repaired amplifiers are under Cascode bias.
 
 From ``signoff run signoff/azamp.toml`` on commit 2fdafce (SIGNOFF OPEN). The
 nulling amplifier's open-loop figures are of its extracted layout, every other
