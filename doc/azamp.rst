@@ -692,10 +692,14 @@ idd_ma on the schematic core.
 - The drawn offset grows at ff_cold, where the nulling amplifier reads 0.739 mV
   against the 1 mV row. The schematic reads 0.715 mV there (``signoff sim
   signoff/azamp.toml ol_null --corner ff_cold --schematic`` on commit a317604), so
-  it belongs to the circuit, not the wiring. Its cause has not been separated by
-  a run. A likely one is that the load's two sides now differ more in drain
-  voltage than they did, since the diode side sits about 1 V below VDD and the
-  output side at VREF.
+  it belongs to the circuit, not the wiring (0.361 mV on the schematic of commit
+  b7510f9, before the repair). On the schematic it reaches 0.793 mV at fs_cold
+  and 0.785 mV at ff_cold_rhigh, crossings that CI does not run. A probe with
+  RCAS of six units in place of four, which lifts the sinks' drains by another
+  0.2 V, read 0.568 mV at ff_cold, 0.633 mV at fs_cold and 0.628 mV at
+  ff_cold_rhigh, with 2 dB more gain and no margin under 0.117 V, so the sinks'
+  output resistance carries much of it. The probe was a working copy of commit
+  a317604 and is not adopted here.
 - The slew at ss_hot rises, because C_C has 39 units where it had 36 and the
   load is larger. The crossings stay short of 5 V/us on the schematic, 4.25 at
   ss_cold and 4.52 at ff_cold_rhigh (``signoff sim --schematic`` on commit
