@@ -77,14 +77,15 @@ are laid out, so `signoff run signoff/azamp.toml` judges their DRC, LVS and
 extraction and holds the ol_null, ol_main, main_loop and main_slew rows to the
 extracted netlists. The switches and the core have no layout yet, so their rows
 are held to the schematic (the items ROW/schematic) and listed in
-`signoff/pending` until the layouts exist. The sizes below are from
-`signoff run signoff/azamp.toml` on commit 17d5a3e.
+`signoff/pending` until the layouts exist. The sizes below are the built cells'
+boxes on commit 900a7c1, whose areas `signoff run signoff/azamp.toml` gave as
+6,685, 18,054 and 43,917 um2.
 
 | cell | content | layout |
 |---|---|---|
-| azamp_input | input stage: primary pair, 2R, tail, auxiliary pair with its tail and mirrors | 125.3 x 51.6 um |
-| azamp_null | nulling amplifier, folded cascode with its auxiliary input across 2R | 129.8 x 91.8 um |
-| azamp_main | main amplifier, the same input stage and folded cascode with a class-A output stage and Miller compensation | 333.5 x 91.8 um |
+| azamp_input | input stage: primary pair, 2R, tail, auxiliary pair with its tail and mirrors | 125.3 x 53.1 um |
+| azamp_null | nulling amplifier, folded cascode with its auxiliary input across 2R | 129.8 x 138.5 um |
+| azamp_main | main amplifier, the same input stage and folded cascode with a class-A output stage and Miller compensation | 346.7 x 126.1 um |
 | azamp_switch | S1, S2 and the two reference switches, six `holdsw` | none yet |
 | azamp_core | both amplifiers, the switches and the four hold capacitors (two `mimarray_hold`) | none yet |
 
@@ -128,7 +129,7 @@ patch with its amplifier and runs `checks/fault_scope.tcl` on them:
 | flow/draw.tcl, flow/flatten.tcl | Magic drivers used by the Makefile |
 
 Our own checks, which `signoff` does not make, run on every built pair, mirror
-(centroid, dummies), on every primitive (ring) and on the hold switch
+and diode (centroid, dummies), on every primitive (ring) and on the hold switch
 (held node). A block (azamp_input, azamp_null, azamp_main) draws no device of its own, only
 instances of primitives and their wiring, so its devices are judged through the
 primitives it places. The checks read one array or one ring a cell and cannot
