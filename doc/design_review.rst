@@ -464,7 +464,11 @@ that reviewer's own decks. G4 is closed by the cascode repair.
        include their wiring, 32 % over their primitives' boxes, so the plan's 50 %
        routing share counts it twice. The main amplifier landed at 30,709 um2,
        of which C_C takes 12,879 um2, so 17,830 um2 against the 12,000 um2
-       line (design note, the main amplifier's area).
+       line (design note, the main amplifier's area). The cascode repair of C17
+       takes them to 18,054 um2 (nulling) and 43,917 um2 (main, 30,132 um2
+       without C_C of 39 units), from ``signoff run signoff/azamp.toml`` on
+       commit 900a7c1. The two amplifiers and four hold capacitors then take
+       about 126,600 um2 before the bias, clock, switches and top-level wiring.
      - The area budget is restated from the measured blocks when the whole
        amplifier is laid out. The total stays near 0.19 mm2, far from the 0.3 mm2
        row.
