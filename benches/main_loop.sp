@@ -3,6 +3,10 @@ Main amplifier loop gain as a follower into CL and RL
 .param vref={vdd/2}
 .include azbias.spice
 
+* KLU, because the extracted amplifier holds some 23,000 wiring resistors, on
+* which the default sparse solver takes three to four times as long
+.option klu
+
 vsup vdd 0 {vdd}
 vref vref 0 {vref}
 bitail itail 0 i={12.5u*v(s)}

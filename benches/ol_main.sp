@@ -3,6 +3,10 @@ Main amplifier open-loop gains, offset and correction range, into CL and RL
 .param vref={vdd/2}
 .include azbias.spice
 
+* KLU, because the extracted amplifier holds some 23,000 wiring resistors, on
+* which the default sparse solver takes three to four times as long
+.option klu
+
 vsup vdd 0 {vdd}
 bitail itail 0 i={12.5u*v(s)}
 bisink vdd isink i={25u*v(s)}
