@@ -1,6 +1,6 @@
 * Cascode bias resistor, four 4 kOhm units in series, the unit of 2R
-* Each amplifier takes two: one between the load's mirror gates and its cascode
-* gates, one between the folding sinks' cascode gates and their reference's.
+* It sits between the folding sinks' output cascode gates and their reference's
+* cascode gate.
 .subckt resarray_cas A B VSS
 X1 A N1 VSS sky130_fd_pr__res_high_po_2p85 l=33.8
 X2 N1 N2 VSS sky130_fd_pr__res_high_po_2p85 l=33.8

@@ -443,8 +443,9 @@ the load's cascodes take their gate from a diode.
   15/6 um fingers a branch, a W/L of 5, twice that of the old 10/6 um fingers a
   branch of four.
 
-The reference's drain sits I RFOLD above its cascode's Vgs and the sinks' drains
-I RCAS higher. The core's current goes as T/R and the resistors as R, so each drop
+The reference's drain sits I RFOLD above the mirror gates less the amount by
+which its cascode's Vgs exceeds theirs (0.41 V against an I RFOLD of 0.56 V in
+the main amplifier at tt), and the sinks' drains about I RCAS higher. The core's current goes as T/R and the resistors as R, so each drop
 is proportional to absolute temperature and free of the resistor corner, as the
 drain voltage that keeps a device in saturation roughly is. The reference's
 cascode takes a gate of its own because its window is the narrow one: the
@@ -728,6 +729,23 @@ a317604), and at 150 C there (``--at temp=150``):
      - 3.69, 62.2
      - 3.58, 61.9
 
+Limits of the scheme
+~~~~~~~~~~~~~~~~~~~~
+
+The margins above are held at the specification's corners and crossings and its
+150 C point, with ideal port currents and the held nodes at VREF. The review of
+the repair (design review D1 to D5) found where they run out:
+
+- The load's diode-side cascode keeps 0.069 V at fs, 125 C, R low and goes
+  0.022 V into triode at fs, 150 C, because diode_pcp's Vsg rises with
+  temperature. No row fails there.
+- The windows take about 4 % of error in ISINK or ICP, so the bias block must
+  deliver each within about 3 % at every corner, its own mismatch included.
+- The aux tail's margin falls under 0.1 V once a held node sits 0.28 V under
+  VREF at ss_hot_rlow.
+- About 0.5 V/us of the slew at ss_hot comes from the sinks' VC node moving
+  under the step, so the bias block must not decouple ISINK.
+
 Port currents
 ~~~~~~~~~~~~~
 
@@ -1005,8 +1023,9 @@ netlist, on a flat one with split nets and on Magic's own extraction of
 Figures at the corners
 ----------------------
 
-The figures of this section and of the layout sections below predate the
-cascode repair. Those of the repaired amplifiers are under Cascode bias.
+The figures of this section and of the sections below, but for the floorplans
+and areas of the layout sections, predate the cascode repair. Those of the
+repaired amplifiers are under Cascode bias.
 
 From ``signoff run signoff/azamp.toml`` on commit 2fdafce (SIGNOFF OPEN). The
 nulling amplifier's open-loop figures are of its extracted layout, every other
@@ -1145,7 +1164,8 @@ azamp_core from the configuration's schematic list before and after, and fails
 unless every device that was added, removed or changed lies under the
 amplifier's instance (XNULL or XMAIN). A patch that changes no device fails too.
 Its cases include a cut of azamp_input's 2R and a change of one finger of
-diode_ncn, which both amplifiers place, and which both amplifiers' instances see.
+mirror_pload (``load_finger_long.patch``, diode_ncn's finger before the cascode
+repair), which both amplifiers place, and which both amplifiers' instances see.
 
 .. list-table::
    :header-rows: 1

@@ -52,6 +52,11 @@ Rows G1 to G5 restate the review of the whole amplifier's plan ("Design review o
 the plan", section "Review of the whole amplifier's plan"), whose figures come from
 that reviewer's own decks. G4 is closed by the cascode repair.
 
+The cascode repair of C17 changes how both amplifiers bias their cascodes. One
+fresh reviewer read it against the plan, reran the design note's margins and ran
+decks of its own, not kept, and raised D1 to D6. Figures quoted from its decks
+say so.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 34 30 22
@@ -526,7 +531,8 @@ that reviewer's own decks. G4 is closed by the cascode repair.
        fingers of W/L 5 (eight 15/6 um a branch) and diode_pcp is redrawn, and the
        aux tail has 5/2 um fingers. The least margin is now 0.119 V (the load's
        diode side at ff_cold_rhigh) and 0.086 V at 150 C (design note, Cascode
-       bias, on commit 900a7c1).
+       bias, on commit 900a7c1). Points outside the specification's, and the
+       tolerances that the bias block must keep, are D1 to D5.
      - Closed. ``sizing/azsize.tcl`` judges every device's margin at the ten
        points in CI (``make check-sizing``), with cases just inside and past both
        bounds in ``tests/sizing.test``. ``core_op`` of ``study/crossings`` prints
@@ -631,6 +637,73 @@ that reviewer's own decks. G4 is closed by the cascode repair.
      - Not built. ``tests/inject.test`` and ``tests/bench_control.test``, and the
        follower against the recorded -14.51 uV at tt, in the whole amplifier's
        work item. ``azamp:*`` in ``signoff/pending``
+   * - D1
+     - medium
+     - Raised by the review of the cascode repair. diode_pcp is deep in strong
+       inversion, so its Vsg rises with temperature while the centre of the
+       load's window falls. At points outside the specification's corners and
+       crossings the load's diode-side cascode loses its margin: 0.069 V at fs,
+       125 C, R low (4.5 V), -0.022 V at fs, 150 C, and 0.023 V at ff_cold at
+       150 C, one of the points of offset_150c (``core_op`` with ``--at``, the
+       reviewer's runs on commit 5639b8f). No row fails there: ol_null
+       92.8 dB, core_az 16.5 uV and the injections under 25 uV at fs, 150 C.
+     - The crossings and the sizing's points take fs hot with R low and 150 C at
+       ff and fs, and the load's cascode gate is derived so that the load's drain
+       follows its own Vdsat plus a constant (about 0.15 V), or the design note
+       states that this cascode runs in triode at fs and 150 C with these
+       figures.
+     - Not built. ``study:crossings`` in ``signoff/pending``. The design note's
+       Cascode bias section gives the figures.
+   * - D2
+     - medium
+     - Raised by the same review. The windows tolerate about 4 % of error in ISINK
+       or ICP: ISINK or ICP 5 % high takes the least margin to 0.095 V
+       (ff_cold_rhigh) and 0.097 V (ff_hot_low), 10 % to 0.072 V, and ICP 20 % high
+       to -0.046 V at 150 C. A plain 10/4 um mirror already errs by 2 to 4 % from
+       Vds alone.
+     - Each port current gets a tolerance against the replica, about 3 % with the
+       bias block's 3 sigma mismatch and the resistor gradient, and the bias
+       block's bench prints the delivered ratios at every corner and crossing.
+     - Not built. The bias block's work item, ``azamp:*`` in ``signoff/pending``.
+   * - D3
+     - low
+     - Raised by the same review. With one aux input at its held voltage below
+       VREF and the other at VREF, the main amplifier's aux tail keeps 0.110 V at
+       ss_hot_rlow with the held node 0.25 V low and 0.056 V at 0.45 V low (0.022 V
+       at 150 C), while the held swing there is about 0.45 V. The range bench
+       steers both inputs at once and cannot see it. The one-sided range is still
+       25 mV or more.
+     - The margins are read with the held node at VREF less alpha times 10 mV,
+       the range also with one input at VREF, and the aux tail sized for the held
+       node's low end.
+     - Not built. The sizing's margin list and ol_main, ol_null. This row
+       carries it.
+   * - D4
+     - low-medium
+     - Raised by the same review. The nulling amplifier's offset with no mismatch
+       went from 0.362 to 0.715 mV at ff_cold on the schematic (0.739 mV
+       extracted, 0.816 mV at fs_cold), against the 1 mV of null_offset_layout,
+       which leaves about 0.2 mV to catch a layout error. The reviewer traced much
+       of it to the diode-side folding cascode's impact ionisation, whose drain now
+       sits higher (225 nA against 111 nA over eight fingers at ff_cold).
+     - The layout rows judge extracted less schematic, and the offset budget
+       carries the built-in offset of up to 0.82 mV.
+     - Not built. ``null_offset_layout`` in CI at the corners holds the whole
+       figure. The design note gives both views at the cold points.
+   * - D5
+     - low
+     - Raised by the same review. About 0.5 V/us of the slew at ss_hot comes from
+       the sinks' VC node moving under the step. With 20 pF on ISINK the extracted
+       main_slew reads 5.17 V/us at ss_hot against 5.44.
+     - The bias block must not decouple ISINK, or the compensation rule takes the
+       slew with VC held.
+     - Not built. The bias block's work item, ``azamp:*`` in ``signoff/pending``.
+   * - D6
+     - low
+     - Raised by the same review. Stale text in the sizing note, a cell comment
+       and the design note after the load's bias went back to a diode.
+     - Mended.
+     - The sizing note and the design note as mended with these rows.
 
 Rules for built parts
 ---------------------

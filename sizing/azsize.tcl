@@ -1603,7 +1603,7 @@ proc azsize::devices_table {root results} {
     lset rows 0 end "[lindex $rows 0 end], [format %g $main] uA (main) and [format %g $null] uA (nulling)"
     lset rows 1 end "[lindex $rows 1 end], [format %g [expr {[setting main_tail] * 1e6}]] uA and [format %g [expr {[setting null_tail] * 1e6}]] uA"
     lset rows 2 end "[lindex $rows 2 end], [format %g [expr {[setting main_sink] * 1e6}]] uA and [format %g [expr {[setting null_sink] * 1e6}]] uA, cascode gates biased by the reference current through resarray_cas and resarray_fold_main or resarray_fold_null"
-    lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gates on the diode-side folding node, mirror gates a resarray_cas drop below them"
+    lset rows 3 end "[lindex $rows 3 end], [format %g [expr {([setting main_sink] * 1e6) - $main}]] uA and [format %g [expr {([setting null_sink] * 1e6) - $null}]] uA, cascode gates on diode_pcp at [format %g [expr {[setting load_cascode] * 1e6}]] uA"
     lappend rows [list "Auxiliary pair, a side" ccpair_naux "4 x [setting aux_w]/[setting aux_l]" \
         "nfet_g5v0d10v5, [format %g [expr {[setting aux_tail] * 1e6}]] uA tail, drains at VDD - [setting aux_drop] V"]
     lappend rows [list "Output driver" "not drawn" "[setting out_fingers] x [setting out_w]/[setting out_l]" \
@@ -1751,8 +1751,9 @@ proc azsize::notes {results} {
         "  there. With 40 uA the built cells' least margin at OUT = VREF there is [format %.3f [lindex [least_margin $crossing] 1]] V" \
         "  ([lindex [least_margin $crossing] 0])." \
         "- The supply current counts [format %g [expr {[setting bias_branches] * 1e6}]] uA at tt, scaled with the core, for the bias" \
-        "  block's branches outside the deck. The cascode gate currents ICN and ICP of the first" \
-        "  cut are no longer drawn, because the cascodes bias themselves from ISINK and the load current." \
+        "  block's mirror references that the deck leaves ideal (both aux tails' and the output sink's)." \
+        "  The folding sinks' cascodes bias themselves from ISINK, so ICN of the first cut is gone, and" \
+        "  the load's diode current ICP is drawn in each stage's own supply." \
         "- With OUT 1 V below VREF the driver carries 100 uA less and its Vsg falls." \
         "  $swing_text" \
         "  The main amplifier's open-loop gain at 100 Hz stays at [format %.1f [lindex [worst min [point_values_of $results loop_gain_db]] 1]] dB or more at VREF, but this" \
