@@ -4,7 +4,7 @@ Main amplifier slew rate as a follower into CL and RL, stepped by 1 V about VREF
 .include azbias.spice
 
 * KLU, because the extracted amplifier holds some 23,000 wiring resistors, on
-* which the default sparse solver takes three to four times as long
+* which the default sparse solver takes two to four times as long
 .option klu
 
 vsup vdd 0 {vdd}

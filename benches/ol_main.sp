@@ -4,7 +4,7 @@ Main amplifier open-loop gains, offset and correction range, into CL and RL
 .include azbias.spice
 
 * KLU, because the extracted amplifier holds some 23,000 wiring resistors, on
-* which the default sparse solver takes three to four times as long
+* which the default sparse solver takes two to four times as long
 .option klu
 
 vsup vdd 0 {vdd}

@@ -123,8 +123,8 @@ proc azsize::effective_gm {gm1 gmb1 resistance} {
 # Gain of a drain's signal current over its channel's when impact ionisation
 # sends SUBSTRATE of the channel's DRAIN current into the well
 proc azsize::drain_multiplication {drain substrate} {
-    set drain [positive "drain current" [expr {abs([number "drain current" $drain])}]]
-    set substrate [expr {abs([number "substrate current" $substrate])}]
+    set drain [positive "drain current" $drain]
+    set substrate [not_negative "substrate current" $substrate]
     return [finite "drain multiplication" [expr {1 + $substrate / $drain}]]
 }
 

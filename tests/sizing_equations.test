@@ -105,6 +105,13 @@ case sizing_equations.effective_gm_value {
     near [azsize::effective_gm 500e-6 100e-6 500] 384.6154e-6 1e-6
 }
 
+# The null pair's finger at ss_cold in the recorded run: 0.1683 uA into the well
+# for 1.2219 uA of drain current
+case sizing_equations.drain_multiplication_value {
+    near [azsize::drain_multiplication 1.221947e-6 1.683094e-7] 1.137738 1e-6
+    near [azsize::drain_multiplication 1.221947e-6 0] 1 1e-12
+}
+
 # 50 kOhm + 1 / 10 uS + 1.2 mS x 50 kOhm / 10 uS = 50 k + 100 k + 6 M = 6.15 MOhm
 case sizing_equations.cascode_resistance_value {
     near [azsize::cascode_resistance 1e-3 0.2e-3 10e-6 50e3] 6.15e6 1e-9
@@ -285,6 +292,7 @@ set limits {
     correction_range {0.25 1000 20e-6} {1 2} {0}
     primary_gain {500e-6 100e-6 500 10e6} {0 3} {1 2}
     effective_gm {500e-6 100e-6 500} {0} {1 2}
+    drain_multiplication {1.221947e-6 1.683094e-7} {0} {1}
     cascode_resistance {1e-3 0.2e-3 10e-6 50e3} {0 2 3} {1}
     parallel {1000 3000} {0 1} {}
     optimum_alpha_n {1e5 0.6e-3 10e-3} {0 1 2} {}
@@ -472,7 +480,7 @@ case sizing_equations.parallel_either_order {
 
 set equations {
     number positive not_negative band_gap intrinsic_density surface_potential
-    body_factor gain_ratio correction_range primary_gain effective_gm
+    body_factor gain_ratio correction_range primary_gain effective_gm drain_multiplication
     cascode_resistance optimum_alpha_n alpha_ratio worst_offset sampled_noise
     droop leakage_fit leakage spread gain_window unity_gain_frequency
     compensation phase_margin pole_phase zero_phase decibels core_current
