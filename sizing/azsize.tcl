@@ -1427,7 +1427,7 @@ proc azsize::rows {results} {
         {"Folding node pole" MHz {format %.0f [expr {[dict get $v main fold_pole] * 1e-6}]}}
         {"Phase margin, estimate (AC)" deg {format "%.1f (%.1f)" [dict get $v phase_margin] [dict get $v loop_margin]}}
         {"Slew rate of the follower, rise and fall" V/us {format "%.2f, %.2f" [dict get $v rise] [dict get $v fall]}}
-        {"Window of (21): the range of the closed-loop gain 1/beta, w_o/w_hm by AC to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
+        {"Window of (21) on the closed-loop gain 1/beta, w_o/w_hm by AC to alpha_m C_m/C_C" "" {format "%.2f to %.1f" {*}[dict get $v window]}}
         {"Output driver Vsg, with OUT 1 V below VREF" V {format "%.3f, %.3f" [dict get $v out_vsg] [dict get $v out_vsg_low]}}
         {"Least saturation margin of the built cells" V {format "%.3f (%s)" {*}[lreverse [least_margin $v]]}}
         {"Load margin with OUT 1 V below VREF" V {format %.2f [dict get $v swing_margin]}}
