@@ -1111,11 +1111,23 @@ self-check read 0.998 to 1.000 at the corners. The core figures moved by less th
 1 uV from those of commit c3f7ed9, before the auxiliary devices and bias diodes
 became primitives.
 
+The loop figures are for the follower, and no row holds the loop at another gain.
+The amplifier is to be used only at non-inverting closed-loop gains (1/beta)
+inside the window of equation (21) of "A High Temperature Precision Amplifier"
+(Section III-C), the range in which that paper finds the amplifier stable. The
+sizing note (run of commit e01f8ba) gives the window at every point. Its upper
+end is 45.9 at tt, 43.3 at ff_cold and, the least, 37.1 at ff_cold_rhigh.
+
 The residual of about -14 uV with no injection holds at every corner and is a
 third of the 50 uV design target. Its cause has not been separated by a run. The
 likely one is the switches: S2 opens onto the nulling amplifier's output, a
 high-impedance node, while the reference switch beside it opens onto VREF, so the
 two split their channel charge differently and leave a difference on Cn and Cm.
+
+OUT is disturbed at the start of every phase 2, because the nulling amplifier's
+output runs toward VSS while its inverting input floats between the phases, and S2
+then shares it onto Cm. The residual figures are means over whole clock periods,
+and a reading must average over whole periods too.
 
 Mismatch
 ~~~~~~~~

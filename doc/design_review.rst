@@ -704,6 +704,13 @@ say so.
        and the design note after the load's bias went back to a diode.
      - Mended.
      - The sizing note and the design note as mended with these rows.
+   * - E1
+     - medium
+     - Raised by an issue report. No document bounded the closed-loop gain beside
+       the follower's loop figures, or said that OUT is disturbed at each start of
+       phase 2.
+     - The design note says both.
+     - No bench; the design note.
 
 Rules for built parts
 ---------------------
